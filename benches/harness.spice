@@ -1,0 +1,44 @@
+* regulator in its test fixture
+.param vin_start={vdd} vin_rise=10n rst_release=300n
+.param force_level=0 force_from=1 force_to=2 code_level=0
+
+* input supply, and the bench's clock driver on a supply of its own
+vin vin 0 pwl(0 {vin_start} {vin_rise} {vdd})
+vclkdd clkdd 0 pwl(0 {vin_start} {vin_rise} {vdd})
+vclk clk_drive 0 pulse({vdd} 0 100n 1n 1n 99n 200n)
+rclk clk_drive clk_in 1k
+xclkbuf clk_in 0 0 clkdd clkdd clk sky130_fd_sc_hd__inv_2
+
+* solver guard
+* The kit's cells carry no junction capacitance, so ngspice can step across a clock edge in one
+* step and shift the register twice. These unconnected sources put breakpoints every 0.2 ns
+* through each edge.
+vguard0 guard0 0 pulse(0 1 99.8n 0.2n 0.2n 99.8n 200n)
+vguard1 guard1 0 pulse(0 1 100.2n 0.2n 0.2n 99.8n 200n)
+vguard2 guard2 0 pulse(0 1 100.6n 0.2n 0.2n 99.8n 200n)
+vguard3 guard3 0 pulse(0 1 101.0n 0.2n 0.2n 99.8n 200n)
+vguard4 guard4 0 pulse(0 1 101.4n 0.2n 0.2n 99.8n 200n)
+rguard0 guard0 0 1meg
+rguard1 guard1 0 1meg
+rguard2 guard2 0 1meg
+rguard3 guard3 0 1meg
+rguard4 guard4 0 1meg
+
+* reference through 10 kohm
+vref vref_drive 0 1.2
+rref vref_drive vref 10k
+
+* test pins held through 1 kohm
+vrst rst_drive 0 pwl(0 0 {rst_release} 0 {rst_release+5n} {vdd})
+rrst rst_drive rst_n 1k
+vforce force_drive 0 pwl(0 0 {force_from} 0 {force_from+5n} {force_level} {force_to} {force_level} {force_to+5n} 0)
+rforce force_drive force_en 1k
+vcode code_drive 0 {code_level}
+rcode0 0 code0 1k
+rcode1 0 code1 1k
+rcode2 0 code2 1k
+rcode3 0 code3 1k
+rcode4 code_drive code4 1k
+ccmp cmp_out 0 1p
+
+xdut vin 0 vout vref clk rst_n force_en code0 code1 code2 code3 code4 cmp_out dilas_top

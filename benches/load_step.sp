@@ -1,0 +1,17 @@
+DILAS load step from 20 to 60 uA
+.include blocks/dilas_top.spice
+.include benches/harness.spice
+.param i_low=20u i_high=60u t_step=12u t_to=18u
+
+* 20 uA ramped in over 4 us, then the step with 50 ns edges
+bload vout 0 i={i_low}*min(time/4u, 1)*min(max(v(vout), 0)/0.2, 1)
+bstep vout 0 i={i_high-i_low}*min(max((time-{t_step})/50n, 0), 1)*min(max(v(vout), 0)/0.2, 1)
+
+.ic v(vout)=1.2
+.save v(vout)
+.tran 1n {t_to} 0 20n
+
+.meas tran vout_before avg v(vout) from={t_step-4u} to={t_step}
+.meas tran vout_low min v(vout) from={t_step} to={t_to}
+.meas tran undershoot_mv param='(vout_before-vout_low)*1000'
+.end

@@ -1,0 +1,17 @@
+DILAS power-up from 0 V
+.include blocks/dilas_top.spice
+.include benches/harness.spice
+.param iload=100u
+.param vin_start=0 vin_rise=10u rst_release=9u t_to=30u
+
+bload vout 0 i={iload}*min(max(v(vout), 0)/0.2, 1)
+
+.save v(vout)
+.tran 1n {t_to} 0 20n
+.meas tran release_s param='rst_release'
+
+.control
+run
+wrdata vout.txt v(vout)
+.endc
+.end

@@ -1,0 +1,123 @@
+#!/usr/bin/env python3
+"""Figures that the benches derive from what ngspice printed or wrote in the run folder."""
+
+import math
+import os
+import re
+import sys
+from pathlib import Path
+
+CODES = range(17)
+RISE_FLOOR = 1e-4
+BAND = 0.06
+TARGET = 1.2
+
+
+def read_values(text, names):
+    """The last printed value of each name, as ngspice's echo, print and .meas write them."""
+    found = {}
+    for name in names:
+        hits = re.findall(rf"(?m)^{re.escape(name)}\s*=\s*(\S+)", text)
+        if not hits:
+            raise ValueError(f"no {name} in the log")
+        if len(hits) > 1:
+            raise ValueError(f"{name} is printed {len(hits)} times")
+        found[name] = float(hits[0])
+        if not math.isfinite(found[name]):
+            raise ValueError(f"{name} is {hits[0]}")
+    return found
+
+
+# forced code
+
+def code_levels(text):
+    values = read_values(text, [f"vout_code{code}" for code in CODES])
+    return [values[f"vout_code{code}"] for code in CODES]
+
+
+def code_steps(levels):
+    # a step under the floor counts as a fall, because an unchanged array still moves VOUT by solver noise
+    rises = [after - before for before, after in zip(levels, levels[1:])]
+    return {
+        "falls": sum(step < RISE_FLOOR for step in rises),
+        "min_step_mv": min(rises) * 1e3,
+        "max_step_mv": max(rises) * 1e3,
+    }
+
+
+# comparator
+
+def comparator(values):
+    """Offset and hysteresis from the two trip points (mV), and the slower of the two delays (ns)."""
+    low, high = values["trip_low_mv"], values["trip_high_mv"]
+    if high < low:
+        raise ValueError(f"the falling trip point {high} mV lies below the rising one {low} mV")
+    return {
+        "offset_mv": (low + high) / 2,
+        "hyst_mv": high - low,
+        "delay_ns": max(values["delay_fall_ns"], values["delay_rise_ns"]),
+    }
+
+
+# power-up
+
+def read_wave(path):
+    times, volts = [], []
+    for number, line in enumerate(Path(path).read_text().split("\n"), 1):
+        if not line.strip():
+            continue
+        words = line.split()
+        if len(words) != 2:
+            raise ValueError(f"{path}:{number}: expected time and voltage")
+        times.append(float(words[0]))
+        volts.append(float(words[1]))
+    if len(times) < 2 or any(b <= a for a, b in zip(times, times[1:])):
+        raise ValueError(f"{path}: too few points, or time does not increase")
+    return times, volts
+
+
+def settling(times, volts, start):
+    """Time from start until VOUT stays inside the band, and the peak after start.
+
+    Where VOUT ends outside the band the time to the end of the run is given, which is a lower bound.
+    """
+    if not times[0] <= start < times[-1]:
+        raise ValueError(f"the start {start} s lies outside the run")
+    last_out = None
+    for time, volt in zip(times, volts):
+        if time >= start and abs(volt - TARGET) > BAND:
+            last_out = time
+    peak = max(volt for time, volt in zip(times, volts) if time >= start)
+    settled = abs(volts[-1] - TARGET) <= BAND
+    if not settled:
+        settle = times[-1] - start
+    elif last_out is None:
+        settle = 0.0
+    else:
+        settle = next(time for time in times if time > last_out) - start
+    return {"settle_us": settle * 1e6, "settled": int(settled), "overshoot_mv": (peak - TARGET) * 1e3}
+
+
+def main(bench):
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    log = (folder / "run.log").read_text(errors="replace")
+    if bench == "forced_code":
+        results = code_steps(code_levels(log))
+    elif bench == "comp_offset":
+        results = comparator(read_values(log, ["trip_low_mv", "trip_high_mv", "delay_fall_ns", "delay_rise_ns"]))
+    elif bench == "startup":
+        start = read_values(log, ["release_s"])["release_s"]
+        results = settling(*read_wave(folder / "vout.txt"), start)
+    else:
+        raise ValueError(f"no figures for a bench named {bench}")
+    for name, value in results.items():
+        print(f"{name} = {value:.6g}")
+
+
+if __name__ == "__main__":
+    try:
+        if len(sys.argv) != 2:
+            raise ValueError("usage: bench_figures.py BENCH")
+        main(sys.argv[1])
+    except (OSError, ValueError) as error:
+        sys.exit(f"bench_figures: {error}")

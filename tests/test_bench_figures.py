@@ -1,0 +1,192 @@
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "scripts"))
+import bench_figures  # noqa: E402
+
+SCRIPT = ROOT / "scripts" / "bench_figures.py"
+
+
+def run(bench, folder):
+    return subprocess.run([sys.executable, str(SCRIPT), bench], env={"SIGNOFF_DIR": str(folder)}, capture_output=True, text=True)
+
+
+def code_log(levels):
+    return "".join(f"vout_code{code} = {level:.6e}\n" for code, level in enumerate(levels))
+
+
+# forced code
+
+def test_even_ramp():
+    result = bench_figures.code_steps(bench_figures.code_levels(code_log([0.01 * code for code in range(17)])))
+    assert result["falls"] == 0
+    assert result["min_step_mv"] == pytest.approx(10, rel=1e-3)
+    assert result["max_step_mv"] == pytest.approx(10, rel=1e-3)
+
+
+def test_flat_step_is_a_fall():
+    levels = [0.01 * code for code in range(17)]
+    levels[10:] = [levels[9] + 2e-6] + [level - 0.01 for level in levels[11:]]
+    result = bench_figures.code_steps(levels)
+    assert result["falls"] == 1
+    assert result["min_step_mv"] == pytest.approx(0.002, rel=1e-3)
+
+
+def test_fall_found_at_either_end():
+    for place in (1, 16):
+        levels = [0.02 * code for code in range(17)]
+        levels[place] = levels[place - 1] - 0.005
+        result = bench_figures.code_steps(levels)
+        assert result["falls"] == 1
+        assert result["min_step_mv"] == pytest.approx(-5, rel=1e-3)
+
+
+def test_smallest_and_largest_step_in_either_order():
+    small_first = [0.0, 0.004] + [0.004 + 0.008 * code for code in range(1, 16)]
+    large_first = [0.0, 0.008] + [0.008 + 0.004 * code for code in range(1, 16)]
+    for levels in (small_first, large_first):
+        result = bench_figures.code_steps(levels)
+        assert result["min_step_mv"] == pytest.approx(4, rel=1e-3)
+        assert result["max_step_mv"] == pytest.approx(8, rel=1e-3)
+
+
+def test_lines_read_by_name_not_order():
+    levels = [0.01 * code for code in range(17)]
+    text = "".join(reversed(code_log(levels).splitlines(keepends=True)))
+    assert bench_figures.code_levels(text) == pytest.approx(levels)
+
+
+def test_missing_code_fails():
+    text = code_log([0.01 * code for code in range(17)]).replace("vout_code7 =", "vout_cod7 =")
+    with pytest.raises(ValueError, match="vout_code7"):
+        bench_figures.code_levels(text)
+
+
+def test_garbled_or_repeated_value_fails():
+    text = code_log([0.01 * code for code in range(17)])
+    with pytest.raises(ValueError):
+        bench_figures.code_levels(text.replace("vout_code3 = 3.000000e-02", "vout_code3 = 3.0e-0x2"))
+    with pytest.raises(ValueError, match="nan"):
+        bench_figures.code_levels(text.replace("vout_code3 = 3.000000e-02", "vout_code3 = nan"))
+    with pytest.raises(ValueError, match="2 times"):
+        bench_figures.code_levels(text + "vout_code5 = 1.0\n")
+
+
+def test_forced_code_command(tmp_path):
+    (tmp_path / "run.log").write_text("Circuit: forced code\n" + code_log([0.01 * code for code in range(17)]))
+    done = run("forced_code", tmp_path)
+    assert done.returncode == 0, done.stderr
+    assert "falls = 0" in done.stdout
+    assert "min_step_mv = 10" in done.stdout
+
+
+# comparator
+
+def test_offset_and_hysteresis():
+    result = bench_figures.comparator({"trip_low_mv": -3.0, "trip_high_mv": 5.0, "delay_fall_ns": 80, "delay_rise_ns": 60})
+    assert result["offset_mv"] == pytest.approx(1.0)
+    assert result["hyst_mv"] == pytest.approx(8.0)
+
+
+def test_offset_sign_follows_the_trip_points():
+    result = bench_figures.comparator({"trip_low_mv": -9.0, "trip_high_mv": -1.0, "delay_fall_ns": 1, "delay_rise_ns": 1})
+    assert result["offset_mv"] == pytest.approx(-5.0)
+
+
+def test_slower_delay_in_either_order():
+    for fall, rise in ((80, 60), (60, 80)):
+        result = bench_figures.comparator({"trip_low_mv": 0, "trip_high_mv": 4, "delay_fall_ns": fall, "delay_rise_ns": rise})
+        assert result["delay_ns"] == 80
+
+
+def test_swapped_trip_points_fail():
+    with pytest.raises(ValueError, match="below"):
+        bench_figures.comparator({"trip_low_mv": 5.0, "trip_high_mv": -3.0, "delay_fall_ns": 1, "delay_rise_ns": 1})
+
+
+def test_comp_offset_command_needs_every_value(tmp_path):
+    (tmp_path / "run.log").write_text("trip_low_mv = -2\ntrip_high_mv = 2\ndelay_fall_ns = 70\n")
+    done = run("comp_offset", tmp_path)
+    assert done.returncode != 0
+    assert "delay_rise_ns" in done.stderr
+    assert "offset_mv" not in done.stdout
+
+
+# power-up
+
+def wave(points):
+    return "".join(f"{time:.9e} {volt:.6f}\n" for time, volt in points)
+
+
+def power_up(settle_at, end=30e-6, start=9e-6, peak=1.5):
+    points = []
+    for step in range(3001):
+        time = end * step / 3000
+        if time < start:
+            volt = 0.0
+        elif time < start + 2e-6:
+            volt = peak
+        elif time < start + settle_at:
+            volt = 1.35
+        else:
+            volt = 1.21
+        points.append((time, volt))
+    return points
+
+
+def test_settle_time_and_overshoot():
+    times, volts = zip(*power_up(settle_at=8e-6))
+    result = bench_figures.settling(list(times), list(volts), 9e-6)
+    assert result["settle_us"] == pytest.approx(8.0, abs=0.02)
+    assert result["settled"] == 1
+    assert result["overshoot_mv"] == pytest.approx(300, abs=0.1)
+
+
+def test_undershoot_counts_as_outside():
+    points = [(time, 1.2 - (volt - 1.2) if time > 9e-6 else volt) for time, volt in power_up(settle_at=4e-6)]
+    times, volts = zip(*points)
+    result = bench_figures.settling(list(times), list(volts), 9e-6)
+    assert result["settle_us"] == pytest.approx(4.0, abs=0.02)
+
+
+def test_unsettled_end_gives_the_lower_bound():
+    times, volts = zip(*power_up(settle_at=30e-6))
+    result = bench_figures.settling(list(times), list(volts), 9e-6)
+    assert result["settled"] == 0
+    assert result["settle_us"] == pytest.approx(21.0, abs=0.02)
+
+
+def test_start_outside_run_fails():
+    times, volts = zip(*power_up(settle_at=5e-6))
+    with pytest.raises(ValueError, match="outside"):
+        bench_figures.settling(list(times), list(volts), 40e-6)
+
+
+def test_startup_command(tmp_path):
+    (tmp_path / "run.log").write_text("release_s = 9e-06\n")
+    (tmp_path / "vout.txt").write_text(wave(power_up(settle_at=6e-6)))
+    done = run("startup", tmp_path)
+    assert done.returncode == 0, done.stderr
+    assert "settle_us = 6" in done.stdout
+
+
+def test_garbled_wave_fails(tmp_path):
+    (tmp_path / "run.log").write_text("release_s = 9e-06\n")
+    (tmp_path / "vout.txt").write_text(wave(power_up(settle_at=6e-6)).replace("\n", " x\n", 1))
+    done = run("startup", tmp_path)
+    assert done.returncode != 0
+    assert "settle_us" not in done.stdout
+
+
+def test_missing_wave_fails(tmp_path):
+    (tmp_path / "run.log").write_text("release_s = 9e-06\n")
+    assert run("startup", tmp_path).returncode != 0
+
+
+def test_unknown_bench_fails(tmp_path):
+    (tmp_path / "run.log").write_text("")
+    assert run("loop", tmp_path).returncode != 0
