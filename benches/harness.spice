@@ -9,7 +9,12 @@ vclk clk_drive 0 pulse({vdd} 0 100n 1n 1n 99n 200n)
 rclk clk_drive clk_in 1k
 xclkbuf clk_in 0 0 clkdd clkdd clk sky130_fd_sc_hd__inv_2
 
-* solver guard
+* solver guards
+* With the trapezoidal rule undamped, the controller's flops rang and flipped between clock
+* edges at ff_cold and ss_cold, even with 5 ns steps (doc/failures.rst). A damping factor of
+* 0.4 in place of 0.5 removed every flip in the runs examined; the decks also step at most 5 ns.
+.option xmu=0.4
+
 * The kit's cells carry no junction capacitance, so ngspice can step across a clock edge in one
 * step and shift the register twice. These unconnected sources put breakpoints every 0.2 ns
 * through each edge.

@@ -9,7 +9,10 @@ bstep vout 0 i={i_high-i_low}*min(max((time-{t_step})/50n, 0), 1)*min(max(v(vout
 
 .ic v(vout)=1.2
 .save v(vout)
-.tran 1n {t_to} 0 20n
+* steps of at most 5 ns, with the fixture's damped trapezoidal rule: with 20 ns steps the
+* controller's flops flipped between clock edges (doc/failures.rst); 5 ns also resolves the
+* 50 ns load edge, which sets no breakpoint
+.tran 1n {t_to} 0 5n
 
 .meas tran vout_before avg v(vout) from={t_step-4u} to={t_step}
 .meas tran vout_low min v(vout) from={t_step} to={t_to}

@@ -5,7 +5,9 @@ DILAS input current with no load
 
 .ic v(vout)=1.2
 .save v(vout) i(vin)
-.tran 1n {t_to} 0 20n
+* steps of at most 5 ns, with the fixture's damped trapezoidal rule: with 20 ns steps the
+* controller's flops flipped between clock edges (doc/failures.rst)
+.tran 1n {t_to} 0 5n
 
 .meas tran iin avg i(vin) from={t_from} to={t_to}
 .meas tran iin_ua param='-iin*1e6'

@@ -11,6 +11,8 @@ CODES = range(17)
 RISE_FLOOR = 1e-4
 BAND = 0.06
 TARGET = 1.2
+GATES = 16
+CLOCK_WINDOW = 5e-9
 
 
 def read_values(text, names):
@@ -98,15 +100,70 @@ def settling(times, volts, start):
     return {"settle_us": settle * 1e6, "settled": int(settled), "overshoot_mv": (peak - TARGET) * 1e3}
 
 
+# loop: the register may move only just after a rising clock edge
+
+def read_columns(path, count):
+    """Time and count signals from a wrdata file, which repeats the time before each signal."""
+    times, signals = [], [[] for _ in range(count)]
+    for number, line in enumerate(Path(path).read_text().split("\n"), 1):
+        if not line.strip():
+            continue
+        words = [float(word) for word in line.split()]
+        if len(words) != 2 * count or any(words[2 * i] != words[0] for i in range(count)):
+            raise ValueError(f"{path}:{number}: expected {count} pairs of time and voltage at one time")
+        times.append(words[0])
+        for i in range(count):
+            signals[i].append(words[2 * i + 1])
+    if len(times) < 2 or any(b <= a for a, b in zip(times, times[1:])):
+        raise ValueError(f"{path}: too few points, or time does not increase")
+    return times, signals
+
+
+def crossings(times, volts, level, rising):
+    """Times at which the signal crosses level (upward when rising is True, downward when False, both when None)."""
+    found = []
+    for t0, t1, v0, v1 in zip(times, times[1:], volts, volts[1:]):
+        up, down = v0 < level <= v1, v0 >= level > v1
+        if (up and rising is not False) or (down and rising is not True):
+            found.append(t0 + (t1 - t0) * (level - v0) / (v1 - v0))
+    return found
+
+
+def unclocked_steps(times, clock, gates, window=CLOCK_WINDOW):
+    """Array gate changes that follow no rising clock edge within the window, and those that do.
+
+    The clock's half swing is the threshold for the gates too, as both swing from VSS to VIN.
+    """
+    level = (max(clock) + min(clock)) / 2
+    if max(clock) - min(clock) < 0.5:
+        raise ValueError("the clock does not switch")
+    edges = crossings(times, clock, level, True)
+    late = clocked = 0
+    for gate in gates:
+        for when in crossings(times, gate, level, None):
+            last = max((edge for edge in edges if edge <= when), default=None)
+            if last is not None and when - last <= window:
+                clocked += 1
+            else:
+                late += 1
+    return {"unclocked_steps": late, "clocked_steps": clocked}
+
+
 def main(bench):
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
-    log = (folder / "run.log").read_text(errors="replace")
+
+    def log():
+        return (folder / "run.log").read_text(errors="replace")
+
     if bench == "forced_code":
-        results = code_steps(code_levels(log))
+        results = code_steps(code_levels(log()))
     elif bench == "comp_offset":
-        results = comparator(read_values(log, ["trip_low_mv", "trip_high_mv", "delay_fall_ns", "delay_rise_ns"]))
+        results = comparator(read_values(log(), ["trip_low_mv", "trip_high_mv", "delay_fall_ns", "delay_rise_ns"]))
+    elif bench == "loop":
+        times, signals = read_columns(folder / "code.txt", GATES + 1)
+        results = unclocked_steps(times, signals[0], signals[1:])
     elif bench == "startup":
-        start = read_values(log, ["release_s"])["release_s"]
+        start = read_values(log(), ["release_s"])["release_s"]
         results = settling(*read_wave(folder / "vout.txt"), start)
     else:
         raise ValueError(f"no figures for a bench named {bench}")

@@ -190,3 +190,122 @@ def test_missing_wave_fails(tmp_path):
 def test_unknown_bench_fails(tmp_path):
     (tmp_path / "run.log").write_text("")
     assert run("loop", tmp_path).returncode != 0
+
+
+# loop: register steps away from the clock
+
+def square(times, edges_up, edges_down, high=1.8):
+    """A signal that is high between each rising time and the next falling time, with 0.2 ns edges."""
+    marks = sorted([(t, high) for t in edges_up] + [(t, 0.0) for t in edges_down])
+    volts, level = [], 0.0 if not edges_down or (edges_up and min(edges_up) < min(edges_down)) else high
+    for time in times:
+        for when, target in marks:
+            if when <= time < when + 0.2e-9:
+                level = target * (time - when) / 0.2e-9 + (high - target) * (1 - (time - when) / 0.2e-9)
+            elif time >= when + 0.2e-9:
+                level = target
+        volts.append(level)
+    return volts
+
+
+def code_file(folder, times, clock, gates):
+    lines = []
+    for k, time in enumerate(times):
+        lines.append(" ".join(f"{time:.12e} {signal[k]:.6e}" for signal in [clock] + gates))
+    (folder / "code.txt").write_text("\n".join(lines) + "\n")
+
+
+TIMES = [k * 0.1e-9 for k in range(20000)]
+RISES = [100e-9 + 200e-9 * k for k in range(10)]
+FALLS = [200e-9 + 200e-9 * k for k in range(10)]
+
+
+def test_steps_after_rising_edges_are_clocked():
+    clock = square(TIMES, RISES, FALLS)
+    gate = square(TIMES, [RISES[2] + 1.5e-9], [RISES[5] + 2e-9])
+    result = bench_figures.unclocked_steps(TIMES, clock, [gate])
+    assert result == {"unclocked_steps": 0, "clocked_steps": 2}
+
+
+def test_step_between_edges_is_unclocked():
+    clock = square(TIMES, RISES, FALLS)
+    gate = square(TIMES, [RISES[2] + 50e-9], [RISES[5] + 2e-9])
+    result = bench_figures.unclocked_steps(TIMES, clock, [gate])
+    assert result == {"unclocked_steps": 1, "clocked_steps": 1}
+
+
+def test_step_after_falling_edge_is_unclocked():
+    clock = square(TIMES, RISES, FALLS)
+    gate = square(TIMES, [FALLS[3] + 1.5e-9], [])
+    assert bench_figures.unclocked_steps(TIMES, clock, [gate])["unclocked_steps"] == 1
+    # the same step against the inverted clock follows a rising edge
+    inverted = [1.8 - volt for volt in clock]
+    assert bench_figures.unclocked_steps(TIMES, inverted, [gate])["unclocked_steps"] == 0
+
+
+def test_step_before_the_first_edge_is_unclocked():
+    clock = square(TIMES, RISES, FALLS)
+    gate = square(TIMES, [50e-9], [])
+    assert bench_figures.unclocked_steps(TIMES, clock, [gate])["unclocked_steps"] == 1
+
+
+def test_many_gates_counted_in_either_order():
+    clock = square(TIMES, RISES, FALLS)
+    clocked = square(TIMES, [RISES[1] + 1e-9], [])
+    stray = square(TIMES, [RISES[1] + 30e-9], [RISES[4] + 80e-9])
+    for gates in ([clocked, stray], [stray, clocked]):
+        assert bench_figures.unclocked_steps(TIMES, clock, gates) == {"unclocked_steps": 2, "clocked_steps": 1}
+
+
+def test_still_clock_fails():
+    with pytest.raises(ValueError):
+        bench_figures.unclocked_steps(TIMES, [0.0] * len(TIMES), [[1.8] * len(TIMES)])
+
+
+def test_loop_bench_end_to_end(tmp_path):
+    times = TIMES[::5]
+    clock = square(times, RISES, FALLS)
+    gates = [square(times, [RISES[3] + 1e-9], [])] + [[1.8] * len(times)] * 14 + [square(times, [RISES[6] + 40e-9], [])]
+    code_file(tmp_path, times, clock, gates)
+    done = run("loop", tmp_path)
+    assert done.returncode == 0, done.stderr
+    assert "unclocked_steps = 1" in done.stdout
+    assert "clocked_steps = 1" in done.stdout
+
+
+def test_loop_bench_missing_file_fails(tmp_path):
+    done = run("loop", tmp_path)
+    assert done.returncode != 0
+    assert "code.txt" in done.stderr
+
+
+def test_loop_bench_short_line_fails(tmp_path):
+    times = TIMES[::50]
+    clock = square(times, RISES, FALLS)
+    code_file(tmp_path, times, clock, [[1.8] * len(times)] * 16)
+    text = (tmp_path / "code.txt").read_text().split("\n")
+    text[7] = " ".join(text[7].split()[:-2])
+    (tmp_path / "code.txt").write_text("\n".join(text))
+    done = run("loop", tmp_path)
+    assert done.returncode != 0
+    assert ":8:" in done.stderr
+
+
+def test_loop_bench_mismatched_times_fail(tmp_path):
+    times = TIMES[::50]
+    clock = square(times, RISES, FALLS)
+    code_file(tmp_path, times, clock, [[1.8] * len(times)] * 16)
+    text = (tmp_path / "code.txt").read_text().split("\n")
+    words = text[3].split()
+    words[2] = "9.9e-07"
+    text[3] = " ".join(words)
+    (tmp_path / "code.txt").write_text("\n".join(text))
+    assert run("loop", tmp_path).returncode != 0
+
+
+def test_window_is_five_nanoseconds():
+    clock = square(TIMES, RISES, FALLS)
+    inside = square(TIMES, [RISES[2] + 4e-9], [])
+    outside = square(TIMES, [RISES[2] + 8e-9], [])
+    assert bench_figures.unclocked_steps(TIMES, clock, [inside])["unclocked_steps"] == 0
+    assert bench_figures.unclocked_steps(TIMES, clock, [outside])["unclocked_steps"] == 1

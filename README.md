@@ -17,7 +17,23 @@ A continuous-time comparator compares VOUT with VREF. A controller clocked at 5 
 
 Every figure below comes from the schematic (blocks as hand-written transistors, the controller as the kit's standard-cell transistors), simulated in ngspice by `signoff sim signoff/dilas.toml BENCH --corner CORNER`. No layout exists yet. The figures at the other corners, and the rows still open, are in doc/results.rst and signoff/pending.
 
-RESULTS_TABLE
+First cut at the typical corner (tt: 1.8 V unless a supply is given, 27 C), of 2026-12-25. The run column names the bench given to `signoff sim signoff/dilas.toml BENCH --corner tt`.
+
+| Figure | Limit | tt, schematic | Run |
+|---|---|---|---|
+| Mean VOUT at 10 uA | 1.14 to 1.26 V | 1.2027 V at 1.62 V, 1.2133 V at 1.98 V | loop |
+| Mean VOUT at 100 uA | 1.14 to 1.26 V | 1.2016 V at 1.8 V, 1.2024 V at 1.62 V, 1.1997 V at 1.98 V | loop |
+| Mean VOUT at 200 uA | 1.14 to 1.26 V | 1.1998 V at 1.62 V, 1.1995 V at 1.98 V | loop |
+| Ripple at 100 uA, peak to peak | 120 mV (60 mV stretch) | 25.3 mV at 1.8 V, 45.0 mV at 1.62 V, 30.7 mV at 1.98 V | loop |
+| Ripple at 100 uA after VOUT comes down from 1.5 V (own row) | 120 mV | 84.2 mV at 1.98 V | loop |
+| Undershoot, 20 to 60 uA step with 50 ns edges | 200 mV | 16.6 mV | load_step |
+| Input current, no load, clock running | 15 uA | 10.17 uA | quiescent |
+| Comparator offset, mean +- 3 sigma of 30 samples | +-20 mV | -12.30 to +12.95 mV (sigma 4.21 mV) | comp_offset |
+| Full-code current into 1.2 V | 230 uA at ss_hot | 495.7 uA | forced_code |
+| Forced-code steps that do not rise | 0 | 0 | forced_code |
+| Start-up settling at 100 uA | 20 us | 4.80 us | startup |
+
+The full-code row is judged at ss_hot; its figure there, and every figure at the other corners, are in doc/results.rst.
 
 ## Use
 
