@@ -65,7 +65,7 @@ The plan was reviewed once before any design work. The reviewers worked concrete
    * - R2-1
      - After a start-up overshoot, VOUT falls through VREF with the register at code 0; with 100 ns of comparator delay at ss_cold and 1.98 V the two-sample rule was estimated to lock into a 0-4-0 cycle of about 139 mV that the loop bench's gentle start never meets.
      - serious (estimate)
-     - A row of the project's own, ripple_recovery, starts VOUT at 1.5 V with the register cleared and the load stepped in, at both supply ends and every corner. In the transistor loop at ss_cold, 1.98 V and 100 uA it settled to 28.7 mV, so the large cycle was not seen with this comparator (90.5 ns at ss_cold). At tt and 1.98 V the same start gives 84.2 mV against 30.7 mV from the gentle start, so the recovery start does find larger cycles. The per-corner comparator delay limits, set from the largest delay at which this start still decays, wait for the model.
+     - A row of the project's own, ripple_recovery, starts VOUT at 1.5 V with the register cleared and the load stepped in, at both supply ends and every corner. In CI's whole run (schematic) it reads 27.1 mV at ss_cold, 1.98 V and 100 uA, and at most 42.3 mV (ss_cold, 1.62 V, against 18.0 mV from the gentle start), so the 139 mV cycle was not found with this comparator (90.5 ns at ss_cold). An earlier CI run did show large cycles (388 mV at ff_cold, 1.62 V), but they came from flops that the solver flipped between clock edges (doc/failures.rst), not from the hold rule. The per-corner comparator delay limits, set from the largest delay at which this start still decays, wait for the model.
      - ripple_recovery (signoff/dilas.toml); comp_delay_limits in signoff/pending
    * - R2-2
      - No run puts the drawn comparator in the loop, so a layout that raises its delay past what the loop tolerates would pass both the offset row of the drawn core and the schematic loop rows.

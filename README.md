@@ -21,17 +21,17 @@ First cut at the typical corner (tt: 1.8 V unless a supply is given, 27 C), of 2
 
 | Figure | Limit | tt, schematic | Run |
 |---|---|---|---|
-| Mean VOUT at 10 uA | 1.14 to 1.26 V | 1.2027 V at 1.62 V, 1.2133 V at 1.98 V | loop |
-| Mean VOUT at 100 uA | 1.14 to 1.26 V | 1.2016 V at 1.8 V, 1.2024 V at 1.62 V, 1.1997 V at 1.98 V | loop |
-| Mean VOUT at 200 uA | 1.14 to 1.26 V | 1.1998 V at 1.62 V, 1.1995 V at 1.98 V | loop |
-| Ripple at 100 uA, peak to peak | 120 mV (60 mV stretch) | 25.3 mV at 1.8 V, 45.0 mV at 1.62 V, 30.7 mV at 1.98 V | loop |
-| Ripple at 100 uA after VOUT comes down from 1.5 V (own row) | 120 mV | 84.2 mV at 1.98 V | loop |
-| Undershoot, 20 to 60 uA step with 50 ns edges | 200 mV | 16.6 mV | load_step |
-| Input current, no load, clock running | 15 uA | 10.17 uA | quiescent |
+| Mean VOUT at 10 uA | 1.14 to 1.26 V | 1.2025 V at 1.62 V, 1.2050 V at 1.98 V | loop |
+| Mean VOUT at 100 uA | 1.14 to 1.26 V | 1.2017 V at 1.8 V, 1.2001 V at 1.62 V, 1.2004 V at 1.98 V | loop |
+| Mean VOUT at 200 uA | 1.14 to 1.26 V | 1.2003 V at 1.62 V, 1.1996 V at 1.98 V | loop |
+| Ripple at 100 uA, peak to peak | 120 mV (60 mV stretch) | 25.2 mV at 1.8 V, 17.8 mV at 1.62 V, 30.3 mV at 1.98 V | loop |
+| Ripple at 100 uA after VOUT comes down from 1.5 V (own row) | 120 mV | 18.5 mV at 1.62 V, 30.2 mV at 1.98 V | loop |
+| Undershoot, 20 to 60 uA step with 50 ns edges | 200 mV | 14.7 mV | load_step |
+| Input current, no load, clock running | 15 uA | 10.13 uA | quiescent |
 | Comparator offset, mean +- 3 sigma of 30 samples | +-20 mV | -12.30 to +12.95 mV (sigma 4.21 mV) | comp_offset |
 | Full-code current into 1.2 V | 230 uA at ss_hot | 495.7 uA | forced_code |
 | Forced-code steps that do not rise | 0 | 0 | forced_code |
-| Start-up settling at 100 uA | 20 us | 4.80 us | startup |
+| Start-up settling at 100 uA | 20 us | 4.81 us | startup |
 
 The full-code row is judged at ss_hot; its figure there, and every figure at the other corners, are in doc/results.rst.
 
