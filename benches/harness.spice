@@ -12,7 +12,8 @@ xclkbuf clk_in 0 0 clkdd clkdd clk sky130_fd_sc_hd__inv_2
 * solver guards
 * With the trapezoidal rule undamped, the controller's flops rang and flipped between clock
 * edges at ff_cold and ss_cold, even with 5 ns steps (doc/failures.rst). A damping factor of
-* 0.4 in place of 0.5 removed every flip in the runs examined; the decks also step at most 5 ns.
+* 0.4 in place of 0.5, with steps of at most 5 ns in the decks, removed the flips in the runs
+* examined by hand; one whole run still met one (signoff/pending, unclocked_steps_recovery).
 .option xmu=0.4
 
 * The kit's cells carry no junction capacitance, so ngspice can step across a clock edge in one

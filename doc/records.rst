@@ -20,7 +20,9 @@ CI's wall time
 - 1841 s (30.7 minutes), the first whole run, with 20 ns steps and the undamped rule; the spec check took 1760 s of it.
 - 1793 s (29.9 minutes), after the solver change and the unclocked-step rows; the spec check took 1719 s and the planted faults 68 s.
 
-Both stood at the 30 minutes that CI aims at, with no room for the model, the drawn core in the loop or the logic flow.
+- 1795 s (29.9 minutes), the same benches with signoff/pending complete; the spec check took 1724 s and the planted faults 62 s. Verdict SIGNOFF OPEN, unit tests 46 passed. Its figures equal those of the run before, point for point.
+
+All three stood at the 30 minutes that CI aims at, with no room for the model, the drawn core in the loop or the logic flow.
 
 A loop run of twice the normal length (DR-1)
 --------------------------------------------

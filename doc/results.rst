@@ -1,7 +1,7 @@
 Results at every corner
 =======================
 
-Every figure here comes from the schematic (the blocks as hand-written transistors, the controller as the kit's standard-cell transistors) in CI's whole run of 2026-12-25, ``signoff run signoff/dilas.toml`` on a clean clone, with the benches as committed. No layout exists yet. Corners: tt (1.8 V, 27 C), ss_hot (1.62 V, 85 C, resistors and capacitors high), ss_cold (1.62 V, 0 C, high), ff_cold (1.98 V, 0 C, low); the loop rows set the supply to 1.62 and 1.98 V at each corner.
+Every figure here comes from the schematic (the blocks as hand-written transistors, the controller as the kit's standard-cell transistors) in CI's last whole run of 2026-12-25, ``signoff run signoff/dilas.toml`` on a clean clone, with the benches as committed (the run before it gave the same figures at every point). No layout exists yet. Corners: tt (1.8 V, 27 C), ss_hot (1.62 V, 85 C, resistors and capacitors high), ss_cold (1.62 V, 0 C, high), ff_cold (1.98 V, 0 C, low); the loop rows set the supply to 1.62 and 1.98 V at each corner.
 
 Loop rows
 ---------
