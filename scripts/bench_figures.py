@@ -64,17 +64,7 @@ def comparator(values):
 # power-up
 
 def read_wave(path):
-    times, volts = [], []
-    for number, line in enumerate(Path(path).read_text().split("\n"), 1):
-        if not line.strip():
-            continue
-        words = line.split()
-        if len(words) != 2:
-            raise ValueError(f"{path}:{number}: expected time and voltage")
-        times.append(float(words[0]))
-        volts.append(float(words[1]))
-    if len(times) < 2 or any(b <= a for a, b in zip(times, times[1:])):
-        raise ValueError(f"{path}: too few points, or time does not increase")
+    times, (volts,) = read_columns(path, 1)
     return times, volts
 
 
@@ -108,7 +98,10 @@ def read_columns(path, count):
     for number, line in enumerate(Path(path).read_text().split("\n"), 1):
         if not line.strip():
             continue
-        words = [float(word) for word in line.split()]
+        try:
+            words = [float(word) for word in line.split()]
+        except ValueError:
+            raise ValueError(f"{path}:{number}: not a number") from None
         if len(words) != 2 * count or any(words[2 * i] != words[0] for i in range(count)):
             raise ValueError(f"{path}:{number}: expected {count} pairs of time and voltage at one time")
         times.append(words[0])

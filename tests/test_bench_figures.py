@@ -279,28 +279,25 @@ def test_loop_bench_missing_file_fails(tmp_path):
     assert "code.txt" in done.stderr
 
 
-def test_loop_bench_short_line_fails(tmp_path):
+def short_line(words):
+    return words[:-2]
+
+
+def shifted_time(words):
+    return words[:2] + ["9.9e-07"] + words[3:]
+
+
+@pytest.mark.parametrize("garble", [short_line, shifted_time])
+def test_loop_bench_garbled_line_fails(tmp_path, garble):
     times = TIMES[::50]
     clock = square(times, RISES, FALLS)
     code_file(tmp_path, times, clock, [[1.8] * len(times)] * 16)
     text = (tmp_path / "code.txt").read_text().split("\n")
-    text[7] = " ".join(text[7].split()[:-2])
+    text[7] = " ".join(garble(text[7].split()))
     (tmp_path / "code.txt").write_text("\n".join(text))
     done = run("loop", tmp_path)
     assert done.returncode != 0
     assert ":8:" in done.stderr
-
-
-def test_loop_bench_mismatched_times_fail(tmp_path):
-    times = TIMES[::50]
-    clock = square(times, RISES, FALLS)
-    code_file(tmp_path, times, clock, [[1.8] * len(times)] * 16)
-    text = (tmp_path / "code.txt").read_text().split("\n")
-    words = text[3].split()
-    words[2] = "9.9e-07"
-    text[3] = " ".join(words)
-    (tmp_path / "code.txt").write_text("\n".join(text))
-    assert run("loop", tmp_path).returncode != 0
 
 
 def test_window_is_five_nanoseconds():
