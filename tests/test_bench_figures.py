@@ -189,7 +189,9 @@ def test_missing_wave_fails(tmp_path):
 
 def test_unknown_bench_fails(tmp_path):
     (tmp_path / "run.log").write_text("")
-    assert run("loop", tmp_path).returncode != 0
+    done = run("nobench", tmp_path)
+    assert done.returncode != 0
+    assert "no figures for a bench named nobench" in done.stderr
 
 
 # loop: register steps away from the clock
@@ -197,7 +199,7 @@ def test_unknown_bench_fails(tmp_path):
 def square(times, edges_up, edges_down, high=1.8):
     """A signal that is high between each rising time and the next falling time, with 0.2 ns edges."""
     marks = sorted([(t, high) for t in edges_up] + [(t, 0.0) for t in edges_down])
-    volts, level = [], 0.0 if not edges_down or (edges_up and min(edges_up) < min(edges_down)) else high
+    volts, level = [], high if marks and marks[0][1] == 0.0 else 0.0
     for time in times:
         for when, target in marks:
             if when <= time < when + 0.2e-9:
