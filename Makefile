@@ -5,7 +5,7 @@ PYTHON ?= python3
 HD := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
 CTRL := build/ctrl
 
-.PHONY: all ctrl test records clean
+.PHONY: all ctrl test records capacitance bias_start crossings mismatch clean
 .DELETE_ON_ERROR:
 
 all: ctrl
@@ -32,6 +32,34 @@ records: ctrl
 	$(SIM) startup --corner tt --at iload=10u --at vdd=1.98 --out $(RECORDS)/startup_10u
 	$(SIM) comp_offset --corner ss_cold --samples 0 --out $(RECORDS)/comp_offset_ss_cold
 	$(SIM) force_exit --corner tt --out $(RECORDS)/force_exit
+
+JOBS ?= 2
+
+capacitance:
+	$(SIM) cap_value --corner tt,ss_hot,ff_cold -j $(JOBS) --out $(RECORDS)/capacitance
+
+bias_start:
+	$(SIM) bias_start --corner tt,ss_hot,ss_cold,ff_cold -j $(JOBS) --out $(RECORDS)/bias_start
+
+# the crossings of the specification's ranges beyond the locked corners
+CROSSINGS := build/crossings
+
+crossings: ctrl
+	$(PYTHON) scripts/record_configs.py crossings $(CROSSINGS)/crossings.toml
+	signoff validate $(CROSSINGS)/crossings.toml
+	signoff sim $(CROSSINGS)/crossings.toml comp_offset forced_code bias_start quiescent loop -j $(JOBS) \
+		--out $(CROSSINGS)/runs
+
+# offset with 30 fixed-seed samples at the slow and fast corners, and the loop with mismatch
+# at the vout_mean point of least margin
+MISMATCH := build/mismatch
+
+mismatch: ctrl
+	$(SIM) comp_offset --corner ss_cold -j $(JOBS) --out $(MISMATCH)/offset_ss_cold
+	$(SIM) comp_offset --corner ff_cold -j $(JOBS) --out $(MISMATCH)/offset_ff_cold
+	$(PYTHON) scripts/record_configs.py mismatch $(MISMATCH)/mismatch.toml
+	signoff validate $(MISMATCH)/mismatch.toml
+	signoff sim $(MISMATCH)/mismatch.toml loop -j $(JOBS) --out $(MISMATCH)/loop
 
 clean:
 	rm -rf build/ctrl

@@ -1,0 +1,55 @@
+import subprocess
+import sys
+import tomllib
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "scripts"))
+import record_configs  # noqa: E402
+
+SCRIPT = ROOT / "scripts" / "record_configs.py"
+
+
+def project():
+    return (tomllib.loads((ROOT / record_configs.CONFIG).read_text()),
+            tomllib.loads((ROOT / record_configs.LIMITS).read_text()))
+
+
+def rows(text):
+    return {row["name"]: row for row in tomllib.loads(text)["spec"]}
+
+
+def test_crossings_keep_the_locked_limits():
+    config, limits = project()
+    written = tomllib.loads(record_configs.crossings(config, limits))
+    locked = {row["name"]: row for row in limits["spec"]}
+    assert [corner["name"] for corner in written["corner"]] == [corner["name"] for corner in record_configs.CORNERS]
+    for row in written["spec"]:
+        if row["name"] in locked:
+            for bound in ("min", "max"):
+                assert row.get(bound) == locked[row["name"]].get(bound)
+    assert "samples" not in rows(record_configs.crossings(config, limits))["offset"]
+
+
+def test_mismatch_row_has_samples_at_its_point():
+    written = rows(record_configs.mismatch(*project()))
+    assert written["vout_mean_mismatch"]["samples"] == record_configs.MISMATCH_SAMPLES
+    assert written["vout_mean_mismatch"]["at"] == written["vout_mean_nominal"]["at"] == record_configs.MISMATCH_AT
+    assert "samples" not in written["vout_mean_nominal"]
+
+
+def test_missing_row_fails():
+    config, limits = project()
+    limits["spec"] = [row for row in limits["spec"] if row["name"] != "bias_startup"]
+    with pytest.raises(ValueError, match="bias_startup"):
+        record_configs.crossings(config, limits)
+
+
+def test_refuses_signoff_folder_and_unknown_kind(tmp_path):
+    for kind, output in (("crossings", "signoff/crossings.toml"), ("nokind", str(tmp_path / "x.toml"))):
+        result = subprocess.run([sys.executable, str(SCRIPT), kind, output], cwd=ROOT, capture_output=True, text=True)
+        assert result.returncode != 0
+        assert not (ROOT / "signoff" / "crossings.toml").exists()
+        assert not (tmp_path / "x.toml").exists()
