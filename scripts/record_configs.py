@@ -30,7 +30,7 @@ CROSSING_ROWS = [
     ("monotonic", {}),
     ("full_code", {"corners": None, "reason": None}),
     ("bias_startup", {}),
-    ("input_current", {"corners": None, "reason": None,
+    ("input_current", {"corners": None, "reason": None, "stretch": True,
                        "about": "VIN current with no load and the clock running, printed at the crossings "
                                 "although the specification sets it at typical only"}),
     ("vout_mean", {"at": {"iload": LOOP_LOADS}, "corners": FAST_HOT, "reason": LOOP_REASON,
