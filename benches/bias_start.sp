@@ -32,11 +32,10 @@ cy_nand y_nand 0 5f
 cy_and y_and 0 5f
 
 * tail replica
-* The extracted core has no device names to read a current from, so four units like the
-* comparator's tail copy it from the core's bias line, reached by its inner name, which the
-* schematic and the extracted netlist share. A misspelt name would make a new node and read
-* no current, which fails the row rather than passing it. The drain is held at the tail's
-* working voltage at tt (0.55 V), which the long units make uncritical.
+* The extracted core has no device names to read a current from, so four units like the tail
+* copy it from the core's bias line, reached by its inner name, which the schematic and the
+* extracted netlist share. A misspelt name makes a new node silently, and the row then fails on
+* a tail near zero. The drain sits at the tail's voltage at tt.
 vtail tail_hold 0 0.55
 vtail_meter tail_hold tail_replica 0
 xrt1 tail_replica xcore.nbias 0 0 sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
