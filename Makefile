@@ -40,6 +40,7 @@ capacitance:
 
 bias_start:
 	$(SIM) bias_start --corner tt,ss_hot,ss_cold,ff_cold -j $(JOBS) --out $(RECORDS)/bias_start
+	$(SIM) bias_start --corner tt,ss_hot,ss_cold,ff_cold --at held=1 --at ramp=1u -j $(JOBS) --out $(RECORDS)/bias_held
 
 # the crossings of the specification's ranges beyond the locked corners
 CROSSINGS := build/crossings

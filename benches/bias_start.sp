@@ -1,11 +1,14 @@
 DILAS bias start-up on a slow supply
 .include blocks/dilas_core.spice
-.param ramp=100u
+.param ramp=100u held=0
 .param settle={ramp+5u}
 
 * supply ramped from 0 V, with the core on its own ammeter
-vin vin 0 pwl(0 0 {ramp} {vdd})
+* held=1 puts VIN at its final value from the start with the bias line pulled to 0 V in the
+* initial operating point, the zero-current state that only the start-up branch leaves
+vin vin 0 pwl(0 {held*vdd} {ramp} {vdd})
 vcore vin vin_core 0
+.ic v(xcore.nbias)=0
 
 * reference through 10 kohm
 vref vref_drive 0 1.2

@@ -30,6 +30,8 @@ CROSSING_ROWS = [
     ("monotonic", {}),
     ("full_code", {"corners": None, "reason": None}),
     ("bias_startup", {}),
+    ("bias_startup", {"name": "bias_startup_held", "at": {"ramp": "1u", "held": 1},
+                      "about": "Tail current 5 us after the start from the zero-current state, VIN already up"}),
     ("input_current", {"corners": None, "reason": None, "stretch": True,
                        "about": "VIN current with no load and the clock running, printed at the crossings "
                                 "although the specification sets it at typical only"}),
