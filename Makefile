@@ -1,14 +1,15 @@
 PDK_ROOT ?= /opt/pdk
 YOSYS ?= yosys
 PYTHON ?= python3
+PYTHON_EXE ?= python3
 
 HD := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
 CTRL := build/ctrl
 
-.PHONY: all ctrl test records clean
+.PHONY: all ctrl layout test records clean
 .DELETE_ON_ERROR:
 
-all: ctrl
+all: ctrl layout
 
 ctrl: $(CTRL)/dilas_ctrl.spice
 
@@ -19,6 +20,11 @@ $(CTRL)/dilas_ctrl.json: rtl/dilas_ctrl.sv scripts/synth_ctrl.tcl
 $(CTRL)/dilas_ctrl.spice: $(CTRL)/dilas_ctrl.json scripts/yosys_to_spice.py
 	$(PYTHON) scripts/yosys_to_spice.py $< $@ --top dilas_ctrl --power VIN --ground VSS \
 		--kit $(HD)/spice/sky130_fd_sc_hd.spice
+
+layout: build/layout/dilas_core.gds
+
+build/layout/dilas_core.gds: layout/dilas_core.py
+	$(PYTHON_EXE) layout/dilas_core.py $@
 
 test:
 	$(PYTHON) -m pytest -q tests
@@ -34,4 +40,4 @@ records: ctrl
 	$(SIM) force_exit --corner tt --out $(RECORDS)/force_exit
 
 clean:
-	rm -rf build/ctrl
+	rm -rf build/ctrl build/layout

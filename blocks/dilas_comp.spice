@@ -38,13 +38,4 @@ xm13 T G VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 nf=1 ad=0.12 as=0.12 pd=1.42
 xm14 OUT Y VIN VIN sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum length lvt
 xm15 OUT Y VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ minimum length
 
-* estimated wire loads
-* mirror gate lines across the common-centroid pmos quad, about 30 um
-cd1 D1 VSS 3f
-cd2 D2 VSS 3f
-* decision nodes from the quad to the latch and buffer, about 20 um
-ca A VSS 2f
-cb B VSS 2f
-* pair sources to the tail units, about 20 um
-ctail TAIL VSS 2f
 .ends dilas_comp

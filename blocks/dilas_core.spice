@@ -6,7 +6,4 @@
 xbias VIN VSS NBIAS dilas_bias
 xcomp VIN VSS VREF VOUT NBIAS UP dilas_comp
 
-* estimated wire loads
-* bias line from the reference across to the comparator tails, about 60 um of met1
-cnbias NBIAS VSS 6f
 .ends dilas_core

@@ -1,0 +1,425 @@
+#!/usr/bin/env python3
+"""Layout of dilas_core (dilas_comp and dilas_bias) on SKY130, drawn with klayout.db."""
+
+import math
+import sys
+from pathlib import Path
+
+import klayout.db as db
+
+LAYERS = {
+    "nwell": (64, 20),
+    "diff": (65, 20),
+    "tap": (65, 44),
+    "poly": (66, 20),
+    "poly_res": (66, 13),
+    "licon": (66, 44),
+    "li": (67, 20),
+    "mcon": (67, 44),
+    "met1": (68, 20),
+    "via": (68, 44),
+    "met2": (69, 20),
+    "met2_label": (69, 5),
+    "met2_pin": (69, 16),
+    "nsdm": (93, 44),
+    "psdm": (94, 20),
+    "npc": (95, 20),
+    "rpm": (86, 20),
+    "lvtn": (125, 44),
+}
+
+CONTACT = 0.17
+CONTACT_PITCH = 0.36
+VIA = 0.15
+WIRE = 0.32
+TRACK_PITCH = 0.50
+
+REGION = 0.32
+GATE_PAD = 0.27
+GATE_PAD_SPACE = 0.21
+ENDCAP = 0.13
+PAD_DROP = 0.25
+ISLAND_GAP = 0.60
+
+RING = 0.41
+RING_GAP = 0.50
+RING_TOP_GAP = 0.40
+RING_PAD_GAP = 0.30
+IMPLANT = 0.125
+
+# as the kit's res_high_po_0p35: 0.19 um by 2 um head contacts
+RES_WIDTH = 0.35
+RES_HEAD = 2.08
+RES_PITCH = 1.00
+RES_MARGIN = 1.20
+
+GROUP_SPACE = 1.20
+RAIL = 1.00
+EDGE = 1.00
+
+NFET = "nfet"
+PFET = "pfet"
+PFET_LVT = "pfet_lvt"
+
+PORTS = ["VIN", "VSS", "VREF", "VOUT", "UP"]
+
+# input pair widths in um, by gate net (xm1 on VREF, xm2 on VOUT)
+PAIR_WIDTH = {"VREF": 16.0, "VOUT": 16.0}
+PAIR_FINGERS = 8
+
+
+def snap(value):
+    return round(value / 0.005) * 0.005
+
+
+def island(width, length, pattern):
+    """Diffusion regions and gates alternating, as 'D G S G D'; a gate may carry its own length as NET@L."""
+    tokens = pattern.split()
+    gates = []
+    for token in tokens[1::2]:
+        net, _, own = token.partition("@")
+        gates.append((net, float(own) if own else length, width))
+    return {"regions": tokens[0::2], "gates": gates}
+
+
+def pair_row(order):
+    """One row of the input pair: a unit is two fingers around its drain, and a dummy sits at each end."""
+    drains = {"VREF": "D1", "VOUT": "D2"}
+    regions = ["TAIL", "TAIL"]
+    gates = [("TAIL", 1.0, PAIR_WIDTH[order[0]] / PAIR_FINGERS)]
+    for gate in order:
+        finger = PAIR_WIDTH[gate] / PAIR_FINGERS
+        gates += [(gate, 1.0, finger), (gate, 1.0, finger)]
+        regions += [drains[gate], "TAIL"]
+    gates.append(("TAIL", 1.0, PAIR_WIDTH[order[-1]] / PAIR_FINGERS))
+    regions.append("TAIL")
+    return {"regions": regions, "gates": gates}
+
+
+class Drawing:
+    def __init__(self, name):
+        self.layout = db.Layout()
+        self.layout.dbu = 0.001
+        self.cell = self.layout.create_cell(name)
+        self.index = {key: self.layout.layer(*number) for key, number in LAYERS.items()}
+
+    def box(self, layer, x1, y1, x2, y2):
+        left, right = sorted((snap(x1), snap(x2)))
+        bottom, top = sorted((snap(y1), snap(y2)))
+        self.cell.shapes(self.index[layer]).insert(db.DBox(left, bottom, right, top))
+
+    def square(self, layer, x, y, size):
+        x, y = snap(x), snap(y)
+        self.box(layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
+
+    def label(self, text, x, y):
+        self.cell.shapes(self.index["met2_label"]).insert(
+            db.DText(text, db.DTrans(db.DVector(snap(x), snap(y)))))
+
+
+def centres(bottom, top, pitch=CONTACT_PITCH, margin=0.06, size=CONTACT):
+    room = top - bottom - 2 * margin
+    count = max(1, int((room - size) / pitch + 1e-6) + 1)
+    middle = (bottom + top) / 2
+    return [snap(middle + (index - (count - 1) / 2) * pitch) for index in range(count)]
+
+
+def tap_ring(drawing, outer, kind):
+    """Tap ring on the outer box; returns its pin for the router."""
+    left, bottom, right, top = outer
+    inner = (left + RING, bottom + RING, right - RING, top - RING)
+    well = "psdm" if kind == NFET else "nsdm"
+    for x1, y1, x2, y2 in ((left, bottom, right, inner[1]), (left, inner[3], right, top),
+                           (left, inner[1], inner[0], inner[3]), (inner[2], inner[1], right, inner[3])):
+        drawing.box(well, x1 - IMPLANT, y1 - IMPLANT, x2 + IMPLANT, y2 + IMPLANT)
+        drawing.box("tap", x1, y1, x2, y2)
+    for y in (bottom + RING / 2, top - RING / 2):
+        drawing.box("li", left, y - 0.125, right, y + 0.125)
+        for x in centres(left, right, 0.40, 0.2):
+            drawing.square("licon", x, y, CONTACT)
+    for x in (left + RING / 2, right - RING / 2):
+        drawing.box("li", x - 0.125, bottom, x + 0.125, top)
+        for y in centres(inner[1], inner[3], 0.40, 0.12):
+            drawing.square("licon", x, y, CONTACT)
+    if kind != NFET:
+        drawing.box("nwell", left - 0.2, bottom - 0.2, right + 0.2, top + 0.2)
+    x, y = left + RING / 2, top - RING / 2
+    drawing.square("mcon", x, y, CONTACT)
+    return ("VSS" if kind == NFET else "VIN", x, y - CONTACT / 2 - 0.07)
+
+
+class Group:
+    """Islands of fingers on a common bottom edge, in one tap ring."""
+
+    def __init__(self, kind, islands):
+        self.kind = kind
+        self.islands = islands
+        self.region_pins = []
+        self.gate_pins = []
+
+    @staticmethod
+    def pad_width(length):
+        return max(length, GATE_PAD)
+
+    def region_widths(self, gates):
+        widths = [REGION]
+        for left, right in zip(gates, gates[1:]):
+            need = GATE_PAD_SPACE - (left[1] - self.pad_width(left[1])) / 2 \
+                - (right[1] - self.pad_width(right[1])) / 2
+            widths.append(math.ceil(max(REGION, need) / 0.01 - 1e-6) * 0.01)
+        widths.append(REGION)
+        return widths
+
+    def gate_nets(self):
+        return [gate[0] for item in self.islands for gate in item["gates"]]
+
+    def depth(self):
+        return PAD_DROP + CONTACT + 0.08 + RING_PAD_GAP + RING
+
+    def draw(self, drawing, x0, y0):
+        """Draws with the ring's outer lower left corner at (x0, y0) and returns the ring's outer box."""
+        d = drawing
+        diff_bottom = y0 + self.depth()
+        licon_top = diff_bottom - PAD_DROP
+        licon_bottom = licon_top - CONTACT
+        pad_y = (licon_bottom + licon_top) / 2
+        x = x0 + RING + RING_GAP
+        pads = []
+        diff_top = diff_bottom
+        for item in self.islands:
+            regions, gates = item["regions"], item["gates"]
+            widths = self.region_widths(gates)
+            for index, net in enumerate(regions):
+                neighbours = [gate[2] for gate in gates[max(0, index - 1):index + 1]]
+                height = max(neighbours)
+                right = x + widths[index]
+                centre = snap((x + right) / 2)
+                d.box("diff", x, diff_bottom, right, diff_bottom + height)
+                rows = centres(diff_bottom, diff_bottom + height)
+                for y in rows:
+                    d.square("licon", centre, y, CONTACT)
+                    d.square("mcon", centre, y, CONTACT)
+                middle = (rows[0] + rows[-1]) / 2
+                span = max(rows[-1] - rows[0] + CONTACT + 0.16, 0.37)
+                d.box("li", centre - CONTACT / 2, middle - span / 2, centre + CONTACT / 2, middle + span / 2)
+                self.region_pins.append((net, centre, rows[0] - CONTACT / 2 - 0.07))
+                x = right
+                if index < len(gates):
+                    net, length, width = gates[index]
+                    pad = self.pad_width(length)
+                    middle = snap(x + length / 2)
+                    d.box("diff", x, diff_bottom, x + length, diff_bottom + width)
+                    d.box("poly", x, licon_bottom - 0.08, x + length, diff_bottom + width + ENDCAP)
+                    d.box("poly", middle - pad / 2, licon_bottom - 0.08, middle + pad / 2, licon_top + 0.08)
+                    d.square("licon", middle, pad_y, CONTACT)
+                    d.box("li", middle - CONTACT / 2, licon_bottom - 0.1, middle + CONTACT / 2, licon_top + 0.1)
+                    d.square("mcon", middle, pad_y, CONTACT)
+                    pads.append(middle)
+                    self.gate_pins.append((net, middle, licon_top + 0.07))
+                    diff_top = max(diff_top, diff_bottom + width)
+                    x += length
+            x += ISLAND_GAP
+        x -= ISLAND_GAP
+
+        d.box("npc", pads[0] - CONTACT / 2 - 0.1, licon_bottom - 0.1, pads[-1] + CONTACT / 2 + 0.1, licon_top + 0.1)
+        outer = (x0, y0, x + RING_GAP + RING, diff_top + ENDCAP + RING_TOP_GAP + RING)
+        inner = (outer[0] + RING, outer[1] + RING, outer[2] - RING, outer[3] - RING)
+        body = "nsdm" if self.kind == NFET else "psdm"
+        d.box(body, inner[0] + IMPLANT, inner[1] + IMPLANT, inner[2] - IMPLANT, inner[3] - IMPLANT)
+        if self.kind == PFET_LVT:
+            d.box("lvtn", inner[0] + 0.25, inner[1] + 0.25, inner[2] - 0.25, inner[3] - 0.25)
+        self.region_pins.append(tap_ring(d, outer, self.kind))
+        return outer
+
+
+class ResistorArray:
+    """res_high_po strips side by side, joined head to head in local interconnect, in a p+ tap ring."""
+
+    def __init__(self, length, strips):
+        self.length = length
+        self.strips = strips
+        self.region_pins = []
+        self.gate_pins = []
+
+    def gate_nets(self):
+        return []
+
+    def draw(self, drawing, x0, y0):
+        d = drawing
+        left = x0 + RING + RES_MARGIN
+        right = left + self.length + 2 * RES_HEAD
+        bottom = y0 + RING + RES_MARGIN
+        count = len(self.strips)
+        top = bottom + (count - 1) * RES_PITCH + RES_WIDTH
+        outer = (x0, y0, right + RES_MARGIN + RING, top + RES_MARGIN + RING)
+
+        for index, nets in enumerate(self.strips):
+            y = bottom + index * RES_PITCH
+            d.box("poly", left, y, right, y + RES_WIDTH)
+            d.box("poly_res", left + RES_HEAD, y, right - RES_HEAD, y + RES_WIDTH)
+            for side, x1, x2 in ((0, left, left + RES_HEAD + 0.08), (1, right - RES_HEAD - 0.08, right)):
+                d.box("licon", x1 + 0.08, y + 0.08, x2 - 0.08, y + 0.27)
+                d.box("li", x1, y, x2, y + RES_WIDTH)
+                net = nets[side]
+                below = self.strips[index - 1][side] if index > 0 else None
+                above = self.strips[index + 1][side] if index + 1 < count else None
+
+                # heads on VSS go straight to the ring, the rest join the next strip or take a pin
+                if net == "VSS":
+                    if side == 0:
+                        d.box("li", x0 + RING / 2, y, x1 + 0.3, y + RES_WIDTH)
+                    else:
+                        d.box("li", x2 - 0.3, y, outer[2] - RING / 2, y + RES_WIDTH)
+                elif above == net:
+                    end = x1 if side == 0 else x2 - RES_WIDTH
+                    d.box("li", end, y, end + RES_WIDTH, y + RES_PITCH + RES_WIDTH)
+                elif below != net:
+                    # stubs of different strips sit at different places along the head, as they all rise
+                    centre = x1 + 0.26 + 0.5 * (index % 4)
+                    d.square("mcon", centre, y + RES_WIDTH / 2, CONTACT)
+                    self.region_pins.append((net, centre, y + RES_WIDTH / 2 - CONTACT / 2 - 0.07))
+
+        d.box("rpm", left - 0.2, bottom - 0.46, right + 0.2, top + 0.46)
+        d.box("psdm", left - 0.11, bottom - 0.11, right + 0.11, top + 0.11)
+        d.box("npc", left - 0.095, bottom - 0.095, right + 0.095, top + 0.095)
+        self.region_pins.append(tap_ring(d, outer, NFET))
+        return outer
+
+
+def tracks_for(nets):
+    """Distinct nets in order of first use."""
+    seen = []
+    for net in nets:
+        if net not in seen:
+            seen.append(net)
+    return seen
+
+
+def build(groups, name="dilas_core"):
+    """Stacks the groups, runs a met2 track for every net above (drains, sources) and below (gates)
+    each group, and joins the tracks of one net by a met1 trunk on the right."""
+    d = Drawing(name)
+    tracks = []
+    y = RAIL + GROUP_SPACE
+    outers = []
+    for group in groups:
+        gate_nets = tracks_for(group.gate_nets())
+        gate_y = {net: y + index * TRACK_PITCH for index, net in enumerate(reversed(gate_nets))}
+        y += len(gate_nets) * TRACK_PITCH + (GROUP_SPACE if gate_nets else 0)
+        outer = group.draw(d, 0.0, y)
+        outers.append(outer)
+        y = outer[3] + GROUP_SPACE
+        region_nets = tracks_for(net for net, _, _ in group.region_pins)
+        region_y = {net: y + index * TRACK_PITCH for index, net in enumerate(region_nets)}
+        y += len(region_nets) * TRACK_PITCH + GROUP_SPACE
+        for pins, rows, upward in ((group.region_pins, region_y, True), (group.gate_pins, gate_y, False)):
+            for net, x, start in pins:
+                track_y = rows[net]
+                end = track_y + (VIA / 2 + 0.1 if upward else -VIA / 2 - 0.1)
+                d.box("met1", x - WIRE / 2, start, x + WIRE / 2, end)
+                d.square("via", x, track_y, VIA)
+            for net, track_y in rows.items():
+                xs = [x for pin_net, x, _ in pins if pin_net == net]
+                tracks.append([net, track_y, min(xs), max(xs)])
+
+    # trunks for nets with more than one track, and for ports
+    counts = {}
+    for net, *_ in tracks:
+        counts[net] = counts.get(net, 0) + 1
+    trunk_nets = sorted(net for net in counts if counts[net] > 1 or net in PORTS)
+    right = max(outer[2] for outer in outers)
+    trunk_x = {net: right + GROUP_SPACE + index * TRACK_PITCH for index, net in enumerate(trunk_nets)}
+    edge = right + GROUP_SPACE + len(trunk_nets) * TRACK_PITCH + EDGE
+    top_rail = y
+    for track in tracks:
+        net, track_y, low, high = track
+        if net in trunk_x:
+            high = max(high, trunk_x[net])
+            d.square("via", trunk_x[net], track_y, VIA)
+        if net in PORTS[2:] and track_y == max(t[1] for t in tracks if t[0] == net):
+            high = edge - WIRE / 2
+            d.box("met2_pin", edge - 0.6, track_y - WIRE / 2, edge, track_y + WIRE / 2)
+            d.label(net, edge - 0.3, track_y)
+        d.box("met2", low - WIRE / 2 - 0.05, track_y - WIRE / 2, high + WIRE / 2, track_y + WIRE / 2)
+    for net, x in trunk_x.items():
+        ys = [t[1] for t in tracks if t[0] == net]
+        low, high = min(ys), max(ys)
+        if net == "VSS":
+            low = RAIL / 2
+        if net == "VIN":
+            high = top_rail + RAIL / 2
+        d.box("met1", x - WIRE / 2, low - VIA / 2 - 0.1, x + WIRE / 2, high + VIA / 2 + 0.1)
+
+    # rails, with their port pads on met2 at the right edge
+    for net, bottom in (("VSS", 0.0), ("VIN", top_rail)):
+        d.box("met1", -RAIL, bottom, edge, bottom + RAIL)
+        d.box("met2", edge - 1.2, bottom, edge, bottom + RAIL)
+        d.box("met2_pin", edge - 1.2, bottom, edge, bottom + RAIL)
+        for x in (edge - 0.9, edge - 0.5):
+            for y in (bottom + 0.3, bottom + 0.7):
+                d.square("via", x, y, VIA)
+        d.label(net, edge - 0.6, bottom + RAIL / 2)
+    return d
+
+
+def core_groups():
+    """dilas_core from the bottom rail (VSS) up to the top rail (VIN)."""
+    return [
+        # tail units, bias diode, start-up sense and the bias pair, all w=1 l=4 on NBIAS
+        Group(NFET, [
+            island(1.0, 4.0, "VSS NBIAS TAIL NBIAS VSS NBIAS TAIL NBIAS VSS"),
+            island(1.0, 4.0, "START NBIAS VSS NBIAS NBIAS"),
+            island(1.0, 4.0, "PBIAS NBIAS SOURCE NBIAS PBIAS NBIAS SOURCE NBIAS PBIAS"),
+        ]),
+
+        # input pair, ABBA over BAAB
+        Group(NFET, [pair_row(["VREF", "VOUT", "VOUT", "VREF"])]),
+        Group(NFET, [pair_row(["VOUT", "VREF", "VREF", "VOUT"])]),
+
+        # decision stage, level shift, buffer and output inverter
+        Group(NFET, [
+            island(0.42, 1.5, "A A SHIFT"),
+            island(0.47, 1.5, "B A SHIFT B A"),
+            island(0.42, 1.5, "SHIFT B B"),
+            island(0.42, 0.5, "G B T A Y"),
+            island(0.42, 4.0, "T G VSS VIN@5 SHIFT"),
+            island(0.50, 0.15, "UP Y VSS"),
+            island(0.42, 1.0, "PBIAS START VSS"),
+        ]),
+
+        # degeneration, a dummy strip at each end
+        ResistorArray(25.0, [("VSS", "VSS"), ("SOURCE", "R1"), ("R2", "R1"), ("R2", "R3"), ("VSS", "R3"),
+                             ("VSS", "VSS")]),
+
+        # buffer loads, output inverter and the bias mirror pair (xmp1 xmp2 xmp2 xmp1)
+        Group(PFET_LVT, [
+            island(1.0, 2.0, "G G VIN G Y"),
+            island(1.0, 0.35, "UP Y VIN"),
+            island(0.5, 4.0, "NBIAS PBIAS VIN PBIAS PBIAS PBIAS VIN PBIAS NBIAS"),
+        ]),
+
+        # diode loads and mirrors, xm3 xm3a xm4a xm4 xm4 xm4a xm3a xm3, dummies at the ends
+        Group(PFET_LVT, [
+            island(0.7, 3.5, "VIN VIN VIN"),
+            island(0.7, 3.5, "D1 D1 VIN D1 A"),
+            island(0.7, 3.5, "B D2 VIN D2 D2 D2 VIN D2 B"),
+            island(0.7, 3.5, "A D1 VIN D1 D1"),
+            island(0.7, 3.5, "VIN VIN VIN"),
+        ]),
+
+        # start-up pull-up stack, regular vt
+        Group(PFET, [island(0.42, 20.0, "VIN NBIAS PULL1 NBIAS PULL2 NBIAS START")]),
+    ]
+
+
+def main(argv):
+    if len(argv) != 2:
+        sys.exit("usage: dilas_core.py OUT.gds")
+    out = Path(argv[1])
+    out.parent.mkdir(parents=True, exist_ok=True)
+    drawing = build(core_groups())
+    drawing.layout.write(str(out))
+
+
+if __name__ == "__main__":
+    main(sys.argv)
