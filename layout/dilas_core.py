@@ -32,7 +32,7 @@ CONTACT = 0.17
 CONTACT_PITCH = 0.36
 VIA = 0.15
 WIRE = 0.32
-TRACK_PITCH = 0.50
+TRACK_PITCH = 0.80
 
 REGION = 0.32
 GATE_PAD = 0.27
@@ -62,6 +62,9 @@ PFET = "pfet"
 PFET_LVT = "pfet_lvt"
 
 PORTS = ["VIN", "VSS", "VREF", "VOUT", "UP"]
+
+# signal trunks alternate with bias and supply trunks, to keep the decision nodes apart
+FAST = ["A", "B", "Y", "G", "D1", "D2", "UP", "VREF", "VOUT", "TAIL"]
 
 # input pair widths in um, by gate net (xm1 on VREF, xm2 on VOUT)
 PAIR_WIDTH = {"VREF": 16.0, "VOUT": 16.0}
@@ -143,7 +146,7 @@ def tap_ring(drawing, outer, kind):
             drawing.square("licon", x, y, CONTACT)
     if kind != NFET:
         drawing.box("nwell", left - 0.2, bottom - 0.2, right + 0.2, top + 0.2)
-    x, y = left + RING / 2, top - RING / 2
+    x, y = right - RING / 2, top - RING / 2
     drawing.square("mcon", x, y, CONTACT)
     return ("VSS" if kind == NFET else "VIN", x, y - CONTACT / 2 - 0.07)
 
@@ -172,6 +175,11 @@ class Group:
 
     def gate_nets(self):
         return [gate[0] for item in self.islands for gate in item["gates"]]
+
+    def width(self):
+        fingers = sum(sum(self.region_widths(item["gates"])) + sum(gate[1] for gate in item["gates"])
+                      for item in self.islands)
+        return fingers + ISLAND_GAP * (len(self.islands) - 1) + 2 * (RING + RING_GAP)
 
     def depth(self):
         return PAD_DROP + CONTACT + 0.08 + RING_PAD_GAP + RING
@@ -244,6 +252,9 @@ class ResistorArray:
     def gate_nets(self):
         return []
 
+    def width(self):
+        return self.length + 2 * RES_HEAD + 2 * (RES_MARGIN + RING)
+
     def draw(self, drawing, x0, y0):
         d = drawing
         left = x0 + RING + RES_MARGIN
@@ -286,13 +297,18 @@ class ResistorArray:
         return outer
 
 
-def tracks_for(nets):
-    """Distinct nets in order of first use."""
+def alternate(nets):
+    """Distinct nets, signal nets alternating with bias and supply nets where there are enough."""
     seen = []
     for net in nets:
         if net not in seen:
             seen.append(net)
-    return seen
+    fast = [net for net in FAST if net in seen]
+    slow = [net for net in seen if net not in fast]
+    order = []
+    for index in range(max(len(fast), len(slow))):
+        order += fast[index:index + 1] + slow[index:index + 1]
+    return order
 
 
 def build(groups, name="dilas_core"):
@@ -302,14 +318,15 @@ def build(groups, name="dilas_core"):
     tracks = []
     y = RAIL + GROUP_SPACE
     outers = []
+    right = max(group.width() for group in groups)
     for group in groups:
-        gate_nets = tracks_for(group.gate_nets())
+        gate_nets = alternate(group.gate_nets())
         gate_y = {net: y + index * TRACK_PITCH for index, net in enumerate(reversed(gate_nets))}
         y += len(gate_nets) * TRACK_PITCH + (GROUP_SPACE if gate_nets else 0)
-        outer = group.draw(d, 0.0, y)
+        outer = group.draw(d, right - group.width(), y)
         outers.append(outer)
         y = outer[3] + GROUP_SPACE
-        region_nets = tracks_for(net for net, _, _ in group.region_pins)
+        region_nets = alternate(net for net, _, _ in group.region_pins)
         region_y = {net: y + index * TRACK_PITCH for index, net in enumerate(region_nets)}
         y += len(region_nets) * TRACK_PITCH + GROUP_SPACE
         for pins, rows, upward in ((group.region_pins, region_y, True), (group.gate_pins, gate_y, False)):
@@ -326,7 +343,7 @@ def build(groups, name="dilas_core"):
     counts = {}
     for net, *_ in tracks:
         counts[net] = counts.get(net, 0) + 1
-    trunk_nets = sorted(net for net in counts if counts[net] > 1 or net in PORTS)
+    trunk_nets = alternate(net for net in counts if counts[net] > 1 or net in PORTS)
     right = max(outer[2] for outer in outers)
     trunk_x = {net: right + GROUP_SPACE + index * TRACK_PITCH for index, net in enumerate(trunk_nets)}
     edge = right + GROUP_SPACE + len(trunk_nets) * TRACK_PITCH + EDGE
@@ -365,6 +382,10 @@ def build(groups, name="dilas_core"):
 def core_groups():
     """dilas_core from the bottom rail (VSS) up to the top rail (VIN)."""
     return [
+        # degeneration, a dummy strip at each end
+        ResistorArray(25.0, [("VSS", "VSS"), ("SOURCE", "R1"), ("R2", "R1"), ("R2", "R3"), ("VSS", "R3"),
+                             ("VSS", "VSS")]),
+
         # tail units, bias diode, start-up sense and the bias pair, all w=1 l=4 on NBIAS
         Group(NFET, [
             island(1.0, 4.0, "VSS NBIAS TAIL NBIAS VSS NBIAS TAIL NBIAS VSS"),
@@ -376,35 +397,34 @@ def core_groups():
         Group(NFET, [pair_row(["VREF", "VOUT", "VOUT", "VREF"])]),
         Group(NFET, [pair_row(["VOUT", "VREF", "VREF", "VOUT"])]),
 
-        # decision stage, level shift, buffer and output inverter
+        # diode loads and mirrors, xm3 xm4 xm3a xm4a xm4a xm3a xm4 xm3, dummies at the ends,
+        # with the mirror outputs in the middle to keep the decision nodes short
+        Group(PFET_LVT, [
+            island(0.7, 3.5, "VIN VIN VIN"),
+            island(0.7, 3.5, "D1 D1 VIN D2 D2"),
+            island(0.7, 3.5, "A D1 VIN D2 B D2 VIN D1 A"),
+            island(0.7, 3.5, "D2 D2 VIN D1 D1"),
+            island(0.7, 3.5, "VIN VIN VIN"),
+        ]),
+
+        # start-up switch, decision stage (xm5 xm7 xm6 xm8), level shift, buffer and output inverter,
+        # with the buffer nodes nearest the trunks
         Group(NFET, [
+            island(0.42, 1.0, "PBIAS START VSS"),
+            island(0.42, 4.0, "SHIFT VIN@5 VSS G T"),
             island(0.42, 1.5, "A A SHIFT"),
             island(0.47, 1.5, "B A SHIFT B A"),
             island(0.42, 1.5, "SHIFT B B"),
-            island(0.42, 0.5, "G B T A Y"),
-            island(0.42, 4.0, "T G VSS VIN@5 SHIFT"),
-            island(0.50, 0.15, "UP Y VSS"),
-            island(0.42, 1.0, "PBIAS START VSS"),
+            island(0.42, 0.5, "T B G"),
+            island(0.42, 0.5, "T A Y"),
+            island(0.50, 0.15, "VSS Y UP"),
         ]),
-
-        # degeneration, a dummy strip at each end
-        ResistorArray(25.0, [("VSS", "VSS"), ("SOURCE", "R1"), ("R2", "R1"), ("R2", "R3"), ("VSS", "R3"),
-                             ("VSS", "VSS")]),
 
         # buffer loads, output inverter and the bias mirror pair (xmp1 xmp2 xmp2 xmp1)
         Group(PFET_LVT, [
-            island(1.0, 2.0, "G G VIN G Y"),
-            island(1.0, 0.35, "UP Y VIN"),
             island(0.5, 4.0, "NBIAS PBIAS VIN PBIAS PBIAS PBIAS VIN PBIAS NBIAS"),
-        ]),
-
-        # diode loads and mirrors, xm3 xm3a xm4a xm4 xm4 xm4a xm3a xm3, dummies at the ends
-        Group(PFET_LVT, [
-            island(0.7, 3.5, "VIN VIN VIN"),
-            island(0.7, 3.5, "D1 D1 VIN D1 A"),
-            island(0.7, 3.5, "B D2 VIN D2 D2 D2 VIN D2 B"),
-            island(0.7, 3.5, "A D1 VIN D1 D1"),
-            island(0.7, 3.5, "VIN VIN VIN"),
+            island(1.0, 2.0, "G G VIN G Y"),
+            island(1.0, 0.35, "VIN Y UP"),
         ]),
 
         # start-up pull-up stack, regular vt
