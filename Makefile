@@ -6,7 +6,7 @@ PYTHON_EXE ?= python3
 HD := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
 CTRL := build/ctrl
 
-.PHONY: all ctrl layout test records clean
+.PHONY: all ctrl layout picture test records clean
 .DELETE_ON_ERROR:
 
 all: ctrl layout
@@ -25,6 +25,10 @@ layout: build/layout/dilas_core.gds
 
 build/layout/dilas_core.gds: layout/dilas_core.py
 	$(PYTHON_EXE) layout/dilas_core.py $@
+
+# layout picture for the documents, not part of all
+picture: layout
+	$(PYTHON_EXE) scripts/layout_png.py build/layout/dilas_core.gds doc/dilas_core.png
 
 test:
 	$(PYTHON) -m pytest -q tests

@@ -1,0 +1,101 @@
+Drawn core
+==========
+
+dilas_core, the comparator (dilas_comp) and its bias mirror (dilas_bias), is drawn by
+layout/dilas_core.py, a klayout.db script. ``make layout`` (part of ``make``) writes
+build/layout/dilas_core.gds, which is never committed. The script draws every transistor
+as fingers of diffusion, poly, contacts and local interconnect, every resistor as a
+res_high_po strip with its implant and head contacts, and its own straight met1 and met2
+wires. It uses no kit PCell and no router.
+
+.. image:: dilas_core.png
+
+The picture is made by ``make picture`` (scripts/layout_png.py) from the GDS of the same
+build. It shows diffusion, taps, poly, the resistor marker, local interconnect, met1 and
+met2.
+
+Floorplan
+---------
+
+Each device group sits in its own tap ring: p+ around NMOS and the resistors, n+ in the
+n-well around PMOS. The groups are stacked between the VSS rail (met1, bottom) and the VIN
+rail (met1, top) and are aligned on their right edge. Every drain and source region
+rises in met1 to a met2 track above its group, and every gate pad drops to a met2 track
+below it. Tracks of one net in several groups are joined by a vertical met1 trunk on the
+right. Signal trunks and tracks alternate with bias and supply ones, so the decision nodes
+(A, B) have no signal neighbour. The groups are ordered so that the nets which set the
+comparator delay run between adjacent groups.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Group, from the bottom
+     - Devices
+     - Arrangement
+   * - Resistors
+     - xr1 to xr4
+     - four res_high_po strips (0.35 um by 25 um) side by side, joined head to head, with a dummy strip tied to VSS at each end
+   * - NMOS bias
+     - xmt1 to xmt4, xmd, xmn1, xmn2a to xmn2d
+     - w=1 l=4 fingers on NBIAS, the four tail units sharing their VSS sources
+   * - Input pair, row 1
+     - xm1, xm2
+     - ABBA, each unit two 2 um fingers around its drain, a dummy at each end
+   * - Input pair, row 2
+     - xm1, xm2
+     - BAAB above row 1, so the two rows form a common centroid
+   * - PMOS loads
+     - xm3, xm4, xm3a, xm4a
+     - two 0.7 um fingers each, in the order xm3 xm4 xm3a xm4a xm4a xm3a xm4 xm3, a dummy at each end
+   * - NMOS decision and buffer
+     - xms, xm17, xm13, xm5 to xm8, xm9, xm10, xm15
+     - decision stage interdigitated as xm5 xm7 xm6 xm8 (diode, cross, cross, diode)
+   * - PMOS buffer and mirror
+     - xmp1, xmp2, xm11, xm12, xm14
+     - beta-multiplier mirror interdigitated as xmp1 xmp2 xmp2 xmp1 in 0.5 um fingers
+   * - PMOS start-up
+     - xmu1 to xmu3
+     - regular-VT l=20 stack in one diffusion
+
+Dummies have drain, source and gate on one net, so LVS drops them. Split devices sum to
+the width of their schematic device, which LVS compares after merging parallel fingers.
+The decision stage is interdigitated by device, not by finger, because xm5 and xm8
+(0.42 um) and xm6 and xm7 (0.47 um) have no common finger width.
+
+Ports
+-----
+
+Every port is a met2 label with a pin shape at the right edge of the cell, named as in
+blocks/dilas_core.spice.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Net
+   * - VIN
+     - supply, on the top rail
+   * - VSS
+     - ground, on the bottom rail
+   * - VREF
+     - gate of xm1 (comparator INP)
+   * - VOUT
+     - gate of xm2 (comparator INN)
+   * - UP
+     - comparator output
+
+Sign-off
+--------
+
+signoff/dilas_core.toml (kind analog) runs DRC in KLayout and in Magic, LVS in netgen
+against blocks/dilas_core.spice, a capacitance-only extraction and the offset row (30
+fixed-seed samples at tt) on the extracted netlist. signoff/dilas.toml carries the layout
+key of dilas_core, so every bench there simulates the core extracted in the same run. The
+schematic carries no estimated wire loads any more, since the extraction replaces them.
+
+The layout fault, core_tail_open in signoff/dilas_core.toml, is a slip in the layout
+script alone that leaves two tail fingers unconnected, and LVS must refuse it. The circuit
+fault comp_pair_width in signoff/dilas.toml types input device xm2 as 6 um in both the
+schematic and the layout script, and its build step redraws the layout, so the offset row
+rejects it on the extracted core. It is not repeated in signoff/dilas_core.toml, whose
+offset row judges the same extracted netlist.

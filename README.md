@@ -15,7 +15,7 @@ A continuous-time comparator compares VOUT with VREF. A controller clocked at 5 
 
 ## Results
 
-Every figure below comes from the schematic (blocks as hand-written transistors, the controller as the kit's standard-cell transistors), simulated in ngspice by `signoff sim signoff/dilas.toml BENCH --corner CORNER`. No layout exists yet. The figures at the other corners, and the rows still open, are in doc/results.rst and signoff/pending.
+Every figure below comes from the schematic (blocks as hand-written transistors, the controller as the kit's standard-cell transistors), simulated in ngspice by `signoff sim signoff/dilas.toml BENCH --corner CORNER`. They were taken before dilas_core was drawn. The drawn core and its extracted figures are described in doc/layout.rst. The figures at the other corners, and the rows still open, are in doc/results.rst and signoff/pending.
 
 First cut at the typical corner (tt: 1.8 V unless a supply is given, 27 C), of 2026-12-25. The run column names the bench given to `signoff sim signoff/dilas.toml BENCH --corner tt`.
 
@@ -41,10 +41,10 @@ Set up a fresh machine of this kind (Debian, with the SKY130 kit in `$PDK_ROOT`,
 
 ```
 apt-get install -y make patch && python3 -m pip install pytest
-make && make test && signoff run signoff/dilas.toml
+make && make test && signoff run signoff/dilas_core.toml && signoff run signoff/dilas.toml
 ```
 
-`make` synthesises the controller into build/ctrl/dilas_ctrl.spice, `make test` runs the unit tests of the project's scripts, and `signoff run` runs every bench at every corner. `bash .ci/run` does all of it as CI does.
+`make` synthesises the controller into build/ctrl/dilas_ctrl.spice and draws dilas_core into build/layout/dilas_core.gds, `make test` runs the unit tests of the project's scripts, and `signoff run` runs every check and every bench at every corner, for the drawn core and for the whole regulator. `bash .ci/run` does all of it as CI does.
 
 The project needs `signoff`, the sign-off tool installed on the machine, which judges the benches' figures against the specification's limits in signoff/dilas.limits.toml. Only a verdict of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every miss is on the list in signoff/pending.
 
@@ -71,5 +71,6 @@ The project needs `signoff`, the sign-off tool installed on the machine, which j
 | scripts/ | Yosys script and netlist writer for the controller, and the figures that benches derive in Python |
 | benches/ | ngspice decks, one for each row of the specification, and their shared test fixture |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
+| layout/dilas_core.py | the klayout.db script that draws dilas_core |
 | tests/ | unit tests, their cases, and the planted faults |
-| doc/ | results, records, design review and design failures |
+| doc/ | results, records, design review, design failures, and the drawn core with its picture |
