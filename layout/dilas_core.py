@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Layout of dilas_core (dilas_comp and dilas_bias) on SKY130, drawn with klayout.db."""
 
+import itertools
 import math
 import sys
 from pathlib import Path
@@ -154,9 +155,10 @@ def tap_ring(drawing, outer, kind):
 class Group:
     """Islands of fingers on a common bottom edge, in one tap ring."""
 
-    def __init__(self, kind, islands):
+    def __init__(self, kind, islands, flipped=False):
         self.kind = kind
         self.islands = islands
+        self.flipped = flipped
         self.region_pins = []
         self.gate_pins = []
 
@@ -187,6 +189,7 @@ class Group:
     def draw(self, drawing, x0, y0):
         """Draws with the ring's outer lower left corner at (x0, y0) and returns the ring's outer box."""
         d = drawing
+        self.region_pins, self.gate_pins = [], []
         diff_bottom = y0 + self.depth()
         licon_top = diff_bottom - PAD_DROP
         licon_bottom = licon_top - CONTACT
@@ -246,6 +249,7 @@ class ResistorArray:
     def __init__(self, length, strips):
         self.length = length
         self.strips = strips
+        self.flipped = False
         self.region_pins = []
         self.gate_pins = []
 
@@ -257,6 +261,7 @@ class ResistorArray:
 
     def draw(self, drawing, x0, y0):
         d = drawing
+        self.region_pins, self.gate_pins = [], []
         left = x0 + RING + RES_MARGIN
         right = left + self.length + 2 * RES_HEAD
         bottom = y0 + RING + RES_MARGIN
@@ -297,6 +302,33 @@ class ResistorArray:
         return outer
 
 
+class Mirror:
+    """Draws into a drawing upside down about the line y = axis / 2."""
+
+    def __init__(self, drawing, axis):
+        self.drawing = drawing
+        self.axis = axis
+
+    def box(self, layer, x1, y1, x2, y2):
+        self.drawing.box(layer, x1, self.axis - y1, x2, self.axis - y2)
+
+    def square(self, layer, x, y, size):
+        self.drawing.square(layer, x, self.axis - y, size)
+
+
+def place(group, drawing, x0, y0, height):
+    """Draws a group with its outer box from y0 to y0 + height and returns its pins
+    as (net, x, y, rising): a rising pin takes a track above the group."""
+    if group.flipped:
+        flip = snap(2 * y0 + height)
+        group.draw(Mirror(drawing, flip), x0, y0)
+        return [(net, x, flip - y, False) for net, x, y in group.region_pins] + \
+            [(net, x, flip - y, True) for net, x, y in group.gate_pins]
+    group.draw(drawing, x0, y0)
+    return [(net, x, y, True) for net, x, y in group.region_pins] + \
+        [(net, x, y, False) for net, x, y in group.gate_pins]
+
+
 def alternate(nets):
     """Distinct nets, signal nets alternating with bias and supply nets where there are enough."""
     seen = []
@@ -311,45 +343,90 @@ def alternate(nets):
     return order
 
 
+def clashes(lower, upper, rows):
+    """Pairs of stubs, one rising from the group below and one falling from the group above,
+    that would touch in met1."""
+    count = 0
+    for net, x, _, _ in lower:
+        top = rows[net, True] + VIA / 2 + 0.1
+        for other, x_other, _, _ in upper:
+            bottom = rows[other, False] - VIA / 2 - 0.1
+            if abs(x - x_other) < WIRE + 0.14 and bottom < top + 0.14:
+                count += 1
+    return count
+
+
+def channel(lower, upper, y):
+    """Tracks between two groups from y up: nets of the group below first, nets that both groups
+    use in the middle, then nets of the group above. A net that both use gets one track unless its
+    stubs would clash. Returns the track heights by (net, rising) and the top of the channel."""
+    below = alternate(pin[0] for pin in lower)
+    above = alternate(pin[0] for pin in upper)
+    both = [net for net in below if net in above]
+    for apart in range(len(both) + 1):
+        for separate in itertools.combinations(both, apart):
+            shared = [net for net in both if net not in separate]
+            for order in itertools.permutations(shared):
+                nets = [(net, True) for net in below if net not in shared] + [(net, None) for net in order] \
+                    + [(net, False) for net in above if net not in shared]
+                rows = {}
+                for index, (net, rising) in enumerate(nets):
+                    for side in ((True, False) if rising is None else (rising,)):
+                        rows[net, side] = y + index * TRACK_PITCH
+                if not clashes(lower, upper, rows):
+                    return rows, y + len(nets) * TRACK_PITCH
+    raise ValueError(f"stubs clash in the channel at y = {y:.2f}")
+
+
 def build(groups, name="dilas_core"):
-    """Stacks the groups, runs a met2 track for every net above (drains, sources) and below (gates)
-    each group, and joins the tracks of one net by a met1 trunk on the right."""
+    """Stacks the groups and runs a met2 channel of tracks between each pair of neighbours, which
+    serves the rising stubs of the group below and the falling stubs of the group above. Tracks of
+    one net in several channels are joined by a met1 trunk on the right."""
+    right = max(group.width() for group in groups)
+    lefts = [right - group.width() for group in groups]
+
+    # heights and pins of every group, drawn once at y = 0
+    heights = [group.draw(Drawing(name), 0.0, 0.0)[3] for group in groups]
+    relative = [place(group, Drawing(name), left, 0.0, height)
+                for group, left, height in zip(groups, lefts, heights)]
+
+    # channels and groups from the bottom rail up
     d = Drawing(name)
     tracks = []
-    y = RAIL + GROUP_SPACE
     outers = []
-    right = max(group.width() for group in groups)
-    for group in groups:
-        gate_nets = alternate(group.gate_nets())
-        gate_y = {net: y + index * TRACK_PITCH for index, net in enumerate(reversed(gate_nets))}
-        y += len(gate_nets) * TRACK_PITCH + (GROUP_SPACE if gate_nets else 0)
-        outer = group.draw(d, right - group.width(), y)
-        outers.append(outer)
-        y = outer[3] + GROUP_SPACE
-        region_nets = alternate(net for net, _, _ in group.region_pins)
-        region_y = {net: y + index * TRACK_PITCH for index, net in enumerate(region_nets)}
-        y += len(region_nets) * TRACK_PITCH + GROUP_SPACE
-        for pins, rows, upward in ((group.region_pins, region_y, True), (group.gate_pins, gate_y, False)):
-            for net, x, start in pins:
-                track_y = rows[net]
-                end = track_y + (VIA / 2 + 0.1 if upward else -VIA / 2 - 0.1)
-                d.box("met1", x - WIRE / 2, start, x + WIRE / 2, end)
-                d.square("via", x, track_y, VIA)
-            for net, track_y in rows.items():
-                xs = [x for pin_net, x, _ in pins if pin_net == net]
-                tracks.append([net, track_y, min(xs), max(xs)])
+    y = RAIL + GROUP_SPACE
+    lower = []
+    for index in range(len(groups) + 1):
+        last = index == len(groups)
+        falling = [] if last else [pin for pin in relative[index] if not pin[3]]
+        rows, top = channel(lower, falling, y)
+        y_group = top - TRACK_PITCH + GROUP_SPACE if rows else y
+        pins = lower
+        if not last:
+            placed = place(groups[index], d, lefts[index], y_group, heights[index])
+            outers.append((lefts[index], y_group, right, y_group + heights[index]))
+            pins = lower + [pin for pin in placed if not pin[3]]
+            lower = [pin for pin in placed if pin[3]]
+        for net, x, start, rising in pins:
+            track_y = rows[net, rising]
+            end = track_y + (VIA / 2 + 0.1 if rising else -VIA / 2 - 0.1)
+            d.box("met1", x - WIRE / 2, start, x + WIRE / 2, end)
+            d.square("via", x, track_y, VIA)
+        for track_y in sorted(set(rows.values())):
+            users = [pin for pin in pins if rows[pin[0], pin[3]] == track_y]
+            xs = [pin[1] for pin in users]
+            tracks.append([users[0][0], track_y, min(xs), max(xs)])
+        y = y_group + heights[index] + GROUP_SPACE if not last else y_group
 
     # trunks for nets with more than one track, and for ports
     counts = {}
     for net, *_ in tracks:
         counts[net] = counts.get(net, 0) + 1
     trunk_nets = alternate(net for net in counts if counts[net] > 1 or net in PORTS)
-    right = max(outer[2] for outer in outers)
     trunk_x = {net: right + GROUP_SPACE + index * TRACK_PITCH for index, net in enumerate(trunk_nets)}
     edge = right + GROUP_SPACE + len(trunk_nets) * TRACK_PITCH + EDGE
     top_rail = y
-    for track in tracks:
-        net, track_y, low, high = track
+    for net, track_y, low, high in tracks:
         if net in trunk_x:
             high = max(high, trunk_x[net])
             d.square("via", trunk_x[net], track_y, VIA)
@@ -369,12 +446,12 @@ def build(groups, name="dilas_core"):
 
     # rails, with their port pads on met2 at the right edge
     for net, bottom in (("VSS", 0.0), ("VIN", top_rail)):
-        d.box("met1", -RAIL, bottom, edge, bottom + RAIL)
+        d.box("met1", min(lefts) - RAIL, bottom, edge, bottom + RAIL)
         d.box("met2", edge - 1.2, bottom, edge, bottom + RAIL)
         d.box("met2_pin", edge - 1.2, bottom, edge, bottom + RAIL)
         for x in (edge - 0.9, edge - 0.5):
-            for y in (bottom + 0.3, bottom + 0.7):
-                d.square("via", x, y, VIA)
+            for y_via in (bottom + 0.3, bottom + 0.7):
+                d.square("via", x, y_via, VIA)
         d.label(net, edge - 0.6, bottom + RAIL / 2)
     return d
 
@@ -418,7 +495,7 @@ def core_groups():
             island(0.42, 0.5, "T B G"),
             island(0.42, 0.5, "T A Y"),
             island(0.50, 0.15, "VSS Y UP"),
-        ]),
+        ], flipped=True),
 
         # buffer loads, output inverter and the bias mirror pair (xmp1 xmp2 xmp2 xmp1)
         Group(PFET_LVT, [
