@@ -19,12 +19,19 @@ Floorplan
 
 Each device group sits in its own tap ring: p+ around NMOS and the resistors, n+ in the
 n-well around PMOS. The groups are stacked between the VSS rail (met1, bottom) and the VIN
-rail (met1, top) and are aligned on their right edge. Every drain and source region
-rises in met1 to a met2 track above its group, and every gate pad drops to a met2 track
-below it. Tracks of one net in several groups are joined by a vertical met1 trunk on the
-right. Signal trunks and tracks alternate with bias and supply ones, so the decision nodes
-(A, B) have no signal neighbour. The groups are ordered so that the nets which set the
-comparator delay run between adjacent groups.
+rail (met1, top) and are aligned on their right edge. Between two neighbouring groups runs
+a channel of horizontal met2 tracks. The drain and source regions of a group reach the
+channel on one side of it in met1 stubs, and its gate pads reach the channel on the other
+side. A net that both neighbours use gets one track in their channel, unless the stubs of
+the two groups would touch, and tracks of one net in several channels are joined by a
+vertical met1 trunk on the right. Signal trunks and tracks alternate with bias and supply
+ones, so the decision nodes (A, B) have no signal neighbour.
+
+The groups are ordered so that the nets which set the comparator delay run between
+adjacent groups. The decision row is drawn upside down, with its gate pads on top, so that
+its drains share one channel with the drains of the PMOS loads. The decision nodes still
+carry about 14 fF of wiring each, against the 2 fF that the schematic once estimated, and
+they set the comparator delay.
 
 .. list-table::
    :header-rows: 1
@@ -83,6 +90,51 @@ blocks/dilas_core.spice.
      - gate of xm2 (comparator INN)
    * - UP
      - comparator output
+
+Figures
+-------
+
+The figures below come from the extracted layout of this script, in the run
+``signoff run signoff/dilas_core.toml`` (offset, DRC, LVS, area and wiring) and in
+``signoff sim signoff/dilas_core.toml comp_offset --corner CORNER --samples 0`` (delay,
+hysteresis and buffer current), with the schematic of blocks/dilas_core.spice, which has no
+wire loads, for comparison (the same command with ``--schematic``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Extracted
+     - Schematic
+   * - DRC errors, KLayout and Magic
+     - 0
+     -
+   * - LVS
+     - 38 devices and 5 ports match
+     -
+   * - Cell area
+     - 7090.5 um2
+     -
+   * - Wiring capacitance
+     - 311.1 fF
+     -
+   * - Offset, mean +- 3 sigma of 30 samples, tt
+     - -15.67 to +14.74 mV
+     -
+   * - Delay, slower edge, tt / ss_hot / ss_cold / ff_cold
+     - 140.0 / 157.7 / 156.5 / 127.4 ns
+     - 75.9 / 85.0 / 81.5 / 69.0 ns
+   * - Hysteresis, tt
+     - 4.80 mV
+     - 4.26 mV
+   * - Buffer current, tt
+     - 1.72 uA
+     - 1.72 uA
+
+Two versions of this script with the same devices and different wiring read -11.51 to
++13.49 mV and -15.67 to +14.74 mV in the same run. Their offset without mismatch is under
+0.01 mV, so the difference lies in the mismatch draws, which follow the fingers of the
+extracted netlist in their order. With 30 samples the sigma estimate has about 13 % error.
 
 Sign-off
 --------
