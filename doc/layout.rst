@@ -28,10 +28,11 @@ vertical met1 trunk on the right. Signal trunks and tracks alternate with bias a
 ones, so the decision nodes (A, B) have no signal neighbour.
 
 The groups are ordered so that the nets which set the comparator delay run between
-adjacent groups. The decision row is drawn upside down, with its gate pads on top, so that
-its drains share one channel with the drains of the PMOS loads. The decision nodes still
-carry about 14 fF of wiring each, against the 2 fF that the schematic once estimated, and
-they set the comparator delay.
+adjacent groups. The decision row is drawn upside down, and the gates on the decision nodes
+(A, B) are contacted on the drain side of the diffusion, so that every pin of A and of B
+lies in the one channel that the decision row shares with the PMOS loads, and neither net
+needs a trunk. The decision nodes still carry 7 to 9 fF of wiring each, against the 2 fF
+that the schematic once estimated, and they set most of the comparator delay.
 
 .. list-table::
    :header-rows: 1

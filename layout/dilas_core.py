@@ -77,12 +77,14 @@ def snap(value):
 
 
 def island(width, length, pattern):
-    """Diffusion regions and gates alternating, as 'D G S G D'; a gate may carry its own length as NET@L."""
+    """Diffusion regions and gates alternating, as 'D G S G D'. A gate may carry its own length
+    as NET@L, and NET^ contacts it above the diffusion, on the side of the drain and source stubs."""
     tokens = pattern.split()
     gates = []
     for token in tokens[1::2]:
-        net, _, own = token.partition("@")
-        gates.append((net, float(own) if own else length, width))
+        top = token.endswith("^")
+        net, _, own = token.rstrip("^").partition("@")
+        gates.append((net, float(own) if own else length, width, top))
     return {"regions": tokens[0::2], "gates": gates}
 
 
@@ -90,12 +92,12 @@ def pair_row(order):
     """One row of the input pair: a unit is two fingers around its drain, and a dummy sits at each end."""
     drains = {"VREF": "D1", "VOUT": "D2"}
     regions = ["TAIL", "TAIL"]
-    gates = [("TAIL", 1.0, PAIR_WIDTH[order[0]] / PAIR_FINGERS)]
+    gates = [("TAIL", 1.0, PAIR_WIDTH[order[0]] / PAIR_FINGERS, False)]
     for gate in order:
         finger = PAIR_WIDTH[gate] / PAIR_FINGERS
-        gates += [(gate, 1.0, finger), (gate, 1.0, finger)]
+        gates += [(gate, 1.0, finger, False), (gate, 1.0, finger, False)]
         regions += [drains[gate], "TAIL"]
-    gates.append(("TAIL", 1.0, PAIR_WIDTH[order[-1]] / PAIR_FINGERS))
+    gates.append(("TAIL", 1.0, PAIR_WIDTH[order[-1]] / PAIR_FINGERS, False))
     regions.append("TAIL")
     return {"regions": regions, "gates": gates}
 
@@ -167,13 +169,17 @@ class Group:
         return max(length, GATE_PAD)
 
     def region_widths(self, gates):
-        widths = [REGION]
+        # a gate contacted above needs its stub clear of the stubs of the regions beside it
+        def beside(gate):
+            return 2 * (WIRE + 0.14) - gate[1] if gate[3] else 0.0
+
+        widths = [max(REGION, beside(gates[0]))]
         for left, right in zip(gates, gates[1:]):
             need = GATE_PAD_SPACE - (left[1] - self.pad_width(left[1])) / 2 \
                 - (right[1] - self.pad_width(right[1])) / 2
-            widths.append(math.ceil(max(REGION, need) / 0.01 - 1e-6) * 0.01)
-        widths.append(REGION)
-        return widths
+            widths.append(max(REGION, need, beside(left), beside(right)))
+        widths.append(max(REGION, beside(gates[-1])))
+        return [math.ceil(width / 0.01 - 1e-6) * 0.01 for width in widths]
 
     def gate_nets(self):
         return [gate[0] for item in self.islands for gate in item["gates"]]
@@ -194,9 +200,13 @@ class Group:
         licon_top = diff_bottom - PAD_DROP
         licon_bottom = licon_top - CONTACT
         pad_y = (licon_bottom + licon_top) / 2
+        diff_top = diff_bottom + max(gate[2] for item in self.islands for gate in item["gates"])
+        upper_bottom = diff_top + PAD_DROP
+        upper_top = upper_bottom + CONTACT
+        upper_y = (upper_bottom + upper_top) / 2
         x = x0 + RING + RING_GAP
         pads = []
-        diff_top = diff_bottom
+        upper_pads = []
         for item in self.islands:
             regions, gates = item["regions"], item["gates"]
             widths = self.region_widths(gates)
@@ -216,24 +226,38 @@ class Group:
                 self.region_pins.append((net, centre, rows[0] - CONTACT / 2 - 0.07))
                 x = right
                 if index < len(gates):
-                    net, length, width = gates[index]
+                    net, length, width, top = gates[index]
                     pad = self.pad_width(length)
                     middle = snap(x + length / 2)
                     d.box("diff", x, diff_bottom, x + length, diff_bottom + width)
-                    d.box("poly", x, licon_bottom - 0.08, x + length, diff_bottom + width + ENDCAP)
-                    d.box("poly", middle - pad / 2, licon_bottom - 0.08, middle + pad / 2, licon_top + 0.08)
-                    d.square("licon", middle, pad_y, CONTACT)
-                    d.box("li", middle - CONTACT / 2, licon_bottom - 0.1, middle + CONTACT / 2, licon_top + 0.1)
-                    d.square("mcon", middle, pad_y, CONTACT)
-                    pads.append(middle)
-                    self.gate_pins.append((net, middle, licon_top + 0.07))
-                    diff_top = max(diff_top, diff_bottom + width)
+                    if top:
+                        d.box("poly", x, diff_bottom - ENDCAP, x + length, upper_top + 0.08)
+                        d.box("poly", middle - pad / 2, upper_bottom - 0.08, middle + pad / 2, upper_top + 0.08)
+                        d.square("licon", middle, upper_y, CONTACT)
+                        d.box("li", middle - CONTACT / 2, upper_bottom - 0.1, middle + CONTACT / 2, upper_top + 0.1)
+                        d.square("mcon", middle, upper_y, CONTACT)
+                        upper_pads.append(middle)
+                        self.region_pins.append((net, middle, upper_bottom - 0.07))
+                    else:
+                        d.box("poly", x, licon_bottom - 0.08, x + length, diff_bottom + width + ENDCAP)
+                        d.box("poly", middle - pad / 2, licon_bottom - 0.08, middle + pad / 2, licon_top + 0.08)
+                        d.square("licon", middle, pad_y, CONTACT)
+                        d.box("li", middle - CONTACT / 2, licon_bottom - 0.1, middle + CONTACT / 2, licon_top + 0.1)
+                        d.square("mcon", middle, pad_y, CONTACT)
+                        pads.append(middle)
+                        self.gate_pins.append((net, middle, licon_top + 0.07))
                     x += length
             x += ISLAND_GAP
         x -= ISLAND_GAP
 
-        d.box("npc", pads[0] - CONTACT / 2 - 0.1, licon_bottom - 0.1, pads[-1] + CONTACT / 2 + 0.1, licon_top + 0.1)
-        outer = (x0, y0, x + RING_GAP + RING, diff_top + ENDCAP + RING_TOP_GAP + RING)
+        if pads:
+            d.box("npc", pads[0] - CONTACT / 2 - 0.1, licon_bottom - 0.1, pads[-1] + CONTACT / 2 + 0.1, licon_top + 0.1)
+        ceiling = diff_top + ENDCAP + RING_TOP_GAP
+        if upper_pads:
+            d.box("npc", upper_pads[0] - CONTACT / 2 - 0.1, upper_bottom - 0.1,
+                  upper_pads[-1] + CONTACT / 2 + 0.1, upper_top + 0.1)
+            ceiling = upper_top + 0.08 + RING_PAD_GAP
+        outer = (x0, y0, x + RING_GAP + RING, ceiling + RING)
         inner = (outer[0] + RING, outer[1] + RING, outer[2] - RING, outer[3] - RING)
         body = "nsdm" if self.kind == NFET else "psdm"
         d.box(body, inner[0] + IMPLANT, inner[1] + IMPLANT, inner[2] - IMPLANT, inner[3] - IMPLANT)
@@ -350,6 +374,8 @@ def clashes(lower, upper, rows):
     for net, x, _, _ in lower:
         top = rows[net, True] + VIA / 2 + 0.1
         for other, x_other, _, _ in upper:
+            if other == net:
+                continue
             bottom = rows[other, False] - VIA / 2 - 0.1
             if abs(x - x_other) < WIRE + 0.14 and bottom < top + 0.14:
                 count += 1
@@ -357,24 +383,48 @@ def clashes(lower, upper, rows):
 
 
 def channel(lower, upper, y):
-    """Tracks between two groups from y up: nets of the group below first, nets that both groups
-    use in the middle, then nets of the group above. A net that both use gets one track unless its
-    stubs would clash. Returns the track heights by (net, rising) and the top of the channel."""
+    """Tracks between two groups from y up: nets of the group below alone, then nets that both
+    groups use, which get one track unless their stubs would clash, then nets of the group above
+    alone. Nets of the group above are then moved below the shared ones, one at a time, wherever
+    that shortens the stubs without a clash. Returns the track heights by (net, rising) and the
+    top of the channel."""
     below = alternate(pin[0] for pin in lower)
     above = alternate(pin[0] for pin in upper)
     both = [net for net in below if net in above]
+
+    def rows_of(nets):
+        rows = {}
+        for index, (net, rising) in enumerate(nets):
+            for side in ((True, False) if rising is None else (rising,)):
+                rows[net, side] = y + index * TRACK_PITCH
+        return rows
+
+    def cost(nets):
+        rows = rows_of(nets)
+        top = y + (len(nets) - 1) * TRACK_PITCH
+        weight = {pin[0]: 5.0 if pin[0] in FAST else 1.0 for pin in lower + upper}
+        return sum(weight[pin[0]] * (rows[pin[0], True] - y) for pin in lower) + \
+            sum(weight[pin[0]] * (top - rows[pin[0], False]) for pin in upper)
+
     for apart in range(len(both) + 1):
         for separate in itertools.combinations(both, apart):
             shared = [net for net in both if net not in separate]
             for order in itertools.permutations(shared):
-                nets = [(net, True) for net in below if net not in shared] + [(net, None) for net in order] \
-                    + [(net, False) for net in above if net not in shared]
-                rows = {}
-                for index, (net, rising) in enumerate(nets):
-                    for side in ((True, False) if rising is None else (rising,)):
-                        rows[net, side] = y + index * TRACK_PITCH
-                if not clashes(lower, upper, rows):
-                    return rows, y + len(nets) * TRACK_PITCH
+                low = [(net, True) for net in below if net not in shared]
+                middle = [(net, None) for net in order]
+                high = [(net, False) for net in above if net not in shared]
+                if clashes(lower, upper, rows_of(low + middle + high)):
+                    continue
+                moved = []
+                for net in list(high):
+                    trial_moved = moved + [net]
+                    trial_high = [item for item in high if item != net]
+                    trial = low + trial_moved + middle + trial_high
+                    if not clashes(lower, upper, rows_of(trial)) and \
+                            cost(trial) < cost(low + moved + middle + high) - 1e-9:
+                        moved, high = trial_moved, trial_high
+                nets = low + moved + middle + high
+                return rows_of(nets), y + len(nets) * TRACK_PITCH
     raise ValueError(f"stubs clash in the channel at y = {y:.2f}")
 
 
@@ -407,11 +457,20 @@ def build(groups, name="dilas_core"):
             outers.append((lefts[index], y_group, right, y_group + heights[index]))
             pins = lower + [pin for pin in placed if not pin[3]]
             lower = [pin for pin in placed if pin[3]]
+        vias = []
         for net, x, start, rising in pins:
             track_y = rows[net, rising]
             end = track_y + (VIA / 2 + 0.1 if rising else -VIA / 2 - 0.1)
             d.box("met1", x - WIRE / 2, start, x + WIRE / 2, end)
+
+            # stubs of one net from both sides that nearly meet share one via
+            near = [other for other, other_y in vias if other_y == track_y and abs(other - x) < WIRE + 0.14]
+            if near:
+                d.box("met1", min(x, near[0]) - WIRE / 2, track_y - VIA / 2 - 0.1,
+                      max(x, near[0]) + WIRE / 2, track_y + VIA / 2 + 0.1)
+                continue
             d.square("via", x, track_y, VIA)
+            vias.append((x, track_y))
         for track_y in sorted(set(rows.values())):
             users = [pin for pin in pins if rows[pin[0], pin[3]] == track_y]
             xs = [pin[1] for pin in users]
@@ -484,17 +543,18 @@ def core_groups():
             island(0.7, 3.5, "VIN VIN VIN"),
         ]),
 
-        # start-up switch, decision stage (xm5 xm7 xm6 xm8), level shift, buffer and output inverter,
-        # with the buffer nodes nearest the trunks
+        # decision stage (xm5 xm7 xm6 xm8) and buffer inputs under the mirror outputs of the loads,
+        # then output inverter, level shift and start-up switch; drawn upside down so that its drains
+        # and the gates on A and B face the loads
         Group(NFET, [
-            island(0.42, 1.0, "PBIAS START VSS"),
-            island(0.42, 4.0, "SHIFT VIN@5 VSS G T"),
-            island(0.42, 1.5, "A A SHIFT"),
-            island(0.47, 1.5, "B A SHIFT B A"),
-            island(0.42, 1.5, "SHIFT B B"),
-            island(0.42, 0.5, "T B G"),
-            island(0.42, 0.5, "T A Y"),
+            island(0.42, 1.5, "A A^ SHIFT"),
+            island(0.47, 1.5, "B A^ SHIFT B^ A"),
+            island(0.42, 1.5, "SHIFT B^ B"),
+            island(0.42, 0.5, "T B^ G"),
+            island(0.42, 0.5, "T A^ Y"),
             island(0.50, 0.15, "VSS Y UP"),
+            island(0.42, 4.0, "SHIFT VIN@5 VSS G T"),
+            island(0.42, 1.0, "PBIAS START VSS"),
         ], flipped=True),
 
         # buffer loads, output inverter and the bias mirror pair (xmp1 xmp2 xmp2 xmp1)
