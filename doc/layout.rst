@@ -114,27 +114,27 @@ wire loads, for comparison (the same command with ``--schematic``).
      - 38 devices and 5 ports match
      -
    * - Cell area
-     - 7090.5 um2
+     - 6720.0 um2
      -
    * - Wiring capacitance
-     - 311.1 fF
+     - 294.9 fF
      -
    * - Offset, mean +- 3 sigma of 30 samples, tt
-     - -15.67 to +14.74 mV
+     - -13.10 to +11.94 mV
      -
    * - Delay, slower edge, tt / ss_hot / ss_cold / ff_cold
-     - 140.0 / 157.7 / 156.5 / 127.4 ns
+     - 124.5 / 140.5 / 140.1 / 114.9 ns
      - 75.9 / 85.0 / 81.5 / 69.0 ns
    * - Hysteresis, tt
-     - 4.80 mV
+     - 4.78 mV
      - 4.26 mV
    * - Buffer current, tt
      - 1.72 uA
      - 1.72 uA
 
-Two versions of this script with the same devices and different wiring read -11.51 to
+Earlier versions of this script with the same devices and other wiring read -11.51 to
 +13.49 mV and -15.67 to +14.74 mV in the same run. Their offset without mismatch is under
-0.01 mV, so the difference lies in the mismatch draws, which follow the fingers of the
+0.01 mV, so the differences lie in the mismatch draws, which follow the fingers of the
 extracted netlist in their order. With 30 samples the sigma estimate has about 13 % error.
 
 Sign-off
