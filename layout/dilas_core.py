@@ -29,12 +29,14 @@ LAYERS = {
     "lvtn": (125, 44),
 }
 
+# contacts and wires
 CONTACT = 0.17
 CONTACT_PITCH = 0.36
 VIA = 0.15
 WIRE = 0.32
 TRACK_PITCH = 0.80
 
+# fingers
 REGION = 0.32
 GATE_PAD = 0.27
 GATE_PAD_SPACE = 0.21
@@ -42,6 +44,7 @@ ENDCAP = 0.13
 PAD_DROP = 0.25
 ISLAND_GAP = 0.60
 
+# tap rings
 RING = 0.41
 RING_GAP = 0.50
 RING_TOP_GAP = 0.40
@@ -54,6 +57,7 @@ RES_HEAD = 2.08
 RES_PITCH = 1.00
 RES_MARGIN = 1.20
 
+# floorplan
 GROUP_SPACE = 1.20
 RAIL = 1.00
 EDGE = 1.00
