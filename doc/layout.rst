@@ -6,13 +6,13 @@ layout/dilas_core.py, a klayout.db script. ``make layout`` (part of ``make``) wr
 build/layout/dilas_core.gds, which is never committed. The script draws every transistor
 as fingers of diffusion, poly, contacts and local interconnect, every resistor as a
 res_high_po strip with its implant and head contacts, and its own straight met1 and met2
-wires. It uses no kit PCell and no router.
+wires, placed by the script itself. It uses no kit PCell and no general router.
 
 .. image:: dilas_core.png
 
 The picture is made by ``make picture`` (scripts/layout_png.py) from the GDS of the same
-build. It shows diffusion, taps, poly, the resistor marker, local interconnect, met1 and
-met2.
+build. It shows the n-well, diffusion, taps, poly, the resistor markers, local interconnect,
+met1 and met2.
 
 Floorplan
 ---------
@@ -20,18 +20,18 @@ Floorplan
 Each device group sits in its own tap ring: p+ around NMOS and the resistors, n+ in the
 n-well around PMOS. The groups are stacked between the VSS rail (met1, bottom) and the VIN
 rail (met1, top) and are aligned on their right edge. Between two neighbouring groups runs
-a channel of horizontal met2 tracks. The drain and source regions of a group reach the
-channel on one side of it in met1 stubs, and its gate pads reach the channel on the other
-side. A net that both neighbours use gets one track in their channel, unless the stubs of
-the two groups would touch, and tracks of one net in several channels are joined by a
-vertical met1 trunk on the right. Signal trunks and tracks alternate with bias and supply
-ones, so the decision nodes (A, B) have no signal neighbour.
+a channel of horizontal met2 tracks. Each group reaches the channel on one side of it with
+met1 stubs from its drain and source regions, and the channel on its other side with stubs
+from its gate pads. A net that both neighbours use gets one track in their channel, unless
+the stubs of the two groups would touch, and tracks of one net in several channels are
+joined by a vertical met1 trunk on the right. In the channels and among the trunks, signal
+nets alternate with bias and supply nets where there are enough of them.
 
 The groups are ordered so that the nets which set the comparator delay run between
 adjacent groups. The decision row is drawn upside down, and the gates on the decision nodes
 (A, B) are contacted on the drain side of the diffusion, so that every pin of A and of B
 lies in the one channel that the decision row shares with the PMOS loads, and neither net
-needs a trunk. The decision nodes still carry 7 to 9 fF of wiring each, against the 2 fF
+needs a trunk. The decision nodes still carry about 7 to 9 fF of wiring each, against the 2 fF
 that the schematic once estimated, and they set most of the comparator delay.
 
 .. list-table::
@@ -133,7 +133,7 @@ wire loads, for comparison (the same command with ``--schematic``).
      - 1.72 uA
 
 Earlier versions of this script with the same devices and other wiring read -11.51 to
-+13.49 mV and -15.67 to +14.74 mV in the same run. Their offset without mismatch is under
++13.49 mV and -15.67 to +14.74 mV in the same command. Their offset without mismatch is under
 0.01 mV, so the differences lie in the mismatch draws, which follow the fingers of the
 extracted netlist in their order. With 30 samples the sigma estimate has about 13 % error.
 
