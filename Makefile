@@ -1,14 +1,15 @@
 PDK_ROOT ?= /opt/pdk
 YOSYS ?= yosys
 PYTHON ?= python3
+PYTHON_EXE ?= python3
 
 HD := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
 CTRL := build/ctrl
 
-.PHONY: all ctrl test records capacitance bias_start crossings mismatch clean
+.PHONY: all ctrl layout picture test records capacitance bias_start crossings mismatch clean
 .DELETE_ON_ERROR:
 
-all: ctrl
+all: ctrl layout
 
 ctrl: $(CTRL)/dilas_ctrl.spice
 
@@ -20,6 +21,15 @@ $(CTRL)/dilas_ctrl.spice: $(CTRL)/dilas_ctrl.json scripts/yosys_to_spice.py
 	$(PYTHON) scripts/yosys_to_spice.py $< $@ --top dilas_ctrl --power VIN --ground VSS \
 		--kit $(HD)/spice/sky130_fd_sc_hd.spice
 
+layout: build/layout/dilas_core.gds
+
+build/layout/dilas_core.gds: layout/dilas_core.py
+	$(PYTHON_EXE) layout/dilas_core.py $@
+
+# layout picture for the documents, not part of all
+picture: layout
+	$(PYTHON_EXE) scripts/layout_png.py build/layout/dilas_core.gds doc/dilas_core.png
+
 test:
 	$(PYTHON) -m pytest -q tests
 
@@ -27,7 +37,7 @@ test:
 SIM := signoff sim signoff/dilas.toml
 RECORDS := build/records
 
-records: ctrl
+records: all
 	$(SIM) loop --corner tt --at iload=10u --at vdd=1.98 --at t_from=22u --at t_to=32u --out $(RECORDS)/loop_double
 	$(SIM) startup --corner tt --at iload=10u --at vdd=1.98 --out $(RECORDS)/startup_10u
 	$(SIM) comp_offset --corner ss_cold --samples 0 --out $(RECORDS)/comp_offset_ss_cold
@@ -35,17 +45,17 @@ records: ctrl
 
 JOBS ?= 2
 
-capacitance:
+capacitance: all
 	$(SIM) cap_value --corner tt,ss_hot,ff_cold -j $(JOBS) --out $(RECORDS)/capacitance
 
-bias_start:
+bias_start: all
 	$(SIM) bias_start --corner tt,ss_hot,ss_cold,ff_cold -j $(JOBS) --out $(RECORDS)/bias_start
 	$(SIM) bias_start --corner tt,ss_hot,ss_cold,ff_cold --at held=1 --at ramp=1u -j $(JOBS) --out $(RECORDS)/bias_held
 
 # the crossings of the specification's ranges beyond the locked corners
 CROSSINGS := build/crossings
 
-crossings: ctrl
+crossings: all
 	$(PYTHON) scripts/record_configs.py crossings $(CROSSINGS)/crossings.toml
 	signoff validate $(CROSSINGS)/crossings.toml
 	signoff sim $(CROSSINGS)/crossings.toml comp_offset forced_code bias_start quiescent loop -j $(JOBS) \
@@ -55,7 +65,7 @@ crossings: ctrl
 # at the vout_mean point of least margin
 MISMATCH := build/mismatch
 
-mismatch: ctrl
+mismatch: all
 	$(SIM) comp_offset --corner ss_cold -j $(JOBS) --out $(MISMATCH)/offset_ss_cold
 	$(SIM) comp_offset --corner ff_cold -j $(JOBS) --out $(MISMATCH)/offset_ff_cold
 	$(PYTHON) scripts/record_configs.py mismatch $(MISMATCH)/mismatch.toml
@@ -63,4 +73,4 @@ mismatch: ctrl
 	signoff sim $(MISMATCH)/mismatch.toml loop -j $(JOBS) --out $(MISMATCH)/loop
 
 clean:
-	rm -rf build/ctrl
+	rm -rf build/ctrl build/layout
