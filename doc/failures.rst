@@ -57,6 +57,9 @@ Maximum time step of 100 ns
 Controller flops flipped between clock edges at ff_cold and ss_cold
    CI's first whole run failed vout_mean and ripple at ff_cold, 100 uA and 1.62 V: a mean of 1.2824 V and 388 mV of ripple. The array gates, written out in a copy of that run, showed five register bits set at once in the middle of a clock phase, with no clock edge and the comparator output steady, after one time step of 18 ns; the code was no longer a thermometer code, and the loop swung between codes 0 and 9. A copy at ss_cold, 100 uA and 1.98 V showed the same kind of flip, with 91 mV of ripple that the row passed. With the internal nodes of one flop written out, a flip at ff_cold, 200 uA and 1.98 V turned both of its latches over within one step of 3.6 ns, and another flop's output rang between -0.16 and 2.08 V on a 1.98 V supply: the ringing of the undamped trapezoidal rule on nodes that, in the kit's cell netlists, carry no junction capacitance. Remedies tried on that point (14 stray gate changes with 5 ns steps, 5 with 20 ns): with 5 ns steps, gear integration, ``trtol=3``, ``reltol=1e-4``, a 1 fF ``cshunt`` and a trapezoidal damping factor ``xmu=0.4`` each left none; with 20 ns steps, gear with a 1 fF ``cshunt`` left 8 and a 5 fF ``cshunt`` 2 (and gear alone had flipped flops at ff_cold, 100 uA, 1.62 V). ``xmu=0.4`` with 5 ns steps was the cheapest, and left none at four more points (ff_cold 100 uA at 1.62 V and from 1.5 V, ss_cold 100 uA at 1.98 V, ss_hot 200 uA at 1.62 V), so the test fixture sets it and every transient deck steps at most 5 ns. The loop bench now counts array gate changes that follow no rising clock edge within 5 ns (rows unclocked_steps and unclocked_steps_recovery, at most 0), so that a flip can no longer pass as a limit cycle. The next whole CI run found one more: at ff_cold, 100 uA, 1.98 V, from 1.5 V, three gates switched at 8.35 us and back 4 ns later, with the ripple still 25.9 mV; it stays open in signoff/pending until a stronger remedy (gear or a 1 fF ``cshunt`` with 5 ns steps, say) has been run at every point. Run: CI on a clean clone; then copies of its loop decks with the gates written out, run by hand with each remedy; then CI again.
 
+Stray gate glitch with the capacitor of 113 units
+   The nominal loop run at ff_cold, 10 uA and 1.98 V counted 28 gate changes with no clock edge once dilas_cap was built of 113 units of 30 um: at 4.18 us 14 of the 16 array gates fell to about 0.05 V within one 2.9 ns step, in the middle of a clock phase, and came back 2.6 ns later with an overshoot to 2.11 V. Mean VOUT and ripple (1.2060 V, 23.3 mV) still met their rows. The same deck with the eight 113 um plates had none. The capacitance barely changed, but each unit brings the kit's series resistors, so the solver's steps changed and uncovered the flop ringing of the entry above. With the controller's cells simulated as their extracted layout the same point had none (1.2056 V, 22.6 mV), and those cells are now the fixture's. Run: the nominal point of ``make mismatch``; then a scratch configuration with the extracted cells.
+
 Loop transient run twice
    Once the loop deck wrote the gates out from a control section, ngspice in batch mode ran the transient a second time after that section, doubling the CPU time, and its second pass failed the ripple measure. The control section now ends with ``quit``. The startup deck, whose control section writes VOUT alone, ran once. Run: ``signoff sim signoff/dilas.toml loop --corner tt,ff_cold``.
 

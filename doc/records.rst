@@ -89,3 +89,90 @@ highest CMP_OUT from 50 ns after the exit         0.6 uV
 ================================================ ==========
 
 After the exit VOUT fell from the forced peak, dipped 87 mV below its earlier mean, and was back at a mean of 1.2017 V within 5 us. The run does not print the register's code, nor the highest VOUT after the exit; the quick return fits a register that held its code. CMP_OUT reached 1.18 V at most while FORCE_EN was high, and stayed below 1 uV after the exit.
+
+Capacitor of drawable units (RV-3)
+----------------------------------
+
+dilas_cap is 113 cap_mim_m3_1 units of 30 um by 30 um, within the size that Magic's device generator draws and below the 40 um at which KLayout's rule capm.6 applies. scripts/write_cap.py types out the instances, with no m=. Run: ``make capacitance``, which is ``signoff sim ... cap_value --corner tt,ss_hot,ff_cold``. The cap_value bench drives the capacitor through 1 kohm at 100 kHz and takes C from the imaginary part of its admittance, at 1.2 V and again at VIN (the model has no voltage coefficient, and the two agree).
+
+=================== ================ ===================== ======
+Capacitor corner    113 units, 30 um 8 plates, 113 um      plan
+=================== ================ ===================== ======
+typical (tt)        205.44 pF        204.85 pF             205 pF
+high (ss_hot)       230.51 pF        228.79 pF             229 pF
+low (ff_cold)       181.69 pF        182.01 pF             182 pF
+=================== ================ ===================== ======
+
+The smaller plates add perimeter, so the spread widens by 0.75 % high and 0.2 % low. A quiescent run at tt took 102.1 s of analysis with the units against 103.9 s with the plates, and read 10.131 uA with both.
+
+Bias start-up on a slow supply (RV-4)
+-------------------------------------
+
+The bias_start bench runs dilas_core alone, with UP loaded by the controller's input cells, VREF through 10 kohm and VOUT held 10 mV above VREF through 1 kohm. VIN ramps from 0 V over 1 us or 100 us, and the tail current is read 5 us after VIN reaches its final value. The core has no device names once it is extracted, so four nfet_01v8 units like the tail copy it from the core's bias line, which the bench reaches by its inner name ``xcore.nbias``. On the schematic the copy reads within 0.15 % of the tail itself (the sum of the drain currents of xmt1 to xmt4), and moves it by at most 0.24 %. A misspelt inner name makes a new node, and the copy then reads a few pA, so the row fails. Run: ``make bias_start``, on the schematic.
+
+======== ================== ================== ==================
+Corner   tail, 1 us ramp    tail, 100 us ramp  buffer, 1 / 100 us
+======== ================== ================== ==================
+tt       3.049 uA           3.049 uA           1.590 / 1.590 uA
+ss_hot   2.962 uA           2.963 uA           0.997 / 0.999 uA
+ss_cold  2.483 uA           2.491 uA           0.630 / 0.641 uA
+ff_cold  3.448 uA           3.448 uA           2.405 / 2.405 uA
+======== ================== ================== ==================
+
+The row bias_startup (at least 1 uA) is met at every corner. At ss_cold on the 100 us ramp the start-up node peaks at only 0.18 V, and the tail passes 1 uA when VIN reaches 1.42 V. With the start-up pull-down xms removed from a scratch copy of the netlist, both ramps still started the bias at every corner, within 0.1 %, because the beta multiplier leaves its zero state by itself while VIN rises. The ramp rows therefore cannot tell a working start-up branch from a broken one. The bench's held=1 case sets VIN at its final value from the start and puts the bias line at 0 V in the initial operating point, the zero-current state. From there the tail reaches 3.049 (tt), 2.962 (ss_hot), 2.487 (ss_cold) and 3.449 uA (ff_cold), and with xms removed it stays at 2.2 to 6.7 pA. That case is the project's own row bias_startup_held.
+
+Crossings
+---------
+
+Run: ``make crossings``, which writes build/crossings/crossings.toml with scripts/record_configs.py (never into signoff/, since CI runs every configuration there) and runs comp_offset with nominal devices, forced_code, bias_start and quiescent at five crossings of the specification's ranges beyond the locked corners, and the loop at 10 and 100 uA at the two fast hot ones. 29 runs, 21 CPU-minutes, on the schematic.
+
+===================================== ============= ============= ============= ============== ===============
+Figure                                ss, 0 C,      ff, 85 C,     ff, 85 C,     ss, 0 C,       ff, 0 C,
+                                      1.98 V        1.62 V        1.98 V        1.62 V, RC low 1.98 V, RC high
+===================================== ============= ============= ============= ============== ===============
+offset, nominal devices               0.003 mV      0.003 mV      0.003 mV      0.007 mV       0.003 mV
+hysteresis                            4.22 mV       2.68 mV       4.09 mV       4.15 mV        2.76 mV
+delay, falling / rising               87.3 / 64.0   82.5 / 58.1   79.8 / 56.2   77.7 / 57.9    93.2 / 66.7 ns
+buffer current                        1.62 uA       2.23 uA       3.58 uA       0.74 uA        2.15 uA
+forced-code steps that do not rise    0             0             0             0              0
+smallest forced-code step             9.81 mV       8.59 mV       8.48 mV       9.98 mV        7.18 mV
+full-code current into 1.2 V          576.0 uA      341.5 uA      718.7 uA      283.4 uA       835.9 uA
+tail, 1 us / 100 us ramp              2.60 / 2.60   3.96 / 3.96   4.08 / 4.08   3.81 / 3.82    2.31 / 2.31 uA
+tail from the held zero state         2.60 uA       3.96 uA       4.08 uA       3.82 uA        2.31 uA
+input current, no load                8.89 uA       13.09 uA      15.13 uA      10.94 uA       8.81 uA
+loop, 10 uA: mean, ripple                           1.2022 V,     1.2054 V,
+                                                    14.9 mV       22.6 mV
+loop, 100 uA: mean, ripple                          1.2000 V,     1.1991 V,
+                                                    19.3 mV       30.9 mV
+gate changes with no clock edge                     0             0
+===================================== ============= ============= ============= ============== ===============
+
+Every row that the crossings run holds is met. The no-load input current reaches 15.13 uA at ff, 85 C and 1.98 V, above the 15 uA that the specification sets at 1.8 V and the typical corner only (10.13 uA there, met). It comes from the core (13.6 uA against 9.2 uA at tt), whose beta multiplier runs hot with low resistors at ff. The hysteresis falls to 2.7 mV at two fast crossings, below the 3 to 6 mV of the plan, while the loop rows still hold at ff, 85 C, 1.62 V. The falling delay reaches 93 ns, as at the locked corners (comp_delay in signoff/pending).
+
+Mismatch
+--------
+
+Runs: ``make mismatch``. Sample n runs with seed n (1 to 30 for the offset, 1 to 5 for the loop), with the kit's mismatch switched on and its process variation off, on top of the corner's process. Every kit device with a mismatch term draws its own: each MOSFET of the core and of the controller's cells, the bias resistors, the pass units and each MIM unit. All runs are on the schematic.
+
+======== ======== ======== ======================= ========================== ===================
+Corner   mean     sigma    mean - / + 3 sigma      lowest / highest sample    hysteresis range
+======== ======== ======== ======================= ========================== ===================
+ss_cold  0.34 mV  4.44 mV  -12.98 / +13.65 mV      -11.32 / +7.94 mV          0.14 to 11.58 mV
+ff_cold  0.32 mV  4.08 mV  -11.92 / +12.56 mV      -10.64 / +7.34 mV          0.09 to 10.46 mV
+======== ======== ======== ======================= ========================== ===================
+
+The offset stays within the specification's +-20 mV at both corners, as at tt. The decision stage's own mismatch makes the hysteresis almost vanish in some samples. No row holds the hysteresis, and the loop rows do not depend on it.
+
+The loop ran with mismatch at the vout_mean point of least margin, ff_cold, 10 uA and 1.98 V (1.2057 V nominal in CI's last whole run, 54 mV inside the limit), in a configuration under build/ with the vout_mean row at that point given five samples.
+
+======== ========== ========
+Sample   mean VOUT  ripple
+======== ========== ========
+1        1.2039 V   15.9 mV
+2        1.2026 V   30.1 mV
+3        1.2087 V   29.0 mV
+4        1.2129 V   27.8 mV
+5        1.1998 V   28.1 mV
+======== ========== ========
+
+Every sample keeps mean VOUT within 1.14 to 1.26 V, the highest 47 mV inside. The shifts from the nominal run (-6.2 to +6.8 mV) are of the size of the offset sigma at ff_cold. None of the five had a gate change without a clock edge. The nominal run of the same configuration had one (28 changes at 4.18 us, 14 gates for 2.6 ns) with the controller's cells as schematic, which the extracted cells removed (doc/failures.rst).
