@@ -1,4 +1,9 @@
 * dilas_top
+
+* The synthesised controller is included here rather than listed as a cell, because a listed
+* parent would hide the extracted layout of the kit cells inside it.
+.include build/ctrl/dilas_ctrl.spice
+
 .subckt dilas_top VIN VSS VOUT VREF CLK RST_N FORCE_EN FORCE_CODE0 FORCE_CODE1 FORCE_CODE2
 + FORCE_CODE3 FORCE_CODE4 CMP_OUT
 
