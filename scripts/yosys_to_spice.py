@@ -9,6 +9,12 @@ from pathlib import Path
 
 SUPPLY_PINS = {"VPWR": "power", "VPB": "power", "VGND": "ground", "VNB": "ground"}
 
+# Every net that reaches a cell input gets a wire load to ground: a stub at the driver and one branch
+# for each input pin. Each is about 7 um of met1 at 0.14 fF/um, the typical spacing of cells placed
+# in a block of about 35 um a side such as this controller.
+WIRE_STUB_FF = 1.0
+WIRE_PIN_FF = 1.0
+
 
 class NetlistError(Exception):
     pass
@@ -102,6 +108,7 @@ def convert(netlist, kit_ports, top, power, ground, source):
         raise NetlistError(f"subcircuit pins repeat: {' '.join(header)}")
 
     instances = []
+    fanout = {}
     for index, (name, cell) in enumerate(cells.items(), start=1):
         kind = cell["type"]
         if kind not in kit_ports:
@@ -124,6 +131,10 @@ def convert(netlist, kit_ports, top, power, ground, source):
             if len(bits) != 1:
                 raise NetlistError(f"pin {pin} of {kind} ({name}) is {len(bits)} bits wide")
             pins.append(net(bits[0]))
+            if directions.get(pin) not in ("input", "output"):
+                raise NetlistError(f"pin {pin} of {kind} ({name}) has no direction")
+            if directions[pin] == "input":
+                fanout[pins[-1]] = fanout.get(pins[-1], 0) + 1
         extra = set(connections) - set(kit_ports[kind])
         if extra:
             raise NetlistError(f"{kind} ({name}) has pins {sorted(extra)} that the kit lacks")
@@ -143,6 +154,8 @@ def convert(netlist, kit_ports, top, power, ground, source):
     for start in range(12, len(header), 12):
         lines.append(f"+ {' '.join(header[start:start + 12])}")
     lines += instances
+    for number, (name, pins) in enumerate(fanout.items(), start=1):
+        lines.append(f"cw{number} {name} {ground} {WIRE_STUB_FF + WIRE_PIN_FF * pins:g}f")
     lines.append(f".ends {top}")
     return "\n".join(lines) + "\n"
 

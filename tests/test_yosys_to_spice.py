@@ -128,3 +128,29 @@ def test_kit_without_subcircuits_fails(tmp_path):
     empty.write_text("* nothing here\n")
     with pytest.raises(yosys_to_spice.NetlistError):
         yosys_to_spice.read_kit_ports([empty])
+
+
+def wire_loads(text):
+    return {line.split()[1]: line.split()[3] for line in text.splitlines() if line.startswith("cw")}
+
+
+def test_wire_load_grows_with_fanout():
+    design = netlist()
+    design["modules"]["pair"]["cells"]["$abc$1"]["connections"]["B"] = [3]
+    loads = wire_loads(yosys_to_spice.convert(design, kit(), "pair", "VIN", "VSS", "case"))
+    assert loads["A"] == "3f"
+    assert loads["NODE"] == "2f"
+    assert "n7" not in loads
+
+
+def test_net_without_cell_input_has_no_wire_load():
+    loads = wire_loads(yosys_to_spice.convert(netlist(), kit(), "pair", "VIN", "VSS", "case"))
+    assert "Y1" not in loads and "n9" not in loads and "nc_4_LO" not in loads
+    assert set(loads) == {"A", "n7", "NODE", "CLK", "Y0", "n8"}
+
+
+def test_pin_without_direction_fails():
+    design = netlist()
+    del design["modules"]["pair"]["cells"]["$abc$2"]["port_directions"]["A"]
+    with pytest.raises(yosys_to_spice.NetlistError, match="no direction"):
+        yosys_to_spice.convert(design, kit(), "pair", "VIN", "VSS", "case")
