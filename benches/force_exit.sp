@@ -9,9 +9,8 @@ bload vout 0 i={iload}*min(time/4u, 1)*min(max(v(vout), 0)/0.2, 1)
 
 .ic v(vout)=1.2
 .save v(vout) v(cmp_out)
-* steps of at most 5 ns, with the fixture's damped trapezoidal rule: with 20 ns steps the
-* controller's flops flipped between clock edges (doc/failures.rst)
-.tran 1n {t_to} 0 5n
+* the fixture's solver guards
+.tran 1n {t_to} 0 {max_step}
 
 .meas tran vout_before avg v(vout) from=6u to={force_from}
 .meas tran vout_forced max v(vout) from={force_from} to={force_to}

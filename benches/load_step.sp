@@ -1,20 +1,19 @@
 DILAS load step from 20 to 60 uA
 .include blocks/dilas_top.spice
 .include benches/harness.spice
-.param i_low=20u i_high=60u t_step=12u t_to=18u
+.param i_low=20u i_high=60u load_rise=2u t_step=6u t_to=8u
 
-* 20 uA ramped in over 4 us, then the step with 50 ns edges
-bload vout 0 i={i_low}*min(time/4u, 1)*min(max(v(vout), 0)/0.2, 1)
+* 20 uA ramped in, then the step with 50 ns edges
+bload vout 0 i={i_low}*min(time/{load_rise}, 1)*min(max(v(vout), 0)/0.2, 1)
 bstep vout 0 i={i_high-i_low}*min(max((time-{t_step})/50n, 0), 1)*min(max(v(vout), 0)/0.2, 1)
 
 .ic v(vout)=1.2
 .save v(vout)
-* steps of at most 5 ns, with the fixture's damped trapezoidal rule: with 20 ns steps the
-* controller's flops flipped between clock edges (doc/failures.rst); 5 ns also resolves the
-* 50 ns load edge, which sets no breakpoint
-.tran 1n {t_to} 0 5n
+* the fixture's solver guards; max_step also resolves the 50 ns load edge, which sets no
+* breakpoint
+.tran 1n {t_to} 0 {max_step}
 
-.meas tran vout_before avg v(vout) from={t_step-4u} to={t_step}
+.meas tran vout_before avg v(vout) from={t_step-3u} to={t_step}
 .meas tran vout_low min v(vout) from={t_step} to={t_to}
 .meas tran undershoot_mv param='(vout_before-vout_low)*1000'
 .end

@@ -7,9 +7,8 @@ DILAS power-up from 0 V
 bload vout 0 i={iload}*min(max(v(vout), 0)/0.2, 1)
 
 .save v(vout)
-* steps of at most 5 ns, with the fixture's damped trapezoidal rule: with 20 ns steps the
-* controller's flops flipped between clock edges (doc/failures.rst)
-.tran 1n {t_to} 0 5n
+* the fixture's solver guards
+.tran 1n {t_to} 0 {max_step}
 .meas tran release_s param='rst_release'
 
 .control
