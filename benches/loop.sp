@@ -3,7 +3,7 @@ DILAS loop at a steady load
 .include benches/harness.spice
 .param iload=100u
 .param t_from=4u t_to=8u
-.param vout_start=1.2 load_rise=2u
+.param vout_start=1.2 load_rise=4u
 
 * load ramps in, and falls away below 0.2 V
 bload vout 0 i={iload}*min(time/{load_rise}, 1)*min(max(v(vout), 0)/0.2, 1)
