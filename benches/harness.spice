@@ -12,8 +12,9 @@ xclkbuf clk_in 0 0 clkdd clkdd clk sky130_fd_sc_hd__inv_2
 * solver guards
 * The controller's flops ring under the plain trapezoidal rule and can flip between clock edges,
 * even as the kit's extracted layout, so the rule is damped and every deck steps at most max_step.
-* Runs at ff_cold with xmu=0.5, or with 10 ns steps and the breakpoints below, flipped a flop.
-.option xmu=0.4
+* Runs at ff_cold flipped a flop with xmu=0.5 or with 10 ns steps, and with xmu=0.4 let 13 array
+* gates glitch together for 3 ns at 100 uA and 1.98 V.
+.option xmu=0.3
 .param max_step=5n
 
 * ngspice can otherwise step across a clock edge and shift the register twice or take a wrong
