@@ -12,20 +12,24 @@ xclkbuf clk_in 0 0 clkdd clkdd clk sky130_fd_sc_hd__inv_2
 * solver guards
 * The controller's flops ring under the plain trapezoidal rule and can flip between clock edges,
 * even as the kit's extracted layout, so the rule is damped and every deck steps at most max_step.
-* Runs at ff_cold flipped a flop with xmu=0.5 or with 10 ns steps, and with xmu=0.4 let 13 array
-* gates glitch together for 3 ns at 100 uA and 1.98 V.
-.option xmu=0.3
+* At ff_cold a flop flipped with xmu=0.5, and with 10 ns steps and breakpoints every 0.4 ns.
+.option xmu=0.4
 .param max_step=5n
 
 * ngspice can otherwise step across a clock edge and shift the register twice or take a wrong
-* sample, so these unconnected sources put breakpoints every 0.4 ns through both clock edges.
-* With breakpoints at the rising edge alone, a flop flipped at ff_cold.
-vguard0 guard0 0 pulse(0 1 99.8n 0.4n 0.4n 99.6n 200n)
-vguard1 guard1 0 pulse(0 1 100.6n 0.4n 0.4n 99.6n 200n)
-vguard2 guard2 0 pulse(0 1 101.4n 0.4n 0.4n 99.6n 200n)
+* sample, so these unconnected sources put breakpoints every 0.2 ns through both clock edges.
+* Breakpoints every 0.4 ns, or at the rising edge alone, let array gates switch between clock
+* edges at ff_cold and 1.98 V.
+vguard0 guard0 0 pulse(0 1 99.8n 0.2n 0.2n 99.8n 200n)
+vguard1 guard1 0 pulse(0 1 100.2n 0.2n 0.2n 99.8n 200n)
+vguard2 guard2 0 pulse(0 1 100.6n 0.2n 0.2n 99.8n 200n)
+vguard3 guard3 0 pulse(0 1 101.0n 0.2n 0.2n 99.8n 200n)
+vguard4 guard4 0 pulse(0 1 101.4n 0.2n 0.2n 99.8n 200n)
 rguard0 guard0 0 1meg
 rguard1 guard1 0 1meg
 rguard2 guard2 0 1meg
+rguard3 guard3 0 1meg
+rguard4 guard4 0 1meg
 
 * run statistics in the log
 .option acct
