@@ -10,5 +10,5 @@ DILAS input current with no load
 
 .meas tran iin avg i(vin) from={t_from} to={t_to}
 .meas tran iin_ua param='-iin*1e6'
-.meas tran vout_end find v(vout) at={t_to}
+.meas tran vout_end find v(vout) at={t_to-5n}
 .end
