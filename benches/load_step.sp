@@ -1,7 +1,7 @@
 DILAS load step from 20 to 60 uA
 .include blocks/dilas_top.spice
 .include benches/harness.spice
-.param i_low=20u i_high=60u load_rise=2u t_step=6u t_to=8u
+.param i_low=20u i_high=60u load_rise=4u t_step=12u t_to=18u
 
 * 20 uA ramped in, then the step with 50 ns edges
 bload vout 0 i={i_low}*min(time/{load_rise}, 1)*min(max(v(vout), 0)/0.2, 1)
@@ -13,7 +13,7 @@ bstep vout 0 i={i_high-i_low}*min(max((time-{t_step})/50n, 0), 1)*min(max(v(vout
 * breakpoint
 .tran 1n {t_to} 0 {max_step}
 
-.meas tran vout_before avg v(vout) from={t_step-3u} to={t_step}
+.meas tran vout_before avg v(vout) from={t_step-4u} to={t_step}
 .meas tran vout_low min v(vout) from={t_step} to={t_to}
 .meas tran undershoot_mv param='(vout_before-vout_low)*1000'
 .end
