@@ -16,11 +16,6 @@ xclkbuf clk_in 0 0 clkdd clkdd clk sky130_fd_sc_hd__inv_2
 .option xmu=0.4
 .param max_step=5n
 
-* A flop's latch nodes hold less charge than the default chgtol of 10 fC, so truncation error
-* control took one 3 ns step across a comparator edge, within which a sample flop flipped
-* (ff_cold, 10 uA, 1.98 V). A floor of 1 fC makes the step control see those nodes.
-.option chgtol=1e-15
-
 * ngspice can otherwise step across a clock edge and shift the register twice or take a wrong
 * sample, so these unconnected sources put breakpoints every 0.2 ns through both clock edges.
 * Breakpoints every 0.4 ns, or at the rising edge alone, let array gates switch between clock

@@ -14,5 +14,7 @@ bload vout 0 i={iload}*min(max(v(vout), 0)/0.2, 1)
 .control
 run
 wrdata vout.txt v(vout)
+* run statistics, which the fixture's acct option does not print beside a control section
+rusage all
 .endc
 .end
