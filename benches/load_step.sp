@@ -1,7 +1,7 @@
 DILAS load step from 20 to 60 uA
 .include blocks/dilas_top.spice
 .include benches/harness.spice
-.param i_low=20u i_high=60u load_rise=4u t_step=12u t_to=18u
+.param i_low=20u i_high=60u load_rise=4u t_step=8u t_to=10u
 
 * 20 uA ramped in, then the step with 50 ns edges
 bload vout 0 i={i_low}*min(time/{load_rise}, 1)*min(max(v(vout), 0)/0.2, 1)
