@@ -18,7 +18,7 @@ xclkbuf clk_in 0 0 clkdd clkdd clk sky130_fd_sc_hd__inv_2
 .option xmu=0.4
 .param max_step=5n
 
-* Without them ngspice stepped across clock edges, and at ff_cold and 1.98 V the loop fell into
+* Without breakpoints ngspice stepped across clock edges, and at ff_cold and 1.98 V the loop fell into
 * a limit cycle of about 96 mV, so these unconnected sources put breakpoints every 0.2 ns through
 * both clock edges.
 * Breakpoints every 0.4 ns, or at the rising edge alone, let array gates switch between clock
