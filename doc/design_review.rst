@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed once before any design work. The reviewers worked concrete cases through the plan by hand arithmetic and discrete-time behavioural estimates, not transistor runs. The table keeps each finding with its severity, the fix taken into the design, and the run or test that covers it. A later review of the plan added the cases R2-1 and R2-2.
+The plan was reviewed once before any design work. The reviewers worked concrete cases through the plan by hand arithmetic and discrete-time behavioural estimates, not transistor runs. The table keeps each finding with its severity, the fix taken into the design, and the run or test that covers it. A later review of the plan added the cases R2-1 and R2-2, and the review after the first landing, made block by block with trial runs on a copy, added RV-1 to RV-9. The cases RV-6, RV-7 and RV-9 concern the loop model and are entered with it.
 
 .. list-table::
    :header-rows: 1
@@ -70,5 +70,35 @@ The plan was reviewed once before any design work. The reviewers worked concrete
    * - R2-2
      - No run puts the drawn comparator in the loop, so a layout that raises its delay past what the loop tolerates would pass both the offset row of the drawn core and the schematic loop rows.
      - serious
-     - Not built yet: once dilas_core is drawn, every vout_mean run simulates the netlist extracted in the same CI run, fails where it is missing, and labels its figure as extracted.
-     - core_in_loop in signoff/pending
+     - signoff/dilas.toml carries the layout key of dilas_core, so every loop, load_step, startup, quiescent, bias_start and comp_offset run simulates the core extracted from build/layout/dilas_core.gds in the same run, and a run without that file stops with an error. The extracted comparator is slower than the schematic (124.7 ns against 75.9 ns falling at tt), and the loop rows still hold with it (doc/results.rst).
+     - every loop row of signoff/dilas.toml, on the extracted core
+   * - RV-1
+     - The controller's kit cells were simulated as their schematic netlists, with no junction or wire capacitance, so their flops rang under the trapezoidal rule and flipped between clock edges; one stray gate change was still open at ff_cold, 1.98 V, 100 uA, from 1.5 V.
+     - serious
+     - The controller is .included by dilas_top, and its 24 kit cells, the fixture's clock inverter and the benches' own kit cells are listed as leaves with capacitance extraction, so every run simulates the kit's own layout of each cell. The netlist converter writes 1 fF plus 1 fF for each input pin on every net between cells. The solver settings (damping xmu=0.4, breakpoints every 0.2 ns through both clock edges, steps of at most 5 ns) were chosen from records at the four points that flipped before and three more found on the way (doc/records.rst).
+     - unclocked_steps and unclocked_steps_recovery at every corner; tests/test_kit_cells.py
+   * - RV-2
+     - A loop run cost 4 to 5 CPU-minutes and a whole sign-off about 230, close to CI's limit on a 2-core machine, with no room for the drawn core, the model or the flow.
+     - serious
+     - The loop run is 8 us (load ramped in over 4 us, window 4 to 8 us) and the recovery runs 14 us (window 10 to 14 us), each checked against a run twice as long; quiescent runs 6 us. load_step stays at 18 us, because a shorter run moved the undershoot by 5.7 mV. No step was made coarser.
+     - the CPU records and CI's wall time (doc/records.rst)
+   * - RV-3
+     - dilas_cap's eight 113 um plates break KLayout's rule capm.6 and exceed the 30 um that Magic's generator draws, so the capacitor could not be laid out.
+     - serious
+     - 113 units of 30 um by 30 um, typed out by scripts/write_cap.py with no m=.
+     - the cap_value bench at tt, ss_hot and ff_cold (doc/records.rst); tests/test_write_cap.py
+   * - RV-4
+     - The start-up of the self-biased blocks was shown only for a 10 ns VIN ramp.
+     - serious
+     - The bench bias_start runs dilas_core alone after VIN ramps of 1 us and 100 us and reads the tail through a replica on the bias line. Since the ramps start the bias even without its start-up branch, the bench also starts from the zero-current state with VIN already up.
+     - bias_startup at every corner; the project's own row bias_startup_held
+   * - RV-5
+     - Once the offset row simulates the extracted core, a fault planted in the schematic alone changes nothing that is simulated, so the faults check fails.
+     - serious
+     - The narrower input device of comp_pair_width is planted in blocks/dilas_comp.spice and layout/dilas_core.py together, and its build step redraws the layout. A slip in the layout alone (core_tail_open, two tail fingers on a net of their own) is caught by LVS.
+     - the faults check of signoff/dilas.toml (offset) and of signoff/dilas_core.toml (lvs)
+   * - RV-8
+     - The core's output port would have been labelled VOUT_SENSE, while blocks/dilas_core.spice names it VOUT, and LVS and extraction match ports by name.
+     - minor
+     - Every port is a met2 label at the cell edge with the subcircuit's own name (VIN, VSS, VREF, VOUT, UP).
+     - the lvs check of signoff/dilas_core.toml
