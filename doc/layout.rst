@@ -123,7 +123,7 @@ wire loads, for comparison (the same command with ``--schematic``).
      - -13.10 to +11.94 mV
      -
    * - Delay, slower edge, tt / ss_hot / ss_cold / ff_cold
-     - 124.5 / 140.5 / 140.1 / 114.9 ns
+     - 124.4 / 140.5 / 140.0 / 114.7 ns
      - 75.9 / 85.0 / 81.5 / 69.0 ns
    * - Hysteresis, tt
      - 4.78 mV

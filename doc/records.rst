@@ -1,94 +1,120 @@
 Records
 =======
 
-Runs kept beside the results because the design review asks for them. Every figure here comes from the schematic: the blocks as hand-written transistors and the controller as the kit's standard-cell transistors, in ngspice. No layout exists yet. A run named ``signoff sim ... BENCH --corner C`` is ``signoff sim signoff/dilas.toml BENCH --corner C`` from the project's root, of 2026-12-25, with the benches as committed (trapezoidal rule damped to ``xmu=0.4``, steps of at most 5 ns), unless it says otherwise.
+Runs kept beside the results because the design review asks for them. A run named ``signoff sim ... BENCH --corner C`` is ``signoff sim signoff/dilas.toml BENCH --corner C`` from the project's root, of 2026-12-25, with the benches as committed, unless it says otherwise. In those runs dilas_core is its layout, extracted with capacitance only in the same run, the controller's kit cells are the kit's layouts extracted the same way, and dilas_pass and dilas_cap are schematics. A figure from an earlier state of the design says so.
 
-CPU time of one loop run (DR-9)
--------------------------------
+Solver settings of the loop (RV-1)
+----------------------------------
 
-Run: ``signoff sim ... loop load_step quiescent startup force_exit --corner tt -j 4``, with two more sims sharing the 8 cores. Each of the nine 16 us loop runs took 225 to 304 s from start to end (304 s at 100 uA and 1.8 V), on a core of its own but with the machine fully loaded; the 30 us startup run took 417 s. Before the solver change, with 20 ns steps and the undamped rule, ngspice reported 236 to 366 s of analysis for the same loop runs in CI's first whole run, so the change cost no measurable time.
+With the controller's cells as their extracted layout, the solver settings were chosen again at the four points where flops had flipped before: P1 (ff_cold, 100 uA, 1.62 V), P2 (ff_cold, 100 uA, 1.98 V, from 1.5 V), P3 (ss_cold, 100 uA, 1.98 V) and P4 (ff_cold, 200 uA, 1.98 V). Each setting ran the 8 us loop with the load ramped in over 2 us, on the schematic core. A stray change is an array gate change that follows no rising clock edge within 5 ns. The CPU seconds are ngspice's analysis time, with four runs sharing the machine.
 
-A loop run therefore costs about 4 to 5 CPU-minutes, above the 2 minutes at which runs are to be shortened. The runs already start settled, with VOUT at VREF, and save VOUT, the clock and the 16 array gates, the least that the rows need. A larger maximum step was tried and failed (doc/failures.rst, "Maximum time step of 100 ns"), so the runs stay as they are.
+=============================================================== ================= ================ =============
+Setting                                                         Stray changes     Time points      Analysis time
+                                                                P1 / P2 / P3 / P4
+=============================================================== ================= ================ =============
+xmu=0.4, breakpoints every 0.2 ns at both edges, 5 ns (landed)  0 / 0 / 0 / 0     5979 to 6129     119 to 123 s
+no breakpoints                                                  0 / 1 / 0 / 2     3429 to 3790     92 to 96 s
+xmu=0.5 (plain trapezoidal rule)                                0 / 0 / 0 / 1     5939 to 6221     115 to 133 s
+breakpoints at the rising edge only                             0 / 0 / 0 / 22    4874 to 5148     104 to 109 s
+10 ns steps                                                     0 / 0 / 0 / 0     5380 to 5520     97 to 113 s
+breakpoints every 0.4 ns                                        0 / 0 / 0 / 0     5226 to 5476     85 to 102 s
+breakpoints every 0.4 ns and 10 ns steps                        1 / 0 / 0 / 0     4632 to 4872     95 to 102 s
+=============================================================== ================= ================ =============
 
-Revised budget for one whole sign-off: 33 loop runs (9 points at tt, 8 at each other corner; the ripple and unclocked-step rows share the vout_mean runs, and ripple_recovery adds 2 a corner), 4 startup runs of 30 us, 4 load_step runs of 18 us, one quiescent run, 60 comparator runs (30 samples and the planted fault's 30, about 9 s each) and 8 forced_code runs (about 25 s each). That is about 150 CPU-minutes of loop runs and about 230 CPU-minutes in all: 29 minutes on 8 cores if perfectly packed, against the 30 minutes that CI aims at. The model, the drawn core in the loop and the logic flow will add to it, so the next step is a cheaper loop run (a shorter window, once the model shows how many limit cycles it needs) or fewer loop points per corner.
+Without breakpoints the loop also fell into a cycle of about 96 mV at P2 and P4. The cheaper settings then failed at points found later, with the load ramp of 4 us: breakpoints every 0.4 ns let 13 gates glitch together at ff_cold, 100 uA, 1.98 V (26 stray changes), the same with ``xmu=0.3`` flipped a flop at ff_cold, 200 uA, 1.98 V, and gear integration, clean at the first of these, cost 37 % more time. The landed settings were therefore kept. On the schematic core they still flipped the rising-edge sample flop once at ff_cold, 10 uA, 1.98 V (28 stray changes), and ``chgtol=1e-15``, which removed that flip, flipped a flop at tt, 100 uA, 1.8 V instead (doc/failures.rst). With the drawn core in the loop, the whole loop bench (``signoff sim ... loop --corner tt,ss_hot,ss_cold,ff_cold``) counted no stray change at any point.
+
+CPU time (RV-2)
+---------------
+
+The loop run is 8 us: the load ramps in over 4 us and the window is 4 to 8 us. The recovery rows run 14 us with a window of 10 to 14 us, because the swing after the fall from 1.5 V takes about 10 us to die away at ss and 1.62 V. quiescent runs 6 us with a window of 2 to 6 us. load_step steps at 8 us and ends at 10 us. startup keeps its 30 us, which the 20 us limit needs after a release at 9 us. The figures below are ngspice's analysis time with eight runs sharing the 8 cores, from the whole loop bench at every corner.
+
+========================================= ============= =============== ==============
+Run                                       Length        Time points     Analysis time
+========================================= ============= =============== ==============
+loop, tt, 100 uA, 1.8 V                   8 us          6101            139.5 s
+loop, every point at every corner         8 us          5573 to 6229    90 to 155 s
+loop, recovery rows                       14 us         10327 to 10762  173 to 221 s
+quiescent, tt                             6 us          4066            56 s (schematic core, five runs sharing)
+========================================= ============= =============== ==============
+
+On the schematic core, with four to five runs sharing the machine, the loop run at tt, 100 uA, 1.8 V took 104.4 s in 6098 points, within the 2 CPU-minutes that the plan sets. With the extracted core and eight runs at once it took 139.5 s, above them. The 1.5 CPU-minutes that the plan would like were not reached.
+
+The shorter runs were checked against runs twice as long, with the same settings, at the points of least margin. Every vout_mean and ripple figure of the 8 us runs on the schematic core (tt, 100 uA, 1.98 V; ss_hot, 200 uA, 1.62 V; ff_cold, 10 uA, 1.98 V; the recovery runs at ss_cold and ss_hot, 1.62 V) lay within 1.1 mV of its run twice as long, but for two ripple figures that no row judges. With the extracted core in the loop (``make records``):
+
+============================================ ================= ================= ================= =================
+Point                                        mean, normal      mean, doubled     ripple, normal    ripple, doubled
+============================================ ================= ================= ================= =================
+ff_cold, 10 uA, 1.98 V (highest mean)        1.2098 V          1.2100 V          34.1 mV           35.0 mV
+tt, 100 uA, 1.98 V                           1.1982 V          1.2009 V          44.1 mV           42.8 mV
+ss_hot, 100 uA, 1.62 V (lowest mean,         1.1951 V          1.1991 V          58.9 mV           58.9 mV
+largest ripple)
+ss_cold, 100 uA, 1.62 V, from 1.5 V          1.2024 V          1.2022 V          42.1 mV           42.1 mV
+ss_cold, 100 uA, 1.98 V, from 1.5 V          1.1934 V          1.2001 V          133.0 mV          133.0 mV
+============================================ ================= ================= ================= =================
+
+The normal windows are 4 to 8 us (10 to 14 us from 1.5 V), and the doubled ones 8 to 16 us (20 to 28 us). Every ripple figure agrees within 1.4 mV. The mean does not agree within 2 mV at tt, 1.98 V (2.7 mV) and ss_hot, 1.62 V (4.1 mV), where the extracted core's limit cycle is larger and slower than a 4 us window averages out, nor from 1.5 V at ss_cold, 1.98 V, where the code cycles from 0 to 4 (doc/failures.rst). These stay open in signoff/pending (loop_window). load_step at ss_cold read 42.1 mV of undershoot with the step at 12 us in an 18 us run, and quiescent at tt read 11.636 uA over 4 to 14 us against 11.637 uA over 2 to 6 us.
 
 CI's wall time
 --------------
 
-``bash .ci/run`` on a clean clone with an empty HOME, on the 8 cores of this machine with nothing else running:
+``bash .ci/run`` on a clean clone with an empty HOME, on the 8 cores of this machine with nothing else running. Before the drawn core and the extracted controller cells, with 16 us loop runs: 1841, 1793 and 1795 s, each at the 30 minutes that CI aims at. With the drawn core, the extracted controller cells and the 8 us loop runs, the first whole run took 1073 s (17.9 minutes), while two record runs still shared the machine during its first minutes. The spec check of signoff/dilas.toml took 965 s and its planted faults 66 s, and signoff/dilas_core.toml about 40 s. ngspice's analysis times in that spec check add up to 6890 s: 4746 s for the 33 loop runs, 1531 s for the four startup runs, 547 s for load_step, 61 s for quiescent and 6 s for bias_start. The 30 comp_offset and 4 forced_code runs print no analysis time and take about 5 CPU-minutes together. With the planted faults and the drawn core's own run, one whole sign-off costs about 130 CPU-minutes, inside the plan's 150, before the model and the logic flow are added.
 
-- 1841 s (30.7 minutes), the first whole run, with 20 ns steps and the undamped rule; the spec check took 1760 s of it.
-- 1793 s (29.9 minutes), after the solver change and the unclocked-step rows; the spec check took 1719 s and the planted faults 68 s.
+The drawn core
+--------------
 
-- 1795 s (29.9 minutes), the same benches with signoff/pending complete; the spec check took 1724 s and the planted faults 62 s. Verdict SIGNOFF OPEN, unit tests 46 passed. Its figures equal those of the run before, point for point.
+``signoff run signoff/dilas_core.toml`` draws nothing itself. It reads build/layout/dilas_core.gds, which ``make`` writes with layout/dilas_core.py, and finds no DRC error in KLayout's deck or in Magic's full rules, an LVS match of 38 devices and 5 ports against blocks/dilas_core.spice, 6720 um2 of area and 294.9 fF of wiring capacitance. Its offset row, 30 samples at tt on the extracted netlist, reads -13.10 to +11.94 mV. The delays below come from ``signoff sim ... comp_offset --samples 0`` at each corner (extracted) and ``signoff sim signoff/dilas_core.toml comp_offset --schematic --samples 0`` (schematic, which carries no wire loads now that the core is drawn).
 
-All three stood at the 30 minutes that CI aims at, with no room for the model, the drawn core in the loop or the logic flow.
+=========== ====================== ====================== ============= ============
+Corner      delay, falling / rising delay, falling / rising hysteresis    buffer
+            extracted              schematic              extracted     current
+=========== ====================== ====================== ============= ============
+tt          124.7 / 88.8 ns        75.9 / 55.9 ns         4.77 mV       1.72 uA
+ss_hot      140.7 / 101.1 ns       85.0 / 63.0 ns         5.70 mV       1.05 uA
+ss_cold     140.3 / 106.1 ns       81.5 / 61.4 ns         4.58 mV       0.66 uA
+ff_cold     115.1 / 79.9 ns        69.0 / 50.2 ns         3.61 mV       2.71 uA
+=========== ====================== ====================== ============= ============
 
-A loop run of twice the normal length (DR-1)
---------------------------------------------
-
-Runs: ``signoff sim ... loop --corner tt --at iload=10u --at vdd=1.98 --at t_from=22u --at t_to=32u`` (32 us, window 22 to 32 us), against the normal 16 us run of the same point in ``signoff sim ... loop --corner tt`` (window 6 to 16 us).
-
-===================== ============= ============= ==============
-Window                Mean VOUT     Peak to peak  Register steps
-===================== ============= ============= ==============
-6 to 16 us (normal)   1.2050 V      22.1 mV       0
-22 to 32 us (doubled) 1.2051 V      21.8 mV       0
-===================== ============= ============= ==============
-
-The two windows agree within 0.1 mV, so the normal window reads the settled mean: the bench starts VOUT at VREF, and at 10 uA the proportional pair alone carries the load, so the register never moves. Under the earlier solver settings (20 ns steps, undamped rule) the normal window of this point read 1.2133 V and 79.8 mV, and a copy with the gates written out showed the register stepping to code 1 twice, for one clock at 8.1 us and for two at 13.7 us, and never again up to 32 us; each step came 1.2 to 1.4 ns after the clock source's edge, as a clocked step does. Whether such steps belong to the circuit or came from the same solver fault as the flips in doc/failures.rst was not settled; the model's long limit-cycle records are the place to look for them.
+The decision nodes A and B carry 9.2 and 7.1 fF of wiring, which sets most of the difference (doc/failures.rst). The mirror gates D1 and D2 carry 28.1 and 25.8 fF, and the buffer nodes G and Y 13.5 and 10.4 fF. The largest coupling of the comparator output is 2.7 fF to the bias net PBIAS. The core's supply current is unchanged by the drawing (9.33 uA at tt with UP low).
 
 A power-up at 10 uA and 1.98 V (DR-1)
 -------------------------------------
 
-Run: ``signoff sim ... startup --corner tt,ss_hot,ss_cold,ff_cold --at iload=10u --at vdd=1.98``. VIN ramps from 0 V in 10 us, reset is released at 9 us, and the load is 10 uA. The overshoot is the peak of VOUT above 1.2 V; the settling time is counted from 9 us until VOUT stays within 1.2 V +- 60 mV.
+VIN ramps from 0 V in 10 us, reset is released at 9 us, and the load is 10 uA. The overshoot is the peak of VOUT above 1.2 V, and the settling time is counted from 9 us until VOUT stays within 1.2 V +- 60 mV. Run: ``signoff sim ... startup --corner tt --at iload=10u --at vdd=1.98`` (in ``make records``), with the drawn core. The other corners are from the first-cut schematic, before the drawn core and the extracted controller cells, with ``--corner tt,ss_hot,ss_cold,ff_cold``.
 
-=========== ============== ============ ===================
-Corner      Overshoot      Peak VOUT    Settled after 9 us
-=========== ============== ============ ===================
-tt          539 mV         1.739 V      12.5 us
-ss_hot      550 mV         1.750 V      14.5 us
-ss_cold     606 mV         1.806 V      15.8 us
-ff_cold     551 mV         1.751 V      11.2 us
-=========== ============== ============ ===================
+=========================== ============== ============ ===================
+Corner                      Overshoot      Peak VOUT    Settled after 9 us
+=========================== ============== ============ ===================
+tt, drawn core              606 mV         1.806 V      14.1 us
+tt, first cut               539 mV         1.739 V      12.5 us
+ss_hot, first cut           550 mV         1.750 V      14.5 us
+ss_cold, first cut          606 mV         1.806 V      15.8 us
+ff_cold, first cut          551 mV         1.751 V      11.2 us
+=========================== ============== ============ ===================
 
-The design review estimated 1.72 to 1.86 V and 11 to 14 us. The peak stays below the 1.98 V rating of the load's 1.8 V devices. It is the price of a register that climbs one unit a clock from code 0; a soft start is the first mode to add once the specification is built.
+The design review estimated 1.72 to 1.86 V and 11 to 14 us. The peak stays below the 1.98 V rating of the load's 1.8 V devices. It is the price of a register that climbs one unit a clock from code 0, which the slower drawn comparator lets climb one unit further at tt. A soft start is the first mode to add once the specification is built.
 
 Comparator at ss_cold (DR-3)
 ----------------------------
 
-Runs: ``signoff sim ... comp_offset --corner ss_cold --samples 0`` and the same at tt (nominal devices). ss_cold is ss, 1.62 V, 0 C, resistors high. This bench does not use the loop's test fixture, so the solver change does not touch it.
-
-=========================== ========= ==========
-Figure                      ss_cold   tt
-=========================== ========= ==========
-output buffer current       0.66 uA   1.72 uA
-core current (UP high)      6.86 uA   9.35 uA
-delay, VOUT falling         90.5 ns   84.5 ns
-delay, VOUT rising          68.0 ns   61.5 ns
-hysteresis                  4.07 mV   4.30 mV
-offset                      0.004 mV  0.003 mV
-=========================== ========= ==========
-
-The buffer still conducts at ss_cold on 1.62 V, and the delay rises by only 7 %, as the lvt devices were chosen to give. The falling delay at tt and ff_cold lies above the 60 ns that the plan took as the fast corner's allowance; the per-corner delay limits wait for the model (signoff/pending, comp_delay and comp_delay_limits).
+ss_cold is ss, 1.62 V, 0 C, resistors high. The buffer still conducts there on 1.62 V, at 0.66 uA against 1.72 uA at tt, as the lvt devices were chosen to give, and the core draws 6.85 uA against 9.33 uA with UP low. The delays and hysteresis at every corner, drawn and schematic, are in "The drawn core" above. The falling delay of the drawn core rises from 124.7 ns at tt to 140.3 ns at ss_cold, by 13 %, and lies above the 60 ns that the plan took as the fast corner's allowance at every corner (comp_delay and comp_delay_limits in signoff/pending).
 
 Leaving test mode at typical (DR-8)
 -----------------------------------
 
-Run: ``signoff sim ... force_exit --corner tt``. The loop settles at 100 uA, FORCE_EN forces full code from 8 to 10 us, and the loop resumes.
+Run: ``signoff sim ... force_exit --corner tt`` (in ``make records``), with the drawn core. The loop settles at 100 uA, FORCE_EN forces full code from 8 to 10 us, and the loop resumes.
 
 ================================================ ==========
 Figure                                           tt
 ================================================ ==========
-mean VOUT before test mode, 6 to 8 us             1.2017 V
+mean VOUT before test mode, 6 to 8 us             1.1970 V
 peak VOUT with full code forced                   1.7057 V
-lowest VOUT after the exit                        1.1150 V
-mean VOUT, 15 to 20 us                            1.2017 V
-highest CMP_OUT in test mode                      1.18 V
-highest CMP_OUT from 50 ns after the exit         0.6 uV
+lowest VOUT after the exit                        1.1104 V
+mean VOUT, 15 to 20 us                            1.2011 V
+highest CMP_OUT in test mode                      1.75 V
+highest CMP_OUT from 50 ns after the exit         5.9 uV
 ================================================ ==========
 
-After the exit VOUT fell from the forced peak, dipped 87 mV below its earlier mean, and was back at a mean of 1.2017 V within 5 us. The run does not print the register's code, nor the highest VOUT after the exit; the quick return fits a register that held its code. CMP_OUT reached 1.18 V at most while FORCE_EN was high, and stayed below 1 uV after the exit.
+After the exit VOUT fell from the forced peak, dipped 87 mV below its earlier mean, and was back at its mean within 5 us. The run does not print the register's code, nor the highest VOUT after the exit, and the quick return fits a register that held its code. CMP_OUT followed the comparator while FORCE_EN was high and stayed below 10 uV after the exit.
 
 Capacitor of drawable units (RV-3)
 ----------------------------------
@@ -124,55 +150,52 @@ The row bias_startup (at least 1 uA) is met at every corner. At ss_cold on the 1
 Crossings
 ---------
 
-Run: ``make crossings``, which writes build/crossings/crossings.toml with scripts/record_configs.py (never into signoff/, since CI runs every configuration there) and runs comp_offset with nominal devices, forced_code, bias_start and quiescent at five crossings of the specification's ranges beyond the locked corners, and the loop at 10 and 100 uA at the two fast hot ones. 29 runs, 21 CPU-minutes, on the schematic.
+Run: ``make crossings``, which writes build/crossings/crossings.toml with scripts/record_configs.py (never into signoff/, since CI runs every configuration there) and runs comp_offset with nominal devices, forced_code, bias_start and quiescent at five crossings of the specification's ranges beyond the locked corners, and the loop at 10 and 100 uA at the two fast hot ones. The loop at ss, 0 C and 1.98 V is already a locked point, since the loop rows run ss_cold at both supply ends. 29 runs, with the drawn core extracted and the controller's cells as their layouts.
 
 ===================================== ============= ============= ============= ============== ===============
 Figure                                ss, 0 C,      ff, 85 C,     ff, 85 C,     ss, 0 C,       ff, 0 C,
                                       1.98 V        1.62 V        1.98 V        1.62 V, RC low 1.98 V, RC high
 ===================================== ============= ============= ============= ============== ===============
-offset, nominal devices               0.003 mV      0.003 mV      0.003 mV      0.007 mV       0.003 mV
-hysteresis                            4.22 mV       2.68 mV       4.09 mV       4.15 mV        2.76 mV
-delay, falling / rising               87.3 / 64.0   82.5 / 58.1   79.8 / 56.2   77.7 / 57.9    93.2 / 66.7 ns
-buffer current                        1.62 uA       2.23 uA       3.58 uA       0.74 uA        2.15 uA
+offset, nominal devices               -0.005 mV     0.007 mV      -0.006 mV     0.005 mV       0.014 mV
+hysteresis                            4.74 mV       3.13 mV       4.42 mV       4.88 mV        3.05 mV
+delay, falling / rising               131.4 / 95.7  120.0 / 81.9  115.0 / 78.9  119.6 / 90.4   141.9 / 98.3 ns
+buffer current                        1.62 uA       2.23 uA       3.57 uA       0.73 uA        2.13 uA
 forced-code steps that do not rise    0             0             0             0              0
 smallest forced-code step             9.81 mV       8.59 mV       8.48 mV       9.98 mV        7.18 mV
 full-code current into 1.2 V          576.0 uA      341.5 uA      718.7 uA      283.4 uA       835.9 uA
-tail, 1 us / 100 us ramp              2.60 / 2.60   3.96 / 3.96   4.08 / 4.08   3.81 / 3.82    2.31 / 2.31 uA
-tail from the held zero state         2.60 uA       3.96 uA       4.08 uA       3.82 uA        2.31 uA
-input current, no load                8.89 uA       13.09 uA      15.13 uA      10.94 uA       8.81 uA
-loop, 10 uA: mean, ripple                           1.2022 V,     1.2054 V,
-                                                    14.9 mV       22.6 mV
-loop, 100 uA: mean, ripple                          1.2000 V,     1.1991 V,
-                                                    19.3 mV       30.9 mV
+tail, 1 us / 100 us ramp              2.60 / 2.60   3.95 / 3.95   4.05 / 4.05   3.81 / 3.82    2.28 / 2.28 uA
+tail from the held zero state         2.60 uA       3.95 uA       4.05 uA       3.81 uA        2.28 uA
+input current, no load                10.55 uA      14.29 uA      16.60 uA      12.27 uA       10.32 uA
+loop, 10 uA: mean, ripple                           1.2035 V,     1.2087 V,
+                                                    20.9 mV       31.9 mV
+loop, 100 uA: mean, ripple                          1.1999 V,     1.2012 V,
+                                                    23.6 mV       44.4 mV
 gate changes with no clock edge                     0             0
 ===================================== ============= ============= ============= ============== ===============
 
-Every row that the crossings run holds is met. The no-load input current reaches 15.13 uA at ff, 85 C and 1.98 V, above the 15 uA that the specification sets at 1.8 V and the typical corner only (10.13 uA there, met). It comes from the core (13.6 uA against 9.2 uA at tt), whose beta multiplier runs hot with low resistors at ff. The hysteresis falls to 2.7 mV at two fast crossings, below the 3 to 6 mV of the plan, while the loop rows still hold at ff, 85 C, 1.62 V. The falling delay reaches 93 ns, as at the locked corners (comp_delay in signoff/pending).
+Every row that the crossings hold is met. The no-load input current reaches 16.60 uA at ff, 85 C and 1.98 V, above the 15 uA that the specification sets at 1.8 V and the typical corner only (11.64 uA there, met). The core draws 13.5 uA of it, against 9.3 uA at tt, because its beta multiplier runs hot with low resistors at ff, and the controller's extracted cells draw more at 1.98 V. The falling delay reaches 142 ns at ff, 0 C with high resistors, as at ss_cold (comp_delay in signoff/pending). On the first-cut schematic, before the drawn core and the extracted controller cells, the same crossings gave the same rows met, with delays of 78 to 93 ns and an input current of 15.13 uA at ff, 85 C, 1.98 V.
 
 Mismatch
 --------
 
-Runs: ``make mismatch``. Sample n runs with seed n (1 to 30 for the offset, 1 to 5 for the loop), with the kit's mismatch switched on and its process variation off, on top of the corner's process. Every kit device with a mismatch term draws its own: each MOSFET of the core and of the controller's cells, the bias resistors, the pass units and each MIM unit. All runs are on the schematic.
+Runs: ``make mismatch``. Sample n runs with seed n (1 to 30 for the offset, 1 to 5 for the loop), with the kit's mismatch switched on and its process variation off, on top of the corner's process. Every kit device with a mismatch term draws its own: each MOSFET of the extracted core, finger by finger, and of the controller's cells, the bias resistors, the pass units and each MIM unit.
 
 ======== ======== ======== ======================= ========================== ===================
 Corner   mean     sigma    mean - / + 3 sigma      lowest / highest sample    hysteresis range
 ======== ======== ======== ======================= ========================== ===================
-ss_cold  0.34 mV  4.44 mV  -12.98 / +13.65 mV      -11.32 / +7.94 mV          0.14 to 11.58 mV
-ff_cold  0.32 mV  4.08 mV  -11.92 / +12.56 mV      -10.64 / +7.34 mV          0.09 to 10.46 mV
+ss_cold  -0.58 mV 4.45 mV  -13.93 / +12.76 mV      -11.23 / +8.50 mV          0.29 to 19.78 mV
+ff_cold  -0.60 mV 4.20 mV  -13.18 / +11.99 mV      -10.21 / +8.10 mV          0.20 to 18.45 mV
 ======== ======== ======== ======================= ========================== ===================
 
-The offset stays within the specification's +-20 mV at both corners, as at tt. The decision stage's own mismatch makes the hysteresis almost vanish in some samples. No row holds the hysteresis, and the loop rows do not depend on it.
+The offset stays within the specification's +-20 mV at both corners, as at tt (-13.10 to +11.94 mV in signoff/dilas_core.toml). The decision stage's own mismatch spreads the hysteresis from almost nothing to about 20 mV, and the falling delay from 85 to 164 ns at ss_cold. No row holds either, and the loop with mismatch below is the check on them.
 
-The loop ran with mismatch at the vout_mean point of least margin, ff_cold, 10 uA and 1.98 V (1.2057 V nominal in CI's last whole run, 54 mV inside the limit), in a configuration under build/ with the vout_mean row at that point given five samples.
+The loop ran with mismatch at the vout_mean point of least margin, ff_cold, 10 uA and 1.98 V (1.2098 V nominal, 50 mV inside the limit), in a configuration under build/ with the vout_mean row at that point given five samples.
 
-======== ========== ========
-Sample   mean VOUT  ripple
-======== ========== ========
-1        1.2039 V   15.9 mV
-2        1.2026 V   30.1 mV
-3        1.2087 V   29.0 mV
-4        1.2129 V   27.8 mV
-5        1.1998 V   28.1 mV
-======== ========== ========
+=========== ====================== =================
+Sample      mean VOUT              ripple
+=========== ====================== =================
+nominal     1.2098 V               34.1 mV
+1 to 5      1.2064 to 1.2184 V     29.8 to 46.1 mV
+=========== ====================== =================
 
-Every sample keeps mean VOUT within 1.14 to 1.26 V, the highest 47 mV inside. The shifts from the nominal run (-6.2 to +6.8 mV) are of the size of the offset sigma at ff_cold. None of the five had a gate change without a clock edge. The nominal run of the same configuration had one (28 changes at 4.18 us, 14 gates for 2.6 ns) with the controller's cells as schematic, which the extracted cells removed (doc/failures.rst).
+Every sample keeps mean VOUT within 1.14 to 1.26 V, the highest 42 mV inside, and none had a gate change without a clock edge. The spread of the means (sigma 4.9 mV) is of the size of the offset sigma.

@@ -15,29 +15,30 @@ A continuous-time comparator compares VOUT with VREF. A controller clocked at 5 
 
 ## Results
 
-Every figure below comes from the schematic (blocks as hand-written transistors, the controller as the kit's standard-cell transistors), simulated in ngspice by `signoff sim signoff/dilas.toml BENCH --corner CORNER`. They were taken before dilas_core was drawn. The drawn core and its extracted figures are described in doc/layout.rst. The figures at the other corners, and the rows still open, are in doc/results.rst and signoff/pending.
+Every figure below comes from CI's whole run of 2026-12-25 (`bash .ci/run` on a clean clone), simulated in ngspice. dilas_core is its drawn layout (layout/dilas_core.py), extracted with capacitance only in the same run, the controller's kit cells are the kit's layouts extracted the same way, and dilas_pass and dilas_cap are hand-written schematics, since they are not drawn. The figures at the other corners are in doc/results.rst, the drawn core in doc/layout.rst, and the rows still open in signoff/pending.
 
-First cut at the typical corner (tt: 1.8 V unless a supply is given, 27 C), of 2026-12-25. The run column names the bench given to `signoff sim signoff/dilas.toml BENCH --corner tt`.
+At the typical corner (tt: 1.8 V unless a supply is given, 27 C). The run column names the bench, as in `signoff sim signoff/dilas.toml BENCH --corner tt`.
 
-| Figure | Limit | tt, schematic | Run |
+| Figure | Limit | tt, extracted core | Run |
 |---|---|---|---|
-| Mean VOUT at 10 uA | 1.14 to 1.26 V | 1.2025 V at 1.62 V, 1.2050 V at 1.98 V | loop |
-| Mean VOUT at 100 uA | 1.14 to 1.26 V | 1.2017 V at 1.8 V, 1.2001 V at 1.62 V, 1.2004 V at 1.98 V | loop |
-| Mean VOUT at 200 uA | 1.14 to 1.26 V | 1.2003 V at 1.62 V, 1.1996 V at 1.98 V | loop |
-| Ripple at 100 uA, peak to peak | 120 mV (60 mV stretch) | 25.2 mV at 1.8 V, 17.8 mV at 1.62 V, 30.3 mV at 1.98 V | loop |
-| Ripple at 100 uA after VOUT comes down from 1.5 V (own row) | 120 mV | 18.5 mV at 1.62 V, 30.2 mV at 1.98 V | loop |
-| Undershoot, 20 to 60 uA step with 50 ns edges | 200 mV | 14.7 mV | load_step |
-| Input current, no load, clock running | 15 uA | 10.13 uA | quiescent |
-| Comparator offset, mean +- 3 sigma of 30 samples | +-20 mV | -12.30 to +12.95 mV (sigma 4.21 mV) | comp_offset |
-| Full-code current into 1.2 V | 230 uA at ss_hot | 495.7 uA | forced_code |
+| Mean VOUT at 10 uA | 1.14 to 1.26 V | 1.2086 V at 1.62 V, 1.2082 V at 1.98 V | loop |
+| Mean VOUT at 100 uA | 1.14 to 1.26 V | 1.1983 V at 1.8 V, 1.1986 V at 1.62 V, 1.1982 V at 1.98 V | loop |
+| Mean VOUT at 200 uA | 1.14 to 1.26 V | 1.2006 V at 1.62 V, 1.2006 V at 1.98 V | loop |
+| Ripple at 100 uA, peak to peak | 120 mV (60 mV stretch) | 31.2 mV at 1.8 V, 23.2 mV at 1.62 V, 44.1 mV at 1.98 V | loop |
+| Ripple at 100 uA after VOUT comes down from 1.5 V (own row) | 120 mV | 22.9 mV at 1.62 V, 44.1 mV at 1.98 V | loop |
+| Undershoot, 20 to 60 uA step with 50 ns edges | 200 mV | 17.5 mV | load_step |
+| Input current, no load, clock running | 15 uA | 11.64 uA | quiescent |
+| Comparator offset, mean +- 3 sigma of 30 samples | +-20 mV | -13.10 to +11.95 mV (sigma 4.17 mV) | comp_offset |
+| Full-code current into 1.2 V | 230 uA at ss_hot | 495.7 uA (253.8 uA at ss_hot) | forced_code |
 | Forced-code steps that do not rise | 0 | 0 | forced_code |
-| Start-up settling at 100 uA | 20 us | 4.81 us | startup |
+| Start-up settling at 100 uA | 20 us | 4.84 us | startup |
+| Bias tail 5 us after a 1 or 100 us VIN ramp | at least 1 uA | 3.04 uA | bias_start |
 
-The full-code row is judged at ss_hot; its figure there, and every figure at the other corners, are in doc/results.rst.
+Every row of the specification with a bench is met at every corner but one project row. After a fall from 1.5 V with the register cleared, at ss_cold and 1.98 V, the loop locks into a cycle of 133.0 mV against the 120 mV of ripple_recovery, because the drawn comparator is slower than the schematic (140 ns against 82 ns at ss_cold). It is open in signoff/pending.
 
 ## Use
 
-Set up a fresh machine of this kind (Debian, with the SKY130 kit in `$PDK_ROOT`, ngspice, Yosys and the `signoff` tool installed), then build and test:
+Set up a fresh machine of this kind (Debian, with the SKY130 kit in `$PDK_ROOT`, ngspice, Yosys, Magic, Netgen, KLayout with its Python module, and the `signoff` tool installed), then build and test:
 
 ```
 apt-get install -y make patch && python3 -m pip install pytest
@@ -68,9 +69,11 @@ The project needs `signoff`, the sign-off tool installed on the machine, which j
 |---|---|
 | blocks/ | one hand-written SPICE subcircuit for each block, and dilas_top, which the benches include |
 | rtl/dilas_ctrl.sv | the controller |
-| scripts/ | Yosys script and netlist writer for the controller, and the figures that benches derive in Python |
+| scripts/ | Yosys script and netlist writer for the controller, the writer of dilas_cap's units, the configurations of the record runs, the layout picture, and the figures that benches derive in Python |
 | benches/ | ngspice decks, one for each row of the specification, and their shared test fixture |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | layout/dilas_core.py | the klayout.db script that draws dilas_core |
 | tests/ | unit tests, their cases, and the planted faults |
 | doc/ | results, records, design review, design failures, and the drawn core with its picture |
+
+Runs too long or too many for CI are make targets whose results are kept in doc/records.rst: `records` (runs twice as long, power-up, test-mode exit), `crossings`, `mismatch`, `capacitance` and `bias_start`.
