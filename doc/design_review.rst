@@ -70,7 +70,7 @@ The plan was reviewed once before any design work. The reviewers worked concrete
    * - R2-2
      - No run puts the drawn comparator in the loop, so a layout that raises its delay past what the loop tolerates would pass both the offset row of the drawn core and the schematic loop rows.
      - serious
-     - signoff/dilas.toml carries the layout key of dilas_core, so every loop, load_step, startup, quiescent, bias_start and comp_offset run simulates the core extracted from build/layout/dilas_core.gds in the same run, and a run without that file stops with an error. The extracted comparator is slower than the schematic (124.7 ns against 75.9 ns falling at tt), and the loop rows still hold with it (doc/results.rst).
+     - signoff/dilas.toml carries the layout key of dilas_core, so every loop, load_step, startup, quiescent, bias_start and comp_offset run simulates the core extracted from build/layout/dilas_core.gds in the same run, and a run without that file gives no value, which fails its row. The extracted comparator is slower than the schematic (124.7 ns against 75.9 ns falling at tt), and the loop rows still hold with it (doc/results.rst).
      - every loop row of signoff/dilas.toml, on the extracted core
    * - RV-1
      - The controller's kit cells were simulated as their schematic netlists, with no junction or wire capacitance, so their flops rang under the trapezoidal rule and flipped between clock edges; one stray gate change was still open at ff_cold, 1.98 V, 100 uA, from 1.5 V.
