@@ -57,7 +57,7 @@ The normal windows are 4 to 8 us (10 to 14 us from 1.5 V), and the doubled ones 
 CI's wall time
 --------------
 
-``bash .ci/run`` on a clean clone with an empty HOME, on the 8 cores of this machine with nothing else running. Before the drawn core and the extracted controller cells, with 16 us loop runs: 1841, 1793 and 1795 s, each at the 30 minutes that CI aims at. With the drawn core, the extracted controller cells and the 8 us loop runs, the first whole run took 1073 s (17.9 minutes), while two record runs still shared the machine during its first minutes. The spec check of signoff/dilas.toml took 965 s and its planted faults 66 s, and signoff/dilas_core.toml about 40 s. ngspice's analysis times in that spec check add up to 6890 s: 4746 s for the 33 loop runs, 1531 s for the four startup runs, 547 s for load_step, 61 s for quiescent and 6 s for bias_start. The 30 comp_offset and 4 forced_code runs print no analysis time and take about 5 CPU-minutes together. With the planted faults and the drawn core's own run, one whole sign-off costs about 130 CPU-minutes, inside the plan's 150, before the model and the logic flow are added.
+``bash .ci/run`` on a clean clone with an empty HOME, on the 8 cores of this machine with nothing else running. Before the drawn core and the extracted controller cells, with 16 us loop runs: 1841, 1793 and 1795 s, each at the 30 minutes that CI aims at. With the drawn core, the extracted controller cells and the 8 us loop runs, the first whole run took 1073 s (17.9 minutes), while two record runs still shared the machine during its first minutes, and the next, on the final benches with nothing else running, 1006 s (16.8 minutes), with the same figures. In the first, the spec check of signoff/dilas.toml took 965 s and its planted faults 66 s (896 s and 68 s in the second), and signoff/dilas_core.toml about 40 s. ngspice's analysis times in that spec check add up to 6890 s: 4746 s for the 33 loop runs, 1531 s for the four startup runs, 547 s for load_step, 61 s for quiescent and 6 s for bias_start. The 30 comp_offset and 4 forced_code runs print no analysis time and take about 5 CPU-minutes together. With the planted faults and the drawn core's own run, one whole sign-off costs about 130 CPU-minutes, inside the plan's 150, before the model and the logic flow are added.
 
 The drawn core
 --------------
@@ -129,23 +129,23 @@ high (ss_hot)       230.51 pF        228.79 pF             229 pF
 low (ff_cold)       181.69 pF        182.01 pF             182 pF
 =================== ================ ===================== ======
 
-The smaller plates add perimeter, so the spread widens by 0.75 % high and 0.2 % low. A quiescent run at tt took 102.1 s of analysis with the units against 103.9 s with the plates, and read 10.131 uA with both.
+The smaller plates add perimeter, so the spread widens by 0.75 % high and 0.2 % low. On the first-cut schematic, before the drawn core and the extracted controller cells, a quiescent run at tt took 102.1 s of analysis with the units against 103.9 s with the plates, and read 10.131 uA with both.
 
 Bias start-up on a slow supply (RV-4)
 -------------------------------------
 
-The bias_start bench runs dilas_core alone, with UP loaded by the controller's input cells, VREF through 10 kohm and VOUT held 10 mV above VREF through 1 kohm. VIN ramps from 0 V over 1 us or 100 us, and the tail current is read 5 us after VIN reaches its final value. The core has no device names once it is extracted, so four nfet_01v8 units like the tail copy it from the core's bias line, which the bench reaches by its inner name ``xcore.nbias``. On the schematic the copy reads within 0.15 % of the tail itself (the sum of the drain currents of xmt1 to xmt4), and moves it by at most 0.24 %. A misspelt inner name makes a new node, and the copy then reads a few pA, so the row fails. Run: ``make bias_start``, on the schematic.
+The bias_start bench runs dilas_core alone, with UP loaded by the controller's input cells, VREF through 10 kohm and VOUT held 10 mV above VREF through 1 kohm. VIN ramps from 0 V over 1 us or 100 us, and the tail current is read 5 us after VIN reaches its final value. The core has no device names once it is extracted, so four nfet_01v8 units like the tail copy it from the core's bias line, which the bench reaches by its inner name ``xcore.nbias``. On the schematic the copy reads within 0.15 % of the tail itself (the sum of the drain currents of xmt1 to xmt4), and moves it by at most 0.24 %. A misspelt inner name makes a new node, and the copy then reads a few pA, so the row fails. The table comes from CI's whole run, with the core extracted. The schematic read within 1 % of it (3.049 uA at tt, 2.483 uA at ss_cold on the 1 us ramp), and the analysis below was made on the schematic with ``make bias_start``.
 
 ======== ================== ================== ==================
 Corner   tail, 1 us ramp    tail, 100 us ramp  buffer, 1 / 100 us
 ======== ================== ================== ==================
-tt       3.049 uA           3.049 uA           1.590 / 1.590 uA
-ss_hot   2.962 uA           2.963 uA           0.997 / 0.999 uA
-ss_cold  2.483 uA           2.491 uA           0.630 / 0.641 uA
-ff_cold  3.448 uA           3.448 uA           2.405 / 2.405 uA
+tt       3.042 uA           3.042 uA           1.600 / 1.600 uA
+ss_hot   2.961 uA           2.961 uA           0.992 / 0.991 uA
+ss_cold  2.481 uA           2.489 uA           0.646 / 0.657 uA
+ff_cold  3.421 uA           3.421 uA           2.403 / 2.403 uA
 ======== ================== ================== ==================
 
-The row bias_startup (at least 1 uA) is met at every corner. At ss_cold on the 100 us ramp the start-up node peaks at only 0.18 V, and the tail passes 1 uA when VIN reaches 1.42 V. With the start-up pull-down xms removed from a scratch copy of the netlist, both ramps still started the bias at every corner, within 0.1 %, because the beta multiplier leaves its zero state by itself while VIN rises. The ramp rows therefore cannot tell a working start-up branch from a broken one. The bench's held=1 case sets VIN at its final value from the start and puts the bias line at 0 V in the initial operating point, the zero-current state. From there the tail reaches 3.049 (tt), 2.962 (ss_hot), 2.487 (ss_cold) and 3.449 uA (ff_cold), and with xms removed it stays at 2.2 to 6.7 pA. That case is the project's own row bias_startup_held.
+The row bias_startup (at least 1 uA) is met at every corner. At ss_cold on the 100 us ramp the start-up node peaks at only 0.18 V, and the tail passes 1 uA when VIN reaches 1.42 V. With the start-up pull-down xms removed from a scratch copy of the netlist, both ramps still started the bias at every corner, within 0.1 %, because the beta multiplier leaves its zero state by itself while VIN rises. The ramp rows therefore cannot tell a working start-up branch from a broken one. The bench's held=1 case sets VIN at its final value from the start and puts the bias line at 0 V in the initial operating point, the zero-current state. From there the tail reaches 3.042 (tt), 2.960 (ss_hot), 2.481 (ss_cold) and 3.421 uA (ff_cold) with the core extracted, and on the schematic with xms removed it stays at 2.2 to 6.7 pA. That case is the project's own row bias_startup_held.
 
 Crossings
 ---------
