@@ -13,8 +13,8 @@ xclkbuf clk_in 0 0 clkdd clkdd clk sky130_fd_sc_hd__inv_2
 * The controller's flops ring under the plain trapezoidal rule and can flip between clock edges,
 * even as the kit's extracted layout, so the rule is damped and every deck steps at most max_step.
 * At ff_cold a flop flipped with xmu=0.5, and with 10 ns steps and breakpoints every 0.4 ns.
-* Even so, a sample flop flipped in one 3 ns step across a comparator edge at ff_cold, 10 uA
-* and 1.98 V, which the loop bench counts as stray gate changes.
+* Even so, with the schematic core a sample flop flipped in one 3 ns step across a comparator
+* edge at ff_cold, 10 uA and 1.98 V, so the loop bench counts stray gate changes at every point.
 .option xmu=0.4
 .param max_step=5n
 
