@@ -72,6 +72,9 @@ Flop flips with the extracted controller cells
 Shorter runs that had not settled
    With the load ramped in over 2 us, the 8 us loop run at ss_hot, 200 uA, 1.62 V read 1.2071 V and 71.6 mV in its 4 to 8 us window: the register overshot to code 15 and rang, because at ss it slews about 80 uA/us against a 50 uA/us ramp. The ramp went back to 4 us. The recovery rows read a swing that was still decaying in a 4 to 8 us window (73.4 mV at ss_cold, 1.62 V, against 18.2 mV from 10 to 14 us), so they now run 14 us with a 10 to 14 us window. A load step at 8 us after a 2 us ramp read an undershoot of 6.80 mV against 12.47 mV for its run twice as long, so load_step keeps the 4 us ramp and steps at 8 us. Run: the loop and load_step benches with the shorter settings at those corners, each against a run twice as long.
 
+Comparator loaded by other cells than the controller's
+   comp_offset, and bias_start after it, loaded UP with two dfrtp_1 flops and an and2_1, while the synthesised controller samples UP with two dfxtp_1 flops and gates it with an and2_0. The load cells now equal the controller's, in benches/up_load.spice, which both benches include. Run: reading build/ctrl/dilas_ctrl.spice against the benches.
+
 Quiescent measure at the end of the run
    The quiescent bench's ``vout_end`` measure failed at the run's last instant (find at the end point is out of the interval). It now reads 5 ns before the end. Run: ``signoff sim signoff/dilas.toml quiescent --corner tt``.
 
@@ -80,6 +83,12 @@ Drawn core
 
 Comparator delay doubled by the decision-node wiring
    The first drawing of dilas_core gave a falling delay of 193 ns at tt on the extracted netlist, against 75.9 ns on the schematic without wire loads. On the schematic, 20 fF more on each decision node (A, B) raised the delay to 141 ns, while 25 fF on the mirror gates, 18 fF on the buffer nodes or 35 fF on the tail moved it by 10 ns or less. The decision nodes carried 40 to 50 fF of wiring, from long met2 tracks to trunks past the widest group and from their tracks lying side by side (19 fF between A and B). The groups were aligned on the side of their trunks, the decision row was turned upside down under the loads with the gates on A and B contacted beside their drains, signal tracks alternate with quiet ones, and the track order follows the stub lengths. A and B now carry 9.2 and 7.1 fF, and the delay is 124.7 ns at tt and 140.3 ns at ss_cold. Run: ``signoff sim signoff/dilas_core.toml comp_offset --samples 0`` on each drawing, and the same with ``--schematic`` and added capacitors.
+
+Stray gate changes with the drawn core and the schematic controller cells
+   Before the controller's kit cells were simulated as their layout, the drawn core in the loop at ss_cold, 100 uA, 1.62 V gave three array gate changes 16 to 22 ns after the rising clock edge at 1.10 us, well before the window. With the extracted kit cells the same point had none. Run: ``signoff sim signoff/dilas.toml loop --corner ss_cold --at iload=100u --at vdd=1.62`` before and after the two were merged.
+
+Layout errors in the scratch devices
+   The first single devices drawn by the script failed DRC on shapes that were off the 5 nm grid and on via enclosures, and LVS on resistor head stubs stacked over one another. The script now snaps every coordinate, encloses each via by the kit's rule and staggers the head stubs. Run: ``signoff run`` on a scratch configuration of one nfet, one pfet_01v8_lvt, one pfet_01v8 and one res_high_po strip.
 
 Recovery from 1.5 V locked into a cycle of 0 to 4 at ss_cold, 1.98 V
    With the extracted core in the loop, the ripple_recovery run at ss_cold, 100 uA, 1.98 V read 133.0 mV: the code went 0 1 2 3 4 3 2 1 0 0 every 2 us without end, the cycle of about 139 mV that the design review estimated (R2-1) for a slow comparator. The same point from the gentle start read 39.0 mV, and on the schematic (90.5 ns) it had read 27.1 mV from 1.5 V. On the schematic with the extracted wiring added as capacitors (128.7 ns at ss_cold) the cycle appeared too (129.2 mV). It went away there with mirrors of 1.5 or 2 into the decision stage (112.1 and 103.2 ns, 25.6 and 23.5 mV). Drawn and extracted, the mirror ratio of 2 gave 116.4 ns at ss_cold and still 128.9 mV, at an input current of 14.81 uA at tt against the 15 uA limit. A narrower cross-coupled pair (xm6 and xm7 at 0.445 um, hysteresis 1.25 mV at ss_cold) left the delay at 141.2 ns and gave 129.4 mV. Both changes were taken back, and the row stays open in signoff/pending. The model's comparator delay limits, taken at each corner and supply end, are to size the mend. Run: ``signoff sim signoff/dilas.toml loop --corner ss_cold --at iload=100u --at vdd=1.98 --at vout_start=1.5 --at load_rise=50n --at t_from=10u --at t_to=14u`` on each variant, with the code read from the gates that the run writes.
