@@ -1,0 +1,78 @@
+`timescale 1ns / 1ps
+
+// Runs the loop model as the loop bench runs the transistors, and prints the mean and ripple
+// of VOUT over the window. Plus-arguments (SI units): vin, iload, vout_start, load_rise,
+// rst_release, t_from, t_to, and wave=FILE for VOUT, the comparator and the units on.
+module dilas_loop_tb;
+
+  logic clk = 1'b1;
+  logic rst_n = 1'b0;
+  logic force_en = 1'b0;
+  logic [4:0] force_code = '0;
+  real vin = 1.8;
+  real iload_final = 100e-6;
+  real iload = 0;
+  real vout_start = 1.2;
+  real load_rise = 4e-6;
+  real rst_release = 300e-9;
+  real t_from = 4e-6;
+  real t_to = 8e-6;
+  real vout;
+  logic up;
+  logic cmp_out;
+  logic [15:0] gate_n;
+  logic [1:0] prop_n;
+  int units_on;
+
+  dilas_loop dut (.*);
+
+  // 5 MHz, starting high as the bench's clock driver does
+  always #100 clk = ~clk;
+
+  string wave_path;
+  int wave = 0;
+  real sum = 0;
+  real low = 1e9;
+  real high = -1e9;
+  longint count = 0;
+  real now_s;
+
+  initial begin
+    void'($value$plusargs("vin=%f", vin));
+    void'($value$plusargs("iload=%f", iload_final));
+    void'($value$plusargs("vout_start=%f", vout_start));
+    void'($value$plusargs("load_rise=%f", load_rise));
+    void'($value$plusargs("rst_release=%f", rst_release));
+    void'($value$plusargs("t_from=%f", t_from));
+    void'($value$plusargs("t_to=%f", t_to));
+    if (t_to <= t_from || load_rise <= 0) $fatal(1, "dilas_loop_tb: bad window or load rise");
+    if ($value$plusargs("wave=%s", wave_path)) begin
+      wave = $fopen(wave_path, "w");
+      if (wave == 0) $fatal(1, "dilas_loop_tb: cannot write %s", wave_path);
+    end
+
+    #(rst_release * 1e9) rst_n = 1'b1;
+  end
+
+  // load ramp and window statistics on the model's own step
+  always #1 begin
+    now_s = $realtime * 1e-9;
+    iload = iload_final * ((now_s < load_rise) ? now_s / load_rise : 1.0);
+    if (now_s >= t_from && now_s <= t_to) begin
+      sum += vout;
+      count++;
+      if (vout < low) low = vout;
+      if (vout > high) high = vout;
+    end
+    if (wave != 0 && $realtime % 5 == 0)
+      $fwrite(wave, "%.4e %.6f %0d %0d\n", now_s, vout, up, units_on);
+    if (now_s >= t_to) begin
+      if (count == 0) $fatal(1, "dilas_loop_tb: empty window");
+      $display("model_mean_v = %.6f", sum / count);
+      $display("model_ripple_mv = %.4f", (high - low) * 1e3);
+      if (wave != 0) $fclose(wave);
+      $finish;
+    end
+  end
+
+endmodule
