@@ -189,12 +189,17 @@ module dilas_loop #(
   real load_now;
   real settle_ns;
   real wait_ns;
+  real delay_scale;
   real last_vout;
   logic decision;
 
   initial begin
     if (!$value$plusargs("model_params=%s", params_path)) $fatal(1, "dilas_loop: no +model_params=FILE");
     read_params(params_path);
+
+    // for the study of delay limits alone
+    delay_scale = 1.0;
+    void'($value$plusargs("delay_scale=%f", delay_scale));
     vout = vout_start;
     decision = vout < vref_v + offset_v;
     up = decision;
@@ -215,11 +220,11 @@ module dilas_loop #(
 
     if (!decision && vout < vref_v + offset_v - hyst_v / 2) begin
       decision = 1'b1;
-      wait_ns = delay_at(0, (last_vout - vout) / (STEP_NS * 1e-9));
+      wait_ns = delay_scale * delay_at(0, (last_vout - vout) / (STEP_NS * 1e-9));
     end
     if (decision && vout > vref_v + offset_v + hyst_v / 2) begin
       decision = 1'b0;
-      wait_ns = delay_at(1, (vout - last_vout) / (STEP_NS * 1e-9));
+      wait_ns = delay_scale * delay_at(1, (vout - last_vout) / (STEP_NS * 1e-9));
     end
 
     if (decision == up) settle_ns = 0;

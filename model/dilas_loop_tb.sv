@@ -2,7 +2,8 @@
 
 // Runs the loop model as the loop bench runs the transistors, and prints the mean and ripple
 // of VOUT over the window. Plus-arguments (SI units): vin, iload, vout_start, load_rise,
-// rst_release, t_from, t_to, and wave=FILE for VOUT, the comparator and the units on.
+// rst_release, t_from, t_to, delay_scale, and wave=FILE for VOUT, the comparator and the
+// units on.
 module dilas_loop_tb;
 
   logic clk = 1'b1;
@@ -35,6 +36,9 @@ module dilas_loop_tb;
   real low = 1e9;
   real high = -1e9;
   longint count = 0;
+  int code;
+  int code_low = 99;
+  int code_high = -1;
   real now_s;
 
   initial begin
@@ -63,6 +67,9 @@ module dilas_loop_tb;
       count++;
       if (vout < low) low = vout;
       if (vout > high) high = vout;
+      code = 16 - $countones(gate_n);
+      if (code < code_low) code_low = code;
+      if (code > code_high) code_high = code;
     end
     if (wave != 0 && $realtime % 5 == 0)
       $fwrite(wave, "%.4e %.6f %0d %0d\n", now_s, vout, up, units_on);
@@ -70,6 +77,8 @@ module dilas_loop_tb;
       if (count == 0) $fatal(1, "dilas_loop_tb: empty window");
       $display("model_mean_v = %.6f", sum / count);
       $display("model_ripple_mv = %.4f", (high - low) * 1e3);
+      $display("model_code_low = %0d", code_low);
+      $display("model_code_high = %0d", code_high);
       if (wave != 0) $fclose(wave);
       $finish;
     end
