@@ -6,7 +6,8 @@ PYTHON_EXE ?= python3
 HD := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
 CTRL := build/ctrl
 
-.PHONY: all ctrl layout picture test records capacitance bias_start crossings mismatch clean
+.PHONY: all ctrl layout picture test records capacitance bias_start crossings mismatch clean \
+	model_sweep model_records model_powerup comp_delay_limits
 .DELETE_ON_ERROR:
 
 all: ctrl layout
@@ -80,3 +81,23 @@ mismatch: all
 
 clean:
 	rm -rf build/ctrl build/layout
+
+# records of the loop model, from the parameter files that model_params writes
+MODEL := build/model
+MODEL_RUNS = $(PYTHON) scripts/model_runs.py
+
+$(MODEL)/loop.vvp: model/dilas_loop_tb.sv model/dilas_loop.sv rtl/dilas_ctrl.sv
+	mkdir -p $(MODEL)
+	iverilog -g2012 -o $@ $^
+
+model_sweep: $(MODEL)/loop.vvp
+	$(MODEL_RUNS) sweep $< $(MODEL)/params/*.params --out $(MODEL)/records --jobs $(JOBS)
+
+model_records: $(MODEL)/loop.vvp
+	$(MODEL_RUNS) records $< $(MODEL)/params/*.params --out $(MODEL)/records --jobs $(JOBS)
+
+model_powerup: $(MODEL)/loop.vvp
+	$(MODEL_RUNS) powerup $< $(MODEL)/params/*_1.98.params --out $(MODEL)/records
+
+comp_delay_limits: $(MODEL)/loop.vvp
+	$(MODEL_RUNS) delay_limits $< $(MODEL)/params/*.params --out $(MODEL)/records

@@ -192,6 +192,7 @@ module dilas_loop #(
   real delay_scale;
   real last_vout;
   logic decision;
+  logic started;
 
   initial begin
     if (!$value$plusargs("model_params=%s", params_path)) $fatal(1, "dilas_loop: no +model_params=FILE");
@@ -200,12 +201,7 @@ module dilas_loop #(
     // for the study of delay limits alone
     delay_scale = 1.0;
     void'($value$plusargs("delay_scale=%f", delay_scale));
-    vout = vout_start;
-    decision = vout < vref_v + offset_v;
-    up = decision;
-    settle_ns = 0;
-    wait_ns = 0;
-    last_vout = vout;
+    started = 1'b0;
   end
 
   // output node and comparator, one fixed step at a time
@@ -213,6 +209,16 @@ module dilas_loop #(
   // delay taken at the ramp rate of that moment. An excursion shorter than the delay is
   // lost, as in the core.
   always #(STEP_NS) begin
+    // the start level is taken at the first step, once the testbench has set it
+    if (!started) begin
+      vout = vout_start;
+      decision = vout < vref_v + offset_v;
+      up = decision;
+      settle_ns = 0;
+      wait_ns = 0;
+      started = 1'b1;
+    end
+
     units_on = ones(gate_n, prop_n);
     load_now = iload * ((vout > load_floor_v) ? 1.0 : ((vout > 0) ? vout / load_floor_v : 0.0));
     last_vout = vout;
