@@ -16,4 +16,12 @@ bstep vout 0 i={i_high-i_low}*min(max((time-{t_step})/50n, 0), 1)*min(max(v(vout
 .meas tran vout_before avg v(vout) from={t_step-4u} to={t_step}
 .meas tran vout_low min v(vout) from={t_step} to={t_to}
 .meas tran undershoot_mv param='(vout_before-vout_low)*1000'
+
+* the waveform for the datasheet; quit, as batch mode otherwise runs the transient again
+.control
+run
+wrdata vout.txt v(vout)
+rusage all
+quit
+.endc
 .end

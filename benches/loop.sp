@@ -23,6 +23,7 @@ bload vout 0 i={iload}*min(time/{load_rise}, 1)*min(max(v(vout), 0)/0.2, 1)
 * the run statistics here, as the fixture's acct option is lost with quit
 .control
 run
+wrdata vout.txt v(vout)
 wrdata code.txt v(clk) v(xdut.gate_n0) v(xdut.gate_n1) v(xdut.gate_n2) v(xdut.gate_n3) v(xdut.gate_n4) v(xdut.gate_n5) v(xdut.gate_n6) v(xdut.gate_n7) v(xdut.gate_n8) v(xdut.gate_n9) v(xdut.gate_n10) v(xdut.gate_n11) v(xdut.gate_n12) v(xdut.gate_n13) v(xdut.gate_n14) v(xdut.gate_n15)
 rusage all
 quit
