@@ -1,11 +1,15 @@
 * dilas_comp
 .subckt dilas_comp VIN VSS INP INN NBIAS OUT
 
-* tail, four units of the bias diode
+* tail, six units of the bias diode
+* Four units left the falling delay at 140 ns at ss_cold on the drawn core, and the loop locked into
+* a 0 to 4 cycle after a fall from 1.5 V at 1.98 V. Five still locked, six did not.
 xmt1 TAIL NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ bias diode unit, same l
 xmt2 TAIL NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ bias diode unit, same l
 xmt3 TAIL NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ bias diode unit, same l
 xmt4 TAIL NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ bias diode unit, same l
+xmt5 TAIL NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ bias diode unit, same l
+xmt6 TAIL NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ bias diode unit, same l
 
 * input pair
 xm1 D1 INP TAIL VSS sky130_fd_pr__nfet_01v8 w=16 l=1 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ weak inversion for gm, 16 um2 for matching

@@ -528,7 +528,7 @@ def core_groups():
 
         # tail units, bias diode, start-up sense and the bias pair, all w=1 l=4 on NBIAS
         Group(NFET, [
-            island(1.0, 4.0, "VSS NBIAS TAIL NBIAS VSS NBIAS TAIL NBIAS VSS"),
+            island(1.0, 4.0, "VSS NBIAS TAIL NBIAS VSS NBIAS TAIL NBIAS VSS NBIAS TAIL NBIAS VSS"),
             island(1.0, 4.0, "START NBIAS VSS NBIAS NBIAS"),
             island(1.0, 4.0, "PBIAS NBIAS SOURCE NBIAS PBIAS NBIAS SOURCE NBIAS PBIAS"),
         ]),
