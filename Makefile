@@ -2,11 +2,12 @@ PDK_ROOT ?= /opt/pdk
 YOSYS ?= yosys
 PYTHON ?= python3
 PYTHON_EXE ?= python3
+FLOW_HOME ?= /opt/orfs/flow
 
 HD := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
 CTRL := build/ctrl
 
-.PHONY: all ctrl layout picture test records capacitance bias_start crossings mismatch clean
+.PHONY: all ctrl layout picture test flow records capacitance bias_start crossings mismatch clean
 .DELETE_ON_ERROR:
 
 all: ctrl layout
@@ -32,6 +33,10 @@ picture: layout
 
 test:
 	$(PYTHON) -m pytest -q tests
+
+# the controller through the stock OpenROAD flow, timed at four libraries
+flow:
+	FLOW_HOME=$(FLOW_HOME) PDK_ROOT=$(PDK_ROOT) $(PYTHON) flow/run_flow.py --work build/flow
 
 # runs kept in doc/records.rst, too long or too many for CI
 SIM := signoff sim signoff/dilas.toml
@@ -79,4 +84,4 @@ mismatch: all
 	signoff sim $(MISMATCH)/mismatch.toml loop -j $(JOBS) --out $(MISMATCH)/loop
 
 clean:
-	rm -rf build/ctrl build/layout
+	rm -rf build/ctrl build/layout build/flow
