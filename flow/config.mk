@@ -16,10 +16,8 @@ export FAST_LIB_FILES = $(KIT_LIB)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 
 # floorplan
 export CORE_UTILIZATION = 30
-export PLACE_DENSITY = 0.6
 
 # repair
 # The hold margin covers the spread between the flow's own timing and the
 # one-library runs after the route.
 export HOLD_SLACK_MARGIN = 0.1
-export SETUP_SLACK_MARGIN = 0
