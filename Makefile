@@ -80,3 +80,26 @@ mismatch: all
 
 clean:
 	rm -rf build/ctrl build/layout
+
+# controller in Icarus: the bench around the loop model, and the reset test on the RTL and on
+# the synthesised cells (the kit's functional models)
+IVERILOG ?= iverilog -g2012
+VVP ?= vvp -n
+LOGIC := build/logic
+CELL_MODELS := -DFUNCTIONAL -DUNIT_DELAY=\#1 $(HD)/verilog/primitives.v $(HD)/verilog/sky130_fd_sc_hd.v
+
+.PHONY: logic_bench logic_reset
+
+logic_bench:
+	mkdir -p $(LOGIC)
+	$(IVERILOG) -o $(LOGIC)/bench.vvp benches/dilas_ctrl_tb.sv model/dilas_loop.sv rtl/dilas_ctrl.sv
+	$(VVP) $(LOGIC)/bench.vvp +model_params=tests/cases/model/tt.params
+
+logic_reset: $(CTRL)/dilas_ctrl.json
+	mkdir -p $(LOGIC)
+	$(IVERILOG) -o $(LOGIC)/reset_rtl.vvp benches/dilas_ctrl_reset_tb.sv rtl/dilas_ctrl.sv
+	$(IVERILOG) -o $(LOGIC)/reset_gates.vvp benches/dilas_ctrl_reset_tb.sv $(CELL_MODELS) $(CTRL)/dilas_ctrl.v
+	$(VVP) $(LOGIC)/reset_rtl.vvp +level=rtl > $(LOGIC)/reset_rtl.log || { cat $(LOGIC)/reset_rtl.log; exit 1; }
+	$(VVP) $(LOGIC)/reset_gates.vvp +level=gates > $(LOGIC)/reset_gates.log || { cat $(LOGIC)/reset_gates.log; exit 1; }
+	cat $(LOGIC)/reset_rtl.log $(LOGIC)/reset_gates.log
+	$(PYTHON) scripts/unknown_outputs.py $(LOGIC)/reset_rtl.log $(LOGIC)/reset_gates.log

@@ -70,7 +70,7 @@ The project needs `signoff`, the sign-off tool installed on the machine, which j
 | blocks/ | one hand-written SPICE subcircuit for each block, and dilas_top, which the benches include |
 | rtl/dilas_ctrl.sv | the controller |
 | scripts/ | Yosys script and netlist writer for the controller, the writer of dilas_cap's units, the configurations of the record runs, the layout picture, and the figures that benches derive in Python |
-| benches/ | ngspice decks, one for each row of the specification, and their shared test fixture |
+| benches/ | ngspice decks for the rows of the specification and their shared test fixture, and the controller's Icarus testbench and reset test |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | layout/dilas_core.py | the klayout.db script that draws dilas_core |
 | tests/ | unit tests, their cases, and the planted faults |
