@@ -78,5 +78,41 @@ mismatch: all
 	signoff validate $(MISMATCH)/mismatch.toml
 	signoff sim $(MISMATCH)/mismatch.toml loop -j $(JOBS) --out $(MISMATCH)/loop
 
+# the model's parameter files at every corner and both supply ends, from the model bench's own
+# characterisation at that supply, without its transistor loop
+MODEL := build/model
+
+.PHONY: model_params model_fault
+
+model_params: all
+	$(PYTHON) scripts/record_configs.py model_params $(MODEL)/model_params.toml
+	signoff validate $(MODEL)/model_params.toml
+	signoff sim $(MODEL)/model_params.toml model --corner tt,ss_hot,ss_cold,ff_cold --at vdd=1.62,1.98 -j $(JOBS) \
+		--out $(MODEL)/params_runs
+	mkdir -p $(MODEL)/params
+	for corner in tt ss_hot ss_cold ff_cold; do for vdd in 1.62 1.98; do \
+		cp $(MODEL)/params_runs/spec/model/$${corner}_vdd_$${vdd}/model.params $(MODEL)/params/$${corner}_$${vdd}.params \
+			|| exit 1; \
+	done; done
+
+# the model's offset and mean at tt with and without the planted pair-width fault, which is
+# applied to a copy of the tree with its layout redrawn
+FAULT_COPY := $(MODEL)/fault_copy
+
+model_fault: all
+	rm -rf $(FAULT_COPY) $(MODEL)/fault_clean
+	mkdir -p $(FAULT_COPY)
+	tar --exclude=./build --exclude=./.git -cf - . | tar -xf - -C $(FAULT_COPY)
+	cd $(FAULT_COPY) && patch -p1 < tests/faults/comp_pair_width.patch && $(MAKE) all
+	$(PYTHON) scripts/record_configs.py model_fault $(MODEL)/model_fault.toml
+	signoff sim $(MODEL)/model_fault.toml model --corner tt --out $(MODEL)/fault_clean
+	cd $(FAULT_COPY) && $(PYTHON) scripts/record_configs.py model_fault build/model_fault.toml \
+		&& signoff sim build/model_fault.toml model --corner tt --out build/fault_run
+	@echo "model at tt, 100 uA, 1.8 V, without and with comp_pair_width:"
+	@for run in clean:$(MODEL)/fault_clean faulty:$(FAULT_COPY)/build/fault_run; do \
+		grep -E '^(offset_mv|hyst_mv|model_mean_v|model_ripple_mv) =' $${run#*:}/spec/model/tt/command.log \
+			| sed "s/^/$${run%%:*} /" || exit 1; \
+	done
+
 clean:
 	rm -rf build/ctrl build/layout

@@ -56,6 +56,12 @@ MISMATCH_ROWS = [
     ("unclocked_steps", {"at": MISMATCH_AT, "corners": [MISMATCH_CORNER], "reason": MISMATCH_REASON}),
 ]
 
+# the model's parameters at every corner, and the model alone for the planted pair-width fault
+MODEL_BENCH = "model"
+MODEL_CHARACTERISE = "python3 scripts/model_bench.py --characterise-only"
+MODEL_WITHOUT_LOOP = "python3 scripts/model_bench.py --no-transistor-loop"
+MODEL_FAULT_CORNER = "tt"
+
 
 def value(item):
     if isinstance(item, bool):
@@ -91,8 +97,12 @@ def taken_rows(config, limits, changes):
     return rows
 
 
-def write(name, config, limits, corners, benches, rows):
+def write(name, config, limits, corners, benches, rows, commands=None):
     known = {bench["name"]: bench for bench in config["bench"]}
+    for bench, command in (commands or {}).items():
+        if "command" not in known.get(bench, {}):
+            raise ValueError(f"no command bench {bench} in {CONFIG}")
+        known[bench] = dict(known[bench], command=command)
     missing = [bench for bench in benches if bench not in known]
     if missing:
         raise ValueError(f"no bench {', '.join(missing)} in {CONFIG}")
@@ -118,8 +128,20 @@ def mismatch(config, limits):
     return write("mismatch", config, limits, corners, ["loop"], MISMATCH_ROWS)
 
 
+def model_params(config, limits):
+    return write("model_params", config, limits, limits["corner"], [MODEL_BENCH], [],
+                 {MODEL_BENCH: MODEL_CHARACTERISE})
+
+
+def model_fault(config, limits):
+    corners = [corner for corner in limits["corner"] if corner["name"] == MODEL_FAULT_CORNER]
+    if not corners:
+        raise ValueError(f"no corner {MODEL_FAULT_CORNER} in {LIMITS}")
+    return write("model_fault", config, limits, corners, [MODEL_BENCH], [], {MODEL_BENCH: MODEL_WITHOUT_LOOP})
+
+
 def main(kind, output):
-    writers = {"crossings": crossings, "mismatch": mismatch}
+    writers = {"crossings": crossings, "mismatch": mismatch, "model_params": model_params, "model_fault": model_fault}
     if kind not in writers:
         raise ValueError(f"no configuration named {kind}")
     if Path(output).resolve().parent == CONFIG.resolve().parent:
@@ -132,7 +154,7 @@ def main(kind, output):
 if __name__ == "__main__":
     try:
         if len(sys.argv) != 3:
-            raise ValueError("usage: record_configs.py crossings|mismatch OUTPUT")
+            raise ValueError("usage: record_configs.py crossings|mismatch|model_params|model_fault OUTPUT")
         main(*sys.argv[1:])
     except (OSError, ValueError, tomllib.TOMLDecodeError) as error:
         sys.exit(f"record_configs: {error}")

@@ -73,3 +73,9 @@ def test_instances_found_across_continuation(tmp_path):
     deck.write_text("x1 a b\n+ c sky130_fd_sc_hd__inv_1\nxbig a b sky130_fd_sc_hd__dfrtp_1 m=1\n"
                     "r1 a b 1k\n* x9 a sky130_fd_sc_hd__nand2_1\n")
     assert instances(deck) == {"sky130_fd_sc_hd__inv_1", "sky130_fd_sc_hd__dfrtp_1"}
+
+
+def test_model_bench_lists_every_library_cell(config):
+    # a command bench's netlist holds only the cells that it lists
+    bench = next(bench for bench in config["bench"] if bench["name"] == "model")
+    assert sorted(bench["cell"]) == sorted(config["library"]["cells"])

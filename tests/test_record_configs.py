@@ -53,3 +53,24 @@ def test_refuses_signoff_folder_and_unknown_kind(tmp_path):
         assert result.returncode != 0
         assert not (ROOT / "signoff" / "crossings.toml").exists()
         assert not (tmp_path / "x.toml").exists()
+
+
+def test_model_configurations_change_only_the_command():
+    config, limits = project()
+    original = next(bench for bench in config["bench"] if bench["name"] == "model")
+    for writer, command, corners in ((record_configs.model_params, record_configs.MODEL_CHARACTERISE,
+                                      [corner["name"] for corner in limits["corner"]]),
+                                     (record_configs.model_fault, record_configs.MODEL_WITHOUT_LOOP, ["tt"])):
+        written = tomllib.loads(writer(config, limits))
+        (bench,) = written["bench"]
+        assert bench["command"] == command
+        assert bench["cell"] == original["cell"]
+        assert [corner["name"] for corner in written["corner"]] == corners
+        assert "spec" not in written
+
+
+def test_model_configuration_needs_the_command_bench():
+    config, limits = project()
+    config["bench"] = [bench for bench in config["bench"] if bench["name"] != "model"]
+    with pytest.raises(ValueError, match="no command bench model"):
+        record_configs.model_params(config, limits)

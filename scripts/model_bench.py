@@ -1,0 +1,308 @@
+#!/usr/bin/env python3
+"""Characterise the blocks at the corner, run the loop model on those parameters, and compare its
+mean VOUT at 100 uA with the transistor loop."""
+
+import argparse
+import math
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from bench_figures import crossings, read_columns, read_values, unclocked_steps  # noqa: E402
+
+ROOT = Path(__file__).resolve().parents[1]
+REFERENCE = 1.2
+SUPPLY_ENDS = (1.62, 1.98)
+VOUT_STEP = 0.02
+VOUT_LAST = 2.0
+UNIT_POINT = 1.2
+RATE_SPAN = 2e-3
+LEAST_DELAY_RAMPS = 2
+GATES = 16
+
+COMPARATOR_DECK = "benches/model_comp.sp"
+UNIT_DECK = "benches/model_unit.sp"
+CAP_DECK = "benches/model_cap.sp"
+LOOP_DECK = "benches/loop.sp"
+MODEL_SOURCES = ["model/dilas_loop_tb.sv", "model/dilas_loop.sv", "rtl/dilas_ctrl.sv"]
+
+# the loop bench's point and windows
+LOAD = 100e-6
+LOAD_RISE = 4e-6
+RESET_RELEASE = 300e-9
+WINDOW = (4e-6, 8e-6)
+
+
+# comparator
+
+def value_at(times, values, when):
+    """Linear interpolation of a sampled signal."""
+    if not times[0] <= when <= times[-1]:
+        raise ValueError(f"{when} s lies outside the run")
+    for t0, t1, v0, v1 in zip(times, times[1:], values, values[1:]):
+        if t0 <= when <= t1:
+            return v0 if t1 == t0 else v0 + (v1 - v0) * (when - t0) / (t1 - t0)
+    raise ValueError(f"no sample around {when} s")
+
+
+def ramp_rate(times, values, level, when, rising):
+    """Slope magnitude (per second) of a ramp over the RATE_SPAN before it crosses level at when.
+
+    The span lies before the crossing, because the comparator's own switching kicks its input after it.
+    """
+    start = level - RATE_SPAN if rising else level + RATE_SPAN
+    before = max((t for t in crossings(times, values, start, rising) if t < when), default=None)
+    if before is None:
+        raise ValueError(f"the input ramp at {when:.4e} s does not start {RATE_SPAN * 1e3:g} mV before its trip point")
+    return RATE_SPAN / (when - before)
+
+
+def comparator(times, vd, up, supply):
+    """Trip points and delays from slow ramps followed by faster ones.
+
+    vd is the input less VREF. The first UP edges, rising and then falling, come from the slow ramps
+    and give the lower and upper trip points. Every later UP edge gives a delay: from the input
+    crossing the trip point to UP crossing half the supply, against the input's slope there.
+    """
+    level = supply / 2
+    edges = sorted([(t, True) for t in crossings(times, up, level, True)]
+                   + [(t, False) for t in crossings(times, up, level, False)])
+    if (len(edges) < 2 + 2 * LEAST_DELAY_RAMPS or len(edges) % 2
+            or any(rising != (k % 2 == 0) for k, (_, rising) in enumerate(edges))):
+        pattern = "".join("r" if rising else "f" for _, rising in edges)
+        raise ValueError(f"UP switched as '{pattern}', not rising and falling in turn from a rising edge, "
+                         f"with at least {LEAST_DELAY_RAMPS} ramps each way after the slow ones")
+    low = value_at(times, vd, edges[0][0])
+    high = value_at(times, vd, edges[1][0])
+    if high <= low:
+        raise ValueError(f"the upper trip point {high * 1e3:.3f} mV is not above the lower one {low * 1e3:.3f} mV")
+
+    delays = {"fall": [], "rise": []}
+    for (previous, _), (when, up_rising) in zip(edges[1:], edges[2:]):
+        # UP rises as the input falls through the lower trip point
+        trip = low if up_rising else high
+        passes = [t for t in crossings(times, vd, trip, not up_rising) if previous < t < when]
+        if not passes:
+            raise ValueError(f"UP switched at {when:.4e} s with no input crossing of its trip point before it")
+        # the first crossing, as the comparator's switching can kick its input back across the trip point
+        start = passes[0]
+        rate = ramp_rate(times, vd, trip, start, not up_rising)
+        delays["fall" if up_rising else "rise"].append((rate, when - start))
+
+    for edge, rows in delays.items():
+        rows.sort()
+        for (slower, _), (faster, _) in zip(rows, rows[1:]):
+            if faster < 1.05 * slower:
+                raise ValueError(f"two {edge} ramps at nearly the same rate ({slower:.4g} and {faster:.4g} V/s)")
+    return {"trip_low_v": low, "trip_high_v": high, "delay_fall": delays["fall"], "delay_rise": delays["rise"]}
+
+
+def read_comparator(path):
+    times, (vd, up, supply) = read_columns(path, 3)
+    return comparator(times, vd, up, sorted(supply)[len(supply) // 2])
+
+
+# pass unit
+
+def unit_rows(vout, columns):
+    """One unit's current (A) at each supply, from triples of supply voltage, meter with one unit
+    on and meter with every unit off, on the VOUT sweep. Equal supplies are taken once."""
+    if len(columns) % 3 or not columns:
+        raise ValueError("the unit run needs a supply, an on and an off column for each supply")
+    points = round(VOUT_LAST / VOUT_STEP) + 1
+    grid = [round(VOUT_STEP * k, 9) for k in range(points)]
+    if len(vout) != points or any(abs(v - g) > 1e-6 for v, g in zip(vout, grid)):
+        raise ValueError(f"VOUT is not swept from 0 to {VOUT_LAST} V in {VOUT_STEP * 1e3:g} mV steps")
+    rows = {}
+    for supply, on, off in zip(columns[0::3], columns[1::3], columns[2::3]):
+        vin = round(supply[0], 6)
+        if max(supply) - min(supply) > 1e-6:
+            raise ValueError("a supply moved during the sweep")
+        current = [a - b for a, b in zip(on, off)]
+        at_point = current[round(UNIT_POINT / VOUT_STEP)]
+        if not at_point > 0:
+            raise ValueError(f"one unit at VIN {vin} V gives {at_point:.4g} A into VOUT at {UNIT_POINT} V")
+        rows[vin] = current
+    missing = [vin for vin in SUPPLY_ENDS if vin not in rows]
+    if missing:
+        raise ValueError(f"no unit current at VIN {', '.join(f'{vin:g}' for vin in missing)} V")
+    return grid, sorted(rows.items())
+
+
+def read_units(path):
+    # three supplies, each with its on and off meters
+    vout, columns = read_columns(path, 9)
+    return unit_rows(vout, columns)
+
+
+# capacitor
+
+def read_capacitance(text):
+    cap_pf = read_values(text, ["cap_pf"])["cap_pf"]
+    if not cap_pf > 0:
+        raise ValueError(f"the capacitor reads {cap_pf} pF")
+    return cap_pf * 1e-12
+
+
+# model parameters
+
+def rate_label(rate):
+    """A ramp rate in V/s as a short name, rounded to two digits: 30k, 1meg."""
+    digits = float(f"{rate:.2g}")
+    if digits >= 1e6:
+        return f"{digits / 1e6:g}meg"
+    return f"{digits / 1e3:g}k"
+
+
+def supply_label(vin):
+    return f"{vin:g}".replace(".", "v")
+
+
+def params_text(cap_f, comp, grid, rows):
+    lines = [
+        f"cap_f {cap_f:.6e}",
+        f"vref_v {REFERENCE}",
+        f"offset_v {(comp['trip_low_v'] + comp['trip_high_v']) / 2:.6e}",
+        f"hyst_v {comp['trip_high_v'] - comp['trip_low_v']:.6e}",
+    ]
+    for edge in ("fall", "rise"):
+        lines += [f"delay_{edge} {rate:.4e} {delay * 1e9:.3f}" for rate, delay in comp[f"delay_{edge}"]]
+    for vin, current in rows:
+        lines += [f"unit {vin:g} {vout:.3f} {amps:.6e}" for vout, amps in zip(grid, current)]
+    return "\n".join(lines) + "\n"
+
+
+def parameter_figures(cap_f, comp, grid, rows):
+    figures = {
+        "offset_mv": (comp["trip_low_v"] + comp["trip_high_v"]) / 2 * 1e3,
+        "hyst_mv": (comp["trip_high_v"] - comp["trip_low_v"]) * 1e3,
+    }
+    for edge in ("fall", "rise"):
+        for rate, delay in comp[f"delay_{edge}"]:
+            name = f"delay_{edge}_{rate_label(rate)}_ns"
+            if name in figures:
+                raise ValueError(f"two {edge} ramps round to the same rate {rate_label(rate)}")
+            figures[name] = delay * 1e9
+    figures["cap_pf"] = cap_f * 1e12
+    index = min(range(len(grid)), key=lambda k: abs(grid[k] - UNIT_POINT))
+    for vin, current in rows:
+        figures[f"unit_ua_{supply_label(vin)}"] = current[index] * 1e6
+    return figures
+
+
+def agreement(model, loop):
+    return {
+        "error_mv": abs(model["model_mean_v"] - loop["vout_mean"]) * 1e3,
+        "model_mean_v": model["model_mean_v"],
+        "model_ripple_mv": model["model_ripple_mv"],
+        "loop_mean_v": loop["vout_mean"],
+        "loop_ripple_mv": loop["ripple_pp_mv"],
+    }
+
+
+# runs
+
+class Corner:
+    def __init__(self, environ):
+        missing = [name for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD",
+                                     "SPICE_USERINIT_DIR") if not environ.get(name)]
+        if missing:
+            # the start-up file in SPICE_USERINIT_DIR carries the kit's compatibility mode
+            raise ValueError(f"not run by signoff: no {', '.join(missing)}")
+        self.folder = Path(environ["SIGNOFF_DIR"])
+        self.header = Path(environ["SIGNOFF_HEADER"])
+        self.netlist = Path(environ["SIGNOFF_NETLIST"])
+        self.vdd = float(environ["SIGNOFF_VDD"])
+
+
+def spice_errors(text):
+    return re.findall(r"(?im)^.*(?:\berror\b|aborted|timestep too small|singular matrix).*$", text)
+
+
+def run_deck(corner, deck, name):
+    """Runs a committed deck in its own folder with the corner's header and netlist."""
+    folder = corner.folder / name
+    folder.mkdir(parents=True, exist_ok=True)
+    title, body = (ROOT / deck).read_text().split("\n", 1)
+    (folder / "run.sp").write_text(f"{title}\n.include {corner.header}\n.include {corner.netlist}\n{body}")
+    with open(folder / "run.log", "w") as log:
+        done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
+    text = (folder / "run.log").read_text(errors="replace")
+    errors = spice_errors(text)
+    if done.returncode != 0 or errors:
+        raise ValueError(f"ngspice failed on {deck} (exit {done.returncode}): {'; '.join(errors[:3])}")
+    return folder, text
+
+
+def characterise(corner):
+    folder, _ = run_deck(corner, COMPARATOR_DECK, "comp")
+    comp = read_comparator(folder / "comp.txt")
+    folder, _ = run_deck(corner, UNIT_DECK, "unit")
+    grid, rows = read_units(folder / "unit.txt")
+    _, text = run_deck(corner, CAP_DECK, "cap")
+    cap_f = read_capacitance(text)
+    return cap_f, comp, grid, rows
+
+
+def run_model(corner, params):
+    folder = corner.folder / "model"
+    folder.mkdir(parents=True, exist_ok=True)
+    build = subprocess.run(["iverilog", "-g2012", "-o", str(folder / "loop.vvp")]
+                           + [str(ROOT / source) for source in MODEL_SOURCES], capture_output=True, text=True)
+    if build.returncode != 0:
+        raise ValueError(f"iverilog failed: {build.stderr.strip()}")
+    arguments = [f"+model_params={params}", f"+vin={corner.vdd}", f"+iload={LOAD}", f"+load_rise={LOAD_RISE}",
+                 f"+rst_release={RESET_RELEASE}", f"+t_from={WINDOW[0]}", f"+t_to={WINDOW[1]}"]
+    done = subprocess.run(["vvp", "-n", str(folder / "loop.vvp")] + arguments, cwd=folder, capture_output=True, text=True)
+    (folder / "run.log").write_text(done.stdout + done.stderr)
+    if done.returncode != 0 or "FATAL" in done.stdout + done.stderr:
+        raise ValueError(f"the model failed: {(done.stdout + done.stderr).strip()[-300:]}")
+    return read_values(done.stdout, ["model_mean_v", "model_ripple_mv"])
+
+
+def run_loop(corner):
+    folder, text = run_deck(corner, LOOP_DECK, "loop")
+    loop = read_values(text, ["vout_mean", "ripple_pp_mv"])
+    times, signals = read_columns(folder / "code.txt", GATES + 1)
+    loop.update(unclocked_steps(times, signals[0], signals[1:]))
+    return loop
+
+
+def main(argv):
+    parser = argparse.ArgumentParser()
+    skip = parser.add_mutually_exclusive_group()
+    skip.add_argument("--characterise-only", action="store_true",
+                      help="write and print the parameters, with neither the model nor the transistor loop")
+    skip.add_argument("--no-transistor-loop", action="store_true",
+                      help="characterise and run the model, without the transistor loop")
+    options = parser.parse_args(argv)
+    corner = Corner(os.environ)
+
+    cap_f, comp, grid, rows = characterise(corner)
+    params = corner.folder / "model.params"
+    params.write_text(params_text(cap_f, comp, grid, rows))
+
+    figures = {}
+    if options.no_transistor_loop:
+        figures.update(run_model(corner, params))
+    elif not options.characterise_only:
+        loop = run_loop(corner)
+        figures.update(agreement(run_model(corner, params), loop))
+        figures["unclocked_steps"] = loop["unclocked_steps"]
+    figures.update(parameter_figures(cap_f, comp, grid, rows))
+
+    for name, number in figures.items():
+        if not math.isfinite(number):
+            raise ValueError(f"{name} is {number}")
+    for name, number in figures.items():
+        print(f"{name} = {number:.6g}")
+
+
+if __name__ == "__main__":
+    try:
+        main(sys.argv[1:])
+    except (OSError, ValueError) as error:
+        sys.exit(f"model_bench: {error}")

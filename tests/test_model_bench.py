@@ -1,0 +1,238 @@
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "scripts"))
+import model_bench  # noqa: E402
+
+CASES = ROOT / "tests" / "cases" / "model"
+SUPPLY = 1.8
+EDGE = 0.1e-9
+
+
+def comparator_record(low, high, falls, rises, up_when_below=True):
+    """Input and UP of a comparator with trip points low and high (V from VREF): slow ramps at 1 mV/us,
+    then for each (rate, delay) of falls and rises a ramp between -80 and +80 mV from a held level."""
+    far = 0.08
+    path = [(0.0, far), (1e-6, far)]
+
+    def ramp_to(level, rate, hold):
+        time, volt = path[-1]
+        path.append((time + abs(level - volt) / rate, level))
+        path.append((path[-1][0] + hold, level))
+
+    edges = []
+    for level, trip, rising in ((-far, low, True), (far, high, False)):
+        start, volt = path[-1]
+        edges.append((start + abs(volt - trip) / 1e3, rising))
+        ramp_to(level, 1e3, 2e-6)
+    for (fall_rate, fall_delay), (rise_rate, rise_delay) in zip(falls, rises):
+        for level, trip, rising, rate, delay in ((-far, low, True, fall_rate, fall_delay),
+                                                 (far, high, False, rise_rate, rise_delay)):
+            start, volt = path[-1]
+            edges.append((start + abs(volt - trip) / rate + delay, rising))
+            ramp_to(level, rate, 2e-6)
+
+    high_level, low_level = (SUPPLY, 0.0) if up_when_below else (0.0, SUPPLY)
+    up = [(0.0, low_level)]
+    for when, rising in edges:
+        up += [(when, up[-1][1]), (when + EDGE, high_level if rising else low_level)]
+    up.append((path[-1][0], up[-1][1]))
+
+    times = sorted({time for time, _ in path} | {time for time, _ in up})
+    return times, [interpolate(path, time) for time in times], [interpolate(up, time) for time in times]
+
+
+def interpolate(points, when):
+    times, values = zip(*points)
+    return model_bench.value_at(list(times), list(values), when)
+
+
+def delays(rows):
+    return [(pytest.approx(rate, rel=1e-6), pytest.approx(delay, abs=0.1e-9)) for rate, delay in rows]
+
+
+FALLS = [(1e4, 150e-9), (1e5, 80e-9), (1e6, 45e-9)]
+RISES = [(1e4, 130e-9), (1e5, 70e-9), (1e6, 40e-9)]
+
+
+# comparator
+
+def test_comparator_case_file():
+    # falls and rises at 1e4 and 1e5 V/s, trip points at -3 and +5 mV
+    result = model_bench.read_comparator(CASES / "comparator.txt")
+    assert result["trip_low_v"] == pytest.approx(-3e-3, abs=1e-6)
+    assert result["trip_high_v"] == pytest.approx(5e-3, abs=1e-6)
+    assert result["delay_fall"] == delays([(1e4, 120e-9), (1e5, 60e-9)])
+    assert result["delay_rise"] == delays([(1e4, 100e-9), (1e5, 40e-9)])
+
+
+def test_trip_points_and_delays():
+    result = model_bench.comparator(*comparator_record(-2e-3, 3e-3, FALLS, RISES), SUPPLY)
+    assert result["trip_low_v"] == pytest.approx(-2e-3, abs=1e-6)
+    assert result["trip_high_v"] == pytest.approx(3e-3, abs=1e-6)
+    assert result["delay_fall"] == delays(FALLS)
+    assert result["delay_rise"] == delays(RISES)
+
+
+def test_double_delay_and_rate():
+    doubled = [(2 * rate, 2 * delay) for rate, delay in FALLS]
+    result = model_bench.comparator(*comparator_record(-2e-3, 3e-3, doubled, RISES), SUPPLY)
+    assert result["delay_fall"] == delays(doubled)
+    assert result["delay_rise"] == delays(RISES)
+
+
+def test_ramps_in_either_order_are_sorted_by_rate():
+    result = model_bench.comparator(*comparator_record(-2e-3, 3e-3, FALLS[::-1], RISES[::-1]), SUPPLY)
+    assert result["delay_fall"] == delays(FALLS)
+    assert result["delay_rise"] == delays(RISES)
+
+
+def test_offset_sign_and_hysteresis_in_the_parameters():
+    for low, high, offset in ((-2e-3, 3e-3, 0.5), (-3e-3, 2e-3, -0.5)):
+        comp = model_bench.comparator(*comparator_record(low, high, FALLS, RISES), SUPPLY)
+        figures = model_bench.parameter_figures(2e-10, comp, [1.2], [(1.62, [2e-5])])
+        assert figures["offset_mv"] == pytest.approx(offset, abs=1e-3)
+        assert figures["hyst_mv"] == pytest.approx(5.0, abs=1e-3)
+        assert figures["delay_fall_10k_ns"] == pytest.approx(150, abs=0.1)
+        assert figures["delay_rise_1meg_ns"] == pytest.approx(40, abs=0.1)
+
+
+def test_inverted_output_fails():
+    record = comparator_record(-2e-3, 3e-3, FALLS, RISES, up_when_below=False)
+    with pytest.raises(ValueError, match="not rising and falling in turn"):
+        model_bench.comparator(*record, SUPPLY)
+
+
+def test_too_few_delay_ramps_fail():
+    with pytest.raises(ValueError, match="at least 2 ramps"):
+        model_bench.comparator(*comparator_record(-2e-3, 3e-3, FALLS[:1], RISES[:1]), SUPPLY)
+
+
+def test_repeated_rate_fails():
+    with pytest.raises(ValueError, match="same rate"):
+        model_bench.comparator(*comparator_record(-2e-3, 3e-3, [FALLS[0], FALLS[0]], RISES[:2]), SUPPLY)
+
+
+def test_garbled_comparator_record_fails(tmp_path):
+    lines = (CASES / "comparator.txt").read_text().splitlines()
+    (tmp_path / "comp.txt").write_text("\n".join(lines[:5] + [lines[5].replace("e-", "x-", 1)] + lines[6:]) + "\n")
+    with pytest.raises(ValueError, match="not a number"):
+        model_bench.read_comparator(tmp_path / "comp.txt")
+    with pytest.raises(OSError):
+        model_bench.read_comparator(tmp_path / "missing.txt")
+
+
+def test_rate_labels():
+    assert [model_bench.rate_label(rate) for rate in (1.0003e4, 2.9998e4, 1.0003e5, 3.0026e5, 1.0031e6)] == \
+        ["10k", "30k", "100k", "300k", "1meg"]
+
+
+# pass unit
+
+def unit_current(vin, vout):
+    """A square-law unit with its gate at 0 V and a threshold of 0.6 V, for a known answer."""
+    drive = vin - 0.6
+    across = min(max(vin - vout, 0.0), drive)
+    return 40e-6 * (drive * across - across ** 2 / 2)
+
+
+def unit_record(supplies, off=1e-9, meter_sign=1):
+    lines = []
+    for k in range(101):
+        vout = 0.02 * k
+        words = []
+        for vin in supplies:
+            words += [vin, meter_sign * (unit_current(vin, vout) + off), meter_sign * off]
+        lines.append(" ".join(f"{vout:.10e} {word:.10e}" for word in words))
+    return "\n".join(lines) + "\n"
+
+
+def test_unit_current_at_each_supply(tmp_path):
+    (tmp_path / "unit.txt").write_text(unit_record([1.62, 1.8, 1.98]))
+    grid, rows = model_bench.read_units(tmp_path / "unit.txt")
+    assert grid[60] == pytest.approx(1.2)
+    assert [vin for vin, _ in rows] == [1.62, 1.8, 1.98]
+    for vin, current in rows:
+        assert current[60] == pytest.approx(unit_current(vin, 1.2), rel=1e-6)
+
+
+def test_supplies_in_any_order_and_repeated_are_taken_once(tmp_path):
+    for supplies in ([1.98, 1.62, 1.62], [1.62, 1.98, 1.98]):
+        (tmp_path / "unit.txt").write_text(unit_record(supplies))
+        _, rows = model_bench.read_units(tmp_path / "unit.txt")
+        assert [vin for vin, _ in rows] == [1.62, 1.98]
+
+
+def test_missing_supply_end_fails(tmp_path):
+    (tmp_path / "unit.txt").write_text(unit_record([1.62, 1.8, 1.8]))
+    with pytest.raises(ValueError, match="no unit current at VIN 1.98"):
+        model_bench.read_units(tmp_path / "unit.txt")
+
+
+def test_reversed_meters_fail(tmp_path):
+    (tmp_path / "unit.txt").write_text(unit_record([1.62, 1.8, 1.98], meter_sign=-1))
+    with pytest.raises(ValueError, match="into VOUT"):
+        model_bench.read_units(tmp_path / "unit.txt")
+
+
+def test_short_or_uneven_sweep_fails(tmp_path):
+    lines = unit_record([1.62, 1.8, 1.98]).splitlines()
+    (tmp_path / "unit.txt").write_text("\n".join(lines[:-1]) + "\n")
+    with pytest.raises(ValueError, match="not swept"):
+        model_bench.read_units(tmp_path / "unit.txt")
+    lines[30] = lines[30].replace(f"{0.6:.10e}", f"{0.61:.10e}")
+    (tmp_path / "unit.txt").write_text("\n".join(lines) + "\n")
+    with pytest.raises(ValueError, match="not swept"):
+        model_bench.read_units(tmp_path / "unit.txt")
+
+
+# capacitor and model output
+
+def test_capacitance():
+    assert model_bench.read_capacitance("No. of Data Rows : 1\ncap_pf = 2.0543908500e+02\n") == pytest.approx(205.439e-12)
+
+
+def test_missing_or_bad_capacitance_fails():
+    for text in ("No. of Data Rows : 1\n", "cap_pf = -2.05e+02\n", "cap_pf = nan\n"):
+        with pytest.raises(ValueError):
+            model_bench.read_capacitance(text)
+
+
+def test_error_is_the_distance_either_way():
+    loop = {"vout_mean": 1.2, "ripple_pp_mv": 30.0}
+    for mean in (1.203, 1.197):
+        result = model_bench.agreement({"model_mean_v": mean, "model_ripple_mv": 20.0}, loop)
+        assert result["error_mv"] == pytest.approx(3.0)
+        assert result["loop_ripple_mv"] == 30.0
+
+
+def test_spice_errors_found():
+    assert model_bench.spice_errors("Circuit: x\nError: no such vector vd\nngspice-45 done\n")
+    assert model_bench.spice_errors("doAnalyses: TRAN:  Timestep too small; time = 1e-06\n")
+    assert not model_bench.spice_errors("Circuit: x\nTotal analysis time (seconds) = 1.2\n")
+
+
+def test_outside_signoff_fails():
+    with pytest.raises(ValueError, match="SIGNOFF_HEADER"):
+        model_bench.Corner({"SIGNOFF_DIR": "/tmp", "SIGNOFF_VDD": "1.8"})
+
+
+# the model reads what is written
+
+def test_model_reads_the_parameters(tmp_path):
+    comp = model_bench.comparator(*comparator_record(-2e-3, 3e-3, FALLS, RISES), SUPPLY)
+    grid = [round(0.02 * k, 9) for k in range(101)]
+    rows = [(vin, [unit_current(vin, vout) for vout in grid]) for vin in (1.62, 1.8, 1.98)]
+    params = tmp_path / "model.params"
+    params.write_text(model_bench.params_text(205e-12, comp, grid, rows))
+    sources = [str(ROOT / source) for source in model_bench.MODEL_SOURCES]
+    subprocess.run(["iverilog", "-g2012", "-o", str(tmp_path / "loop.vvp")] + sources, check=True)
+    done = subprocess.run(["vvp", "-n", str(tmp_path / "loop.vvp"), f"+model_params={params}", "+vin=1.8",
+                           "+iload=100e-6", "+t_from=1e-6", "+t_to=2e-6"], capture_output=True, text=True)
+    assert done.returncode == 0, done.stdout + done.stderr
+    values = model_bench.read_values(done.stdout, ["model_mean_v", "model_ripple_mv"])
+    assert 1.1 < values["model_mean_v"] < 1.3
