@@ -82,11 +82,23 @@ def offset(spec, out):
     save(fig, axes, out / "offset.png")
 
 
+def model_wave(path):
+    """Time and VOUT from the model testbench's wave file (time, VOUT, comparator, units on)."""
+    times, volts = [], []
+    for number, line in enumerate(Path(path).read_text().splitlines(), 1):
+        words = line.split()
+        if len(words) != 4:
+            raise ValueError(f"{path}:{number}: expected four columns")
+        times.append(float(words[0]))
+        volts.append(float(words[1]))
+    return times, volts
+
+
 def model(spec, out):
     fig, axes = figure("VOUT (V)")
     folder = spec / "model" / "tt"
-    axes.plot(*window(*read_wave(folder / "loop_vout.txt"), 4e-6, 8e-6), label="transistors, tt, 100 uA")
-    axes.plot(*window(*read_wave(folder / "model_vout.txt"), 4e-6, 8e-6), label="model, tt, 100 uA")
+    axes.plot(*window(*read_wave(folder / "loop" / "vout.txt"), 4e-6, 8e-6), label="transistors, tt, 100 uA")
+    axes.plot(*window(*model_wave(folder / "model" / "wave.txt"), 4e-6, 8e-6), label="model, tt, 100 uA")
     save(fig, axes, out / "model.png")
 
 

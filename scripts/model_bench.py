@@ -255,7 +255,8 @@ def run_model(corner, params):
     if build.returncode != 0:
         raise ValueError(f"iverilog failed: {build.stderr.strip()}")
     arguments = [f"+model_params={params}", f"+vin={corner.vdd}", f"+iload={LOAD}", f"+load_rise={LOAD_RISE}",
-                 f"+rst_release={RESET_RELEASE}", f"+t_from={WINDOW[0]}", f"+t_to={WINDOW[1]}"]
+                 f"+rst_release={RESET_RELEASE}", f"+t_from={WINDOW[0]}", f"+t_to={WINDOW[1]}",
+                 "+wave=wave.txt"]
     done = subprocess.run(["vvp", "-n", str(folder / "loop.vvp")] + arguments, cwd=folder, capture_output=True, text=True)
     (folder / "run.log").write_text(done.stdout + done.stderr)
     if done.returncode != 0 or "FATAL" in done.stdout + done.stderr:
