@@ -8,7 +8,7 @@ HD := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
 CTRL := build/ctrl
 
 .PHONY: all ctrl layout picture test flow records capacitance bias_start crossings mismatch clean \
-	model_sweep model_records model_powerup comp_delay_limits logic_bench logic_reset
+	model_sweep model_records model_powerup comp_delay_limits logic_bench logic_reset plots
 .DELETE_ON_ERROR:
 
 all: ctrl layout
@@ -163,3 +163,7 @@ logic_reset: $(CTRL)/dilas_ctrl.json
 	$(VVP) $(LOGIC)/reset_gates.vvp +level=gates > $(LOGIC)/reset_gates.log || { cat $(LOGIC)/reset_gates.log; exit 1; }
 	cat $(LOGIC)/reset_rtl.log $(LOGIC)/reset_gates.log
 	$(PYTHON) scripts/unknown_outputs.py $(LOGIC)/reset_rtl.log $(LOGIC)/reset_gates.log
+
+# the datasheet's plots, from the run folders of the last whole run of signoff/dilas.toml
+plots:
+	$(PYTHON) scripts/datasheet_plots.py build/signoff/dilas doc/plots

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed once before any design work. The reviewers worked concrete cases through the plan by hand arithmetic and discrete-time behavioural estimates, not transistor runs. The table keeps each finding with its severity, the fix taken into the design, and the run or test that covers it. A later review of the plan added the cases R2-1 and R2-2, and the review after the first landing, made block by block with trial runs on a copy, added RV-1 to RV-9. The cases RV-6, RV-7 and RV-9 concern the loop model and are entered with it.
+The plan was reviewed once before any design work. The reviewers worked concrete cases through the plan by hand arithmetic and discrete-time behavioural estimates, not transistor runs. The table keeps each finding with its severity, the fix taken into the design, and the run or test that covers it. A later review of the plan added the cases R2-1 and R2-2, and the review after the first landing, made block by block with trial runs on a copy, added RV-1 to RV-9.
 
 .. list-table::
    :header-rows: 1
@@ -21,7 +21,7 @@ The plan was reviewed once before any design work. The reviewers worked concrete
      - With falling-edge sampling alone the code wanders over 4 to 5 units at ff_cold while the proportional pair can hold the load, giving 100 to 172 mV of ripple against 120 mV.
      - serious
      - The comparator is sampled on both clock edges, and the register moves only when the falling-edge sample and the previous rising-edge sample agree.
-     - ripple and ripple_stretch rows at every corner; the logic bench case with alternating samples (not built yet)
+     - ripple and ripple_stretch rows at every corner; the logic_bench cases hold_alternate and agree_moves
    * - DR-3
      - A level shift or self-biased buffer with regular-VT PMOS needs 1.7 to 1.9 V at ss_cold and 1.62 V, so the comparator delay grows to hundreds of ns.
      - serious
@@ -97,8 +97,23 @@ The plan was reviewed once before any design work. The reviewers worked concrete
      - serious
      - The narrower input device of comp_pair_width is planted in blocks/dilas_comp.spice and layout/dilas_core.py together, and its build step redraws the layout. A slip in the layout alone (core_tail_open, two tail fingers on a net of their own) is caught by LVS.
      - the faults check of signoff/dilas.toml (offset) and of signoff/dilas_core.toml (lvs)
+   * - RV-6
+     - The model bench's transistor loop would lack the controller's cells, because a command bench's netlist holds only the cells that it lists, and a copy of the kit's schematic cells would bring back the flops that flipped (1.2824 V and 388 mV at ff_cold, 1.62 V).
+     - serious
+     - The model bench lists dilas_core, dilas_pass, dilas_cap and every kit cell of the controller and the fixture, the same list as the library, so its netlist holds the extracted core and the kit's extracted cells. Its transistor loop is benches/loop.sp with the loop bench's fixture and solver settings, and it counts the gate changes that follow no clock edge.
+     - model_agreement and the project's own row model_unclocked_steps at every corner; tests/test_kit_cells.py compares the two cell lists
+   * - RV-7
+     - A fault that moves a figure of the model cannot fail model_agreement, because the model is characterised from the same faulty netlist and follows it.
+     - serious
+     - The fault that moves the model is comp_pair_width, the narrower input-pair device in schematic and layout, and the offset row catches it. A record of the model's offset and mean with and without it is kept.
+     - the faults check of signoff/dilas.toml (offset); ``make model_fault`` (doc/records.rst)
    * - RV-8
      - The core's output port would have been labelled VOUT_SENSE, while blocks/dilas_core.spice names it VOUT, and LVS and extraction match ports by name.
      - minor
      - Every port is a met2 label at the cell edge with the subcircuit's own name (VIN, VSS, VREF, VOUT, UP).
      - the lvs check of signoff/dilas_core.toml
+   * - RV-9
+     - One unit's current is not a function of VIN - VOUT alone, since its gate sits at 0 V and VIN sets the gate drive too. A curve taken at 1.62 V and used at 1.98 V reads about 36 % low at ss_hot.
+     - minor
+     - The model bench characterises one unit against VOUT from 0 to 2.0 V at 1.62 V, at the corner's supply and at 1.98 V, and the model interpolates I_unit(VIN, VOUT) between those rows.
+     - model_agreement at every corner; tests/test_model_bench.py

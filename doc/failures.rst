@@ -91,4 +91,7 @@ Layout errors in the scratch devices
    The first single devices drawn by the script failed DRC on shapes that were off the 5 nm grid and on via enclosures, and LVS on resistor head stubs stacked over one another. They were mended in the script before the core was drawn, which now snaps every coordinate to the grid and staggers the head stubs. Run: ``signoff run`` on a scratch configuration of one nfet, one pfet_01v8_lvt, one pfet_01v8 and one res_high_po strip.
 
 Recovery from 1.5 V locked into a cycle of 0 to 4 at ss_cold, 1.98 V
-   With the extracted core in the loop, the ripple_recovery run at ss_cold, 100 uA, 1.98 V read 133.0 mV: the code went 0 1 2 3 4 3 2 1 0 0 every 2 us without end, the cycle of about 139 mV that the design review estimated (R2-1) for a slow comparator. The same point from the gentle start read 39.0 mV, and on the schematic (90.5 ns) it had read 27.1 mV from 1.5 V. On the schematic with the extracted wiring added as capacitors (128.7 ns at ss_cold) the cycle appeared too (129.2 mV). It went away there with mirrors of 1.5 or 2 into the decision stage (112.1 and 103.2 ns, 25.6 and 23.5 mV). Drawn and extracted, the mirror ratio of 2 gave 116.4 ns at ss_cold and still 128.9 mV, at an input current of 14.81 uA at tt against the 15 uA limit. A narrower cross-coupled pair (xm6 and xm7 at 0.445 um, hysteresis 1.25 mV at ss_cold) left the delay at 141.2 ns and gave 129.4 mV. Both changes were taken back. A decision stage of 1 um in place of 1.5 um moved the delay by 2 % (137.3 ns) and dropped the hysteresis to 1.46 mV, and a buffer tail of 2 um in place of 4 um moved it by 3 % (136.1 ns), so neither was run in the loop. A tail of five bias units in place of four gave 127.1 ns and still 128.2 mV. A tail of six units gave 119.9 ns at ss_cold and 32.5 mV from 1.5 V, with the input current at tt up from 11.64 to 14.84 uA, inside the 15 uA limit, and it was kept. The loop model, characterised at ss_cold, had put the edge at 1.10 times the drawn core's delays, which the transistor loop does not confirm: the core at 1.0 already locked. The delay alone does not decide the lock, since the mirror ratio of 2 reached 116.4 ns and still locked, while six tail units at 119.9 ns did not. Run: ``signoff sim signoff/dilas.toml loop --corner ss_cold --at iload=100u --at vdd=1.98 --at vout_start=1.5 --at load_rise=50n --at t_from=10u --at t_to=14u`` on each variant, with the code read from the gates that the run writes.
+   With the extracted core in the loop, the ripple_recovery run at ss_cold, 100 uA, 1.98 V read 133.0 mV: the code went 0 1 2 3 4 3 2 1 0 0 every 2 us without end, the cycle of about 139 mV that the design review estimated (R2-1) for a slow comparator. The same point from the gentle start read 39.0 mV, and on the schematic (90.5 ns) it had read 27.1 mV from 1.5 V. On the schematic with the extracted wiring added as capacitors (128.7 ns at ss_cold) the cycle appeared too (129.2 mV). It went away there with mirrors of 1.5 or 2 into the decision stage (112.1 and 103.2 ns, 25.6 and 23.5 mV). Drawn and extracted, the mirror ratio of 2 gave 116.4 ns at ss_cold and still 128.9 mV, at an input current of 14.81 uA at tt against the 15 uA limit. A narrower cross-coupled pair (xm6 and xm7 at 0.445 um, hysteresis 1.25 mV at ss_cold) left the delay at 141.2 ns and gave 129.4 mV. Both changes were taken back. A decision stage of 1 um in place of 1.5 um moved the delay by 2 % (137.3 ns) and dropped the hysteresis to 1.46 mV, and a buffer tail of 2 um in place of 4 um moved it by 3 % (136.1 ns), so neither was run in the loop. A tail of five bias units in place of four gave 127.1 ns and still 128.2 mV. A tail of six units gave 119.9 ns at ss_cold and 32.5 mV from 1.5 V, with the input current at tt up from 11.64 to 14.84 uA, inside the 15 uA limit, and it was kept, with the level-shift device of the next entry. The loop model, given the four-unit core's delays at five ramp rates from a scratch deck at ss_cold, put the edge at 1.10 times those delays, which the transistor loop does not confirm: the core at 1.0 already locked. The delay alone does not decide the lock, since the mirror ratio of 2 reached 116.4 ns and still locked, while six tail units at 119.9 ns did not. Run: ``signoff sim signoff/dilas.toml loop --corner ss_cold --at iload=100u --at vdd=1.98 --at vout_start=1.5 --at load_rise=50n --at t_from=10u --at t_to=14u`` on each variant, with the code read from the gates that the run writes.
+
+Hysteresis lost at ss_hot, 1.62 V with the six-unit tail
+   With the tail of six units the model bench's characterisation read a hysteresis of 0.18 mV at ss_hot, 1.62 V, against 5.70 mV before, and delays of 76 ns, the comparator acting as a plain amplifier. The larger decision-stage current raised the drop of the level-shift device xm17 and pushed the mirrors into triode, the failure that a mirror ratio of 2 had shown at ss_cold on the first cut. xm17 went from 5 um to 3.3 um long, in proportion to the current, and the hysteresis is back at 4.64 mV at ss_hot with a falling delay of 127.3 ns (120.4 ns at ss_cold). From 1.5 V the loop then read 33.7 mV at ss_cold, 1.98 V and 27.3 mV at ss_hot, 1.98 V, and 55.7 mV from the gentle start at ss_hot, 1.62 V, with an input current of 14.71 uA at tt. Run: ``make model_params``; ``signoff sim signoff/dilas_core.toml comp_offset --samples 0`` at the four corners; the loop and quiescent benches at those points.

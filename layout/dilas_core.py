@@ -557,7 +557,7 @@ def core_groups():
             island(0.42, 0.5, "T B^ G"),
             island(0.42, 0.5, "T A^ Y"),
             island(0.50, 0.15, "VSS Y UP"),
-            island(0.42, 4.0, "SHIFT VIN@5 VSS G T"),
+            island(0.42, 4.0, "SHIFT VIN@3.3 VSS G T"),
             island(0.42, 1.0, "PBIAS START VSS"),
         ], flipped=True),
 

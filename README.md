@@ -69,11 +69,13 @@ The project needs `signoff`, the sign-off tool installed on the machine, which j
 |---|---|
 | blocks/ | one hand-written SPICE subcircuit for each block, and dilas_top, which the benches include |
 | rtl/dilas_ctrl.sv | the controller |
-| scripts/ | Yosys script and netlist writer for the controller, the writer of dilas_cap's units, the configurations of the record runs, the layout picture, and the figures that benches derive in Python |
-| benches/ | ngspice decks for the rows of the specification and their shared test fixture, and the controller's Icarus testbench and reset test |
+| model/ | the real-number model of the loop around the controller's RTL, and its loop testbench |
+| flow/ | the controller's OpenROAD flow: settings, constraints, run script and timing script |
+| scripts/ | Yosys script and netlist writer for the controller, the writer of dilas_cap's units, the model bench and the model's record runs, the reader of the flow's reports, the configurations of the record runs, the layout picture and the datasheet's plots, and the figures that benches derive in Python |
+| benches/ | ngspice decks for the rows of the specification and for the model's characterisation, their shared test fixture, and the controller's Icarus testbench and reset test |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | layout/dilas_core.py | the klayout.db script that draws dilas_core |
 | tests/ | unit tests, their cases, and the planted faults |
-| doc/ | results, records, design review, design failures, and the drawn core with its picture |
+| doc/ | the datasheet with its plots, results, records, design review, design failures, and the drawn core with its picture |
 
-Runs too long or too many for CI are make targets whose results are kept in doc/records.rst: `records` (runs twice as long, power-up, test-mode exit), `crossings`, `mismatch`, `capacitance` and `bias_start`.
+Runs too long or too many for CI are make targets whose results are kept in doc/records.rst: `records` (runs twice as long, power-up, test-mode exit), `crossings`, `mismatch`, `capacitance` and `bias_start` on the transistors, and on the model `model_params` (the parameter files of each corner and supply end, which the next four need), `model_sweep` (every load from 10 to 200 uA), `model_records` (1 ms records), `model_powerup`, `comp_delay_limits`, and `model_fault`. `make logic_bench`, `make logic_reset` and `make flow` run the controller's benches and flow by themselves. `make plots` draws the datasheet's plots from a whole run of signoff/dilas.toml.
