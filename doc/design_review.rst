@@ -65,13 +65,13 @@ The plan was reviewed once before any design work. The reviewers worked concrete
    * - R2-1
      - After a start-up overshoot, VOUT falls through VREF with the register at code 0; with 100 ns of comparator delay at ss_cold and 1.98 V the two-sample rule was estimated to lock into a 0-4-0 cycle of about 139 mV that the loop bench's gentle start never meets.
      - serious (estimate)
-     - A row of the project's own, ripple_recovery, starts VOUT at 1.5 V with the register cleared and the load stepped in, at both supply ends and every corner. In CI's whole run (schematic) it reads 27.1 mV at ss_cold, 1.98 V and 100 uA, and at most 42.3 mV (ss_cold, 1.62 V, against 18.0 mV from the gentle start), so the 139 mV cycle was not found with this comparator (90.5 ns at ss_cold). An earlier CI run did show large cycles (388 mV at ff_cold, 1.62 V), but they came from flops that the solver flipped between clock edges (doc/failures.rst), not from the hold rule. With the drawn core in the loop (140.3 ns at ss_cold) the cycle appears: 133.0 mV at ss_cold, 1.98 V, with the code going 0 to 4 and back every 2 us, and still so from 20 to 28 us. A faster comparator (mirrors of 2 into the decision stage, 116.4 ns) and a smaller hysteresis each left it near 129 mV (doc/failures.rst). The row stays open, and the per-corner comparator delay limits, set from the largest delay at which this start still decays, wait for the model to size the mend.
-     - ripple_recovery (signoff/dilas.toml, open in signoff/pending); comp_delay_limits in signoff/pending
+     - A row of the project's own, ripple_recovery, starts VOUT at 1.5 V with the register cleared and the load stepped in, at both supply ends and every corner. In CI's whole run (schematic) it reads 27.1 mV at ss_cold, 1.98 V and 100 uA, and at most 42.3 mV (ss_cold, 1.62 V, against 18.0 mV from the gentle start), so the 139 mV cycle was not found with this comparator (90.5 ns at ss_cold). An earlier CI run did show large cycles (388 mV at ff_cold, 1.62 V), but they came from flops that the solver flipped between clock edges (doc/failures.rst), not from the hold rule. With the drawn core in the loop (140.3 ns at ss_cold) the cycle appears: 133.0 mV at ss_cold, 1.98 V, with the code going 0 to 4 and back every 2 us, and still so from 20 to 28 us. A faster comparator (mirrors of 2 into the decision stage, 116.4 ns) and a smaller hysteresis each left it near 129 mV (doc/failures.rst). The comparator's tail went from four bias units to six, with the level-shift device shortened to keep its hysteresis, which brought the falling delay at ss_cold to 120.4 ns and the recovery there to 33.7 mV (doc/failures.rst). The loop model puts the largest delay that still recovers at 140.8 ns at ss_cold, 1.98 V, and two rows now hold the comparator's delay at each supply end below the model's limits, less the 9 % by which the model proved optimistic on the four-unit core.
+     - ripple_recovery, comp_delay_high_supply and comp_delay_low_supply (signoff/dilas.toml); ``make comp_delay_limits`` (doc/records.rst)
    * - R2-2
      - No run puts the drawn comparator in the loop, so a layout that raises its delay past what the loop tolerates would pass both the offset row of the drawn core and the schematic loop rows.
      - serious
-     - signoff/dilas.toml carries the layout key of dilas_core, so every loop, load_step, startup, quiescent, bias_start and comp_offset run simulates the core extracted from build/layout/dilas_core.gds in the same run, and a run without that file gives no value, which fails its row. The extracted comparator is slower than the schematic (124.7 ns against 75.9 ns falling at tt), and the loop rows still hold with it (doc/results.rst).
-     - every loop row of signoff/dilas.toml, on the extracted core
+     - signoff/dilas.toml carries the layout key of dilas_core, so every loop, load_step, startup, quiescent, bias_start and comp_offset run simulates the core extracted from build/layout/dilas_core.gds in the same run, and a run without that file gives no value, which fails its row. The extracted comparator is slower than the schematic (102.9 ns against 63.3 ns falling at tt), and the loop rows still hold with it (doc/results.rst). The rows comp_delay_high_supply and comp_delay_low_supply hold the extracted delay below the limits that the loop model finds.
+     - every loop row of signoff/dilas.toml, on the extracted core; comp_delay_high_supply and comp_delay_low_supply
    * - RV-1
      - The controller's kit cells were simulated as their schematic netlists, with no junction or wire capacitance, so their flops rang under the trapezoidal rule and flipped between clock edges; one stray gate change was still open at ff_cold, 1.98 V, 100 uA, from 1.5 V.
      - serious

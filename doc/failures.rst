@@ -95,3 +95,43 @@ Recovery from 1.5 V locked into a cycle of 0 to 4 at ss_cold, 1.98 V
 
 Hysteresis lost at ss_hot, 1.62 V with the six-unit tail
    With the tail of six units the model bench's characterisation read a hysteresis of 0.18 mV at ss_hot, 1.62 V, against 5.70 mV before, and delays of 76 ns, the comparator acting as a plain amplifier. The larger decision-stage current raised the drop of the level-shift device xm17 and pushed the mirrors into triode, the failure that a mirror ratio of 2 had shown at ss_cold on the first cut. xm17 went from 5 um to 3.3 um long, in proportion to the current, and the hysteresis is back at 4.64 mV at ss_hot with a falling delay of 127.3 ns (120.4 ns at ss_cold). From 1.5 V the loop then read 33.7 mV at ss_cold, 1.98 V and 27.3 mV at ss_hot, 1.98 V, and 55.7 mV from the gentle start at ss_hot, 1.62 V, with an input current of 14.71 uA at tt. Run: ``make model_params``; ``signoff sim signoff/dilas_core.toml comp_offset --samples 0`` at the four corners; the loop and quiescent benches at those points.
+
+Loop model and its bench
+------------------------
+
+Model's start level lost at time 0
+   A power-up run of the model from 0 V started at 1.2 V instead, because the model took VOUT from its start input in an initial block that ran before the testbench had set that input. The model now takes the start level at its first step. Run: ``make model_powerup`` on a scratch parameter file at tt.
+
+Delays at one ramp rate gave a limit cycle three times too large
+   With one falling and one rising delay taken at the slow ramps of comp_offset (124.7 and 88.8 ns at tt), the model read 151 mV of ripple at tt, 100 uA, 1.98 V, against 44.1 mV in the transistor loop, and its code cycled from 0 to 4. In the loop VOUT crosses the trip points at 0.2 to 0.4 mV/ns, where the comparator is much faster. The model now takes the delay of each edge from a table against the ramp rate at the moment of the trip (log-log between 0.01 and 1 mV/ns), and read 41.1 mV there with hand-typed delays. Run: the model testbench at tt with a scratch parameter file.
+
+Pair-width fault read on the fast part of a trip ramp
+   Under comp_pair_width the model bench read 7.03 mV of hysteresis and a falling delay of 66 ns at 0.01 mV/ns, shorter than its 94 ns at 0.03 mV/ns. The bench's trip ramps slowed to 0.5 mV/us only within 15 mV of VREF, so the fault's trip points (+42 and +49 mV) fell on the faster part and lagged by about 0.5 mV. The trip ramps now run at 0.5 mV/us over the whole 80 mV, which takes the comparator run from 13 to 35 s, and the fault reads 5.00 mV and 167 ns. Run: the first ``make model_fault``.
+
+Ramp rate measured across the comparator's kick
+   A ramp of 0.01 mV/ns read as 0.012 mV/ns under the same fault, because the window of 1 mV either side of the crossing took in the kick that the comparator's switching puts on its own input. The rate is now taken over the 2 mV before the crossing, and the delay starts at the first crossing after the previous UP edge. Run: the first ``make model_fault``.
+
+Floating gate in the unit deck
+   One unit read 40 uA at 1.2 V from 1.62 V, twice the expected 20 uA. A misspelt node name put a second unit's gate on a new floating node, which ngspice accepts silently. Run: a scratch run of benches/model_unit.sp at tt.
+
+Controller benches and flow
+---------------------------
+
+Icarus's ``$isunknown`` on a concatenation
+   Every case of the first testbench run failed on an unknown comparator sample. Icarus 13 returns 1 from ``$isunknown({a, b})`` for known values whose last bit is 0, as a small scratch test showed. The bench uses ``(a ^ b) === 1'bx`` instead. Run: ``make logic_bench``.
+
+Reset test blind to a synchroniser without reset
+   A scratch slip that left the reset synchroniser without reset gave 0 unknown outputs, because the stopped clock had already run five edges before the first reset. The clock of that case now starts only after the first reset, and the slip gives 24. Run: ``make logic_reset`` on a scratch copy.
+
+CMP_OUT case missed the comparator's edges
+   The test-mode case failed with CMP_OUT not following the comparator both ways, because it looked at CMP_OUT once a clock and too briefly. It now samples every nanosecond, with 2 us at each forced code. Run: ``make logic_bench``.
+
+Errors of a failed case charged to the next
+   In the first fault runs the errors of a failing case spilled into the next. Checking now pauses until reset has cleared both the register and the bench's reference. Run: ``make logic_bench`` on a copy with ctrl_hold_rule.
+
+Bound on UP read as a violation of 30 ns
+   ``set_max_delay 10 -from up`` gave a required time of -30 ns at PROP_N and CMP_OUT, since OpenSTA subtracts an output port's 40 ns output delay from a bound that ends there, and check_setup still named the sample flops as unconstrained. UP is now timed like the other inputs with its hold check removed. Run: ``sta`` on the flow's synthesised netlist at ss_100C_1v60.
+
+Removal checks on the code register
+   The removal check on RESET_B of the code register read -0.56 ns at ff_n40C_1v95 with RST_N at 0 minimum input delay. RST_N is asynchronous and the register's inputs already hold their reset value while it releases, so its hold and removal checks are removed and its recovery check kept. Run: ``sta`` on the flow's synthesised netlist at ff_n40C_1v95.
+

@@ -31,8 +31,9 @@ The groups are ordered so that the nets which set the comparator delay run betwe
 adjacent groups. The decision row is drawn upside down, and the gates on the decision nodes
 (A, B) are contacted on the drain side of the diffusion, so that every pin of A and of B
 lies in the one channel that the decision row shares with the PMOS loads, and neither net
-needs a trunk. The decision nodes still carry about 7 to 9 fF of wiring each, against the 2 fF
-that the schematic once estimated, and they set most of the comparator delay.
+needs a trunk. On the drawing with four tail units the decision nodes still carried about 7 to 9 fF of
+wiring each, against the 2 fF that the schematic once estimated, and they set most of the
+comparator delay. Six tail units in place of four bought back part of it (doc/records.rst).
 
 .. list-table::
    :header-rows: 1
@@ -44,8 +45,8 @@ that the schematic once estimated, and they set most of the comparator delay.
      - xr1 to xr4
      - four res_high_po strips (0.35 um by 25 um) side by side, joined head to head, with a dummy strip tied to VSS at each end
    * - NMOS bias
-     - xmt1 to xmt4, xmd, xmn1, xmn2a to xmn2d
-     - w=1 l=4 fingers on NBIAS, the four tail units sharing their VSS sources
+     - xmt1 to xmt6, xmd, xmn1, xmn2a to xmn2d
+     - w=1 l=4 fingers on NBIAS, the six tail units sharing their VSS sources
    * - Input pair, row 1
      - xm1, xm2
      - ABBA, each unit two 2 um fingers around its drain, a dummy at each end
@@ -95,8 +96,9 @@ blocks/dilas_core.spice.
 Figures
 -------
 
-The figures below come from the extracted layout of this script, in the run
-``signoff run signoff/dilas_core.toml`` (offset, DRC, LVS, area and wiring) and in
+The figures below come from the extracted layout of this script, with six tail units, in
+CI's whole run of 2026-12-26, which runs ``signoff run signoff/dilas_core.toml`` (offset, DRC,
+LVS, area and wiring), and in
 ``signoff sim signoff/dilas_core.toml comp_offset --corner CORNER --samples 0`` (delay,
 hysteresis and buffer current), with the schematic of blocks/dilas_core.spice, which has no
 wire loads, for comparison (the same command with ``--schematic``).
@@ -111,29 +113,30 @@ wire loads, for comparison (the same command with ``--schematic``).
      - 0
      -
    * - LVS
-     - 38 devices and 5 ports match
+     - 40 devices and 5 ports match
      -
    * - Cell area
      - 6720.0 um2
      -
    * - Wiring capacitance
-     - 294.9 fF
+     - 297.5 fF
      -
    * - Offset, mean +- 3 sigma of 30 samples, tt
-     - -13.10 to +11.94 mV
+     - -12.46 to +10.63 mV
      -
    * - Delay, slower edge, tt / ss_hot / ss_cold / ff_cold
-     - 124.4 / 140.5 / 140.0 / 114.7 ns
-     - 75.9 / 85.0 / 81.5 / 69.0 ns
+     - 102.9 / 127.3 / 120.4 / 94.4 ns
+     - 63.3 / 77.8 / 70.3 / 58.0 ns
    * - Hysteresis, tt
-     - 4.78 mV
-     - 4.26 mV
+     - 5.30 mV
+     - 4.70 mV
    * - Buffer current, tt
-     - 1.72 uA
-     - 1.72 uA
+     - 1.81 uA
+     - 1.82 uA
 
-Earlier versions of this script with the same devices and other wiring read -11.51 to
-+13.49 mV and -15.67 to +14.74 mV in the same command. Their offset without mismatch is under
+Earlier versions of this script with four tail units read -13.10 to +11.94 mV with the
+final wiring, and -11.51 to +13.49 mV and -15.67 to +14.74 mV with other wiring, in the
+same command. Their offset without mismatch is under
 0.01 mV, so the differences lie in the mismatch draws, which follow the fingers of the
 extracted netlist in their order. With 30 samples the sigma estimate has about 13 % error.
 

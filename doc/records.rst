@@ -1,7 +1,7 @@
 Records
 =======
 
-Runs kept beside the results because the design review asks for them. A run named ``signoff sim ... BENCH --corner C`` is ``signoff sim signoff/dilas.toml BENCH --corner C`` from the project's root, of 2026-12-25, with the benches as committed, unless it says otherwise. In those runs dilas_core is its layout, extracted with capacitance only in the same run, the controller's kit cells are the kit's layouts extracted the same way, and dilas_pass and dilas_cap are schematics. A figure from an earlier state of the design says so.
+Runs kept beside the results because the design review asks for them. A run named ``signoff sim ... BENCH --corner C`` is ``signoff sim signoff/dilas.toml BENCH --corner C`` from the project's root, of 2026-12-26, with the benches as committed and on the final design, whose comparator tail has six bias units, unless it says otherwise. "CI's first run of the final design" is ``bash .ci/run`` on a clean clone of 2026-12-26 with three record runs sharing the machine, and "CI's last whole run" the one of the landed head with nothing else running. In those runs dilas_core is its layout, extracted with capacitance only in the same run, the controller's kit cells are the kit's layouts extracted the same way, and dilas_pass and dilas_cap are schematics. A figure from an earlier state of the design says so.
 
 Solver settings of the loop (RV-1)
 ----------------------------------
@@ -26,95 +26,90 @@ Without breakpoints the loop also fell into a cycle of about 96 mV at P2 and P4.
 CPU time (RV-2)
 ---------------
 
-The loop run is 8 us: the load ramps in over 4 us and the window is 4 to 8 us. The recovery rows run 14 us with a window of 10 to 14 us, because the swing after the fall from 1.5 V takes about 10 us to die away at ss and 1.62 V. quiescent runs 6 us with a window of 2 to 6 us. load_step steps at 8 us and ends at 10 us. startup keeps its 30 us, which the 20 us limit needs after a release at 9 us. The figures below are ngspice's analysis time with eight runs sharing the 8 cores, from the whole loop bench at every corner.
+The loop run is 8 us: the load ramps in over 4 us and the window is 4 to 8 us. The recovery rows run 14 us with a window of 10 to 14 us, because the swing after the fall from 1.5 V takes about 10 us to die away at ss and 1.62 V. quiescent runs 6 us with a window of 2 to 6 us. load_step steps at 8 us and ends at 10 us. startup keeps its 30 us, which the 20 us limit needs after a release at 9 us.
 
-========================================= ============= =============== ==============
-Run                                       Length        Time points     Analysis time
-========================================= ============= =============== ==============
-loop, tt, 100 uA, 1.8 V                   8 us          6101            139.5 s
-loop, every point at every corner         8 us          5573 to 6229    90 to 155 s
-loop, recovery rows                       14 us         10327 to 10762  173 to 221 s
-quiescent, tt                             6 us          4066            56 s (schematic core, five runs sharing)
-========================================= ============= =============== ==============
+The loop run at tt, 100 uA and 1.8 V of CI's first run of the final design, rerun alone on this machine from its own run folder under ``/usr/bin/time``, took 192.5 s of user CPU time (193.4 s of wall time) for 6135 time points, with the same figures. That is above the 2 CPU-minutes that the plan sets for one loop run, and the 1.5 CPU-minutes that it would like were not reached (loop_cpu in signoff/pending). ngspice's own analysis time follows the wall clock, so in a whole run it grows with the load on the machine. In CI's first run of the final design, with eight runs and three record runs sharing the 8 cores, it read 150 to 382 s for the 33 loop runs, 178 to 200 s for the model bench's four transistor loops, 611 to 725 s for the four startup runs and 159 to 201 s for load_step. The records of the solver settings above are the attempts to make a loop run cheaper: every cheaper setting tried flipped a flop at one point or another.
 
-On the schematic core, with four to five runs sharing the machine, the loop run at tt, 100 uA, 1.8 V took 104.4 s in 6098 points, within the 2 CPU-minutes that the plan sets. With the extracted core and eight runs at once it took 139.5 s, above them. The 1.5 CPU-minutes that the plan would like were not reached.
-
-The shorter runs were checked against runs twice as long, with the same settings, at the points of least margin. Every vout_mean and ripple figure of the 8 us runs on the schematic core (tt, 100 uA, 1.98 V; ss_hot, 200 uA, 1.62 V; ff_cold, 10 uA, 1.98 V; the recovery runs at ss_cold and ss_hot, 1.62 V) lay within 1.1 mV of its run twice as long, but for two ripple figures that no row judges. With the extracted core in the loop (``make records``):
+The shorter runs were checked against runs twice as long, with the same settings, at the points of least margin (``make records``, with the final design):
 
 ============================================ ================= ================= ================= =================
 Point                                        mean, normal      mean, doubled     ripple, normal    ripple, doubled
 ============================================ ================= ================= ================= =================
-ff_cold, 10 uA, 1.98 V (highest mean)        1.2098 V          1.2100 V          34.1 mV           35.0 mV
-tt, 100 uA, 1.98 V                           1.1982 V          1.2009 V          44.1 mV           42.8 mV
-ss_hot, 100 uA, 1.62 V (lowest mean,         1.1951 V          1.1991 V          58.9 mV           58.9 mV
-largest ripple)
-ss_cold, 100 uA, 1.62 V, from 1.5 V          1.2024 V          1.2022 V          42.1 mV           42.1 mV
-ss_cold, 100 uA, 1.98 V, from 1.5 V          1.1934 V          1.2001 V          133.0 mV          133.0 mV
+ff_cold, 10 uA, 1.98 V                       1.2081 V          1.2085 V          29.6 mV           29.6 mV
+tt, 100 uA, 1.98 V                           1.1995 V          1.1993 V          37.8 mV           44.4 mV
+ss_hot, 100 uA, 1.62 V (largest ripple)      1.2010 V          1.1990 V          55.7 mV           34.2 mV
+ss_cold, 100 uA, 1.62 V, from 1.5 V          1.2022 V          1.2020 V          38.9 mV           38.9 mV
+ss_cold, 100 uA, 1.98 V, from 1.5 V          1.2002 V          1.2002 V          33.7 mV           27.4 mV
 ============================================ ================= ================= ================= =================
 
-The normal windows are 4 to 8 us (10 to 14 us from 1.5 V), and the doubled ones 8 to 16 us (20 to 28 us). Every ripple figure agrees within 1.4 mV. The mean does not agree within 2 mV at tt, 1.98 V (2.7 mV) and ss_hot, 1.62 V (4.1 mV), where the extracted core's limit cycle is larger and slower than a 4 us window averages out, nor from 1.5 V at ss_cold, 1.98 V, where the code cycles from 0 to 4 (doc/failures.rst). These stay open in signoff/pending (loop_window). load_step at ss_cold read 42.1 mV of undershoot with the step at 12 us in an 18 us run, and quiescent at tt read 11.636 uA over 4 to 14 us against 11.637 uA over 2 to 6 us.
+The normal windows are 4 to 8 us (10 to 14 us from 1.5 V), taken from CI's last whole run, and the doubled ones 8 to 16 us (20 to 28 us). Every mean agrees within 2.0 mV. The short window's ripple reads 6.6 mV low at tt, 1.98 V, and up to 21.5 mV high at ss_hot, 1.62 V, where VOUT is still settling at 4 us. The loop model backs the mean over many more points: at every corner, both supply ends and 10, 100 and 200 uA the mean of its 4 to 8 us window lies within 2.0 mV of the mean over 0.1 to 1 ms ("The loop model" below). With four tail units the same check had found the mean 2.7 and 4.1 mV off at tt, 1.98 V and ss_hot, 1.62 V, where that slower comparator's cycle was larger. load_step at ss_cold read 55.1 mV of undershoot with the step at 12 us in an 18 us run, against 58.3 mV in CI's 10 us run, and quiescent at tt read 14.712 uA over 4 to 14 us against 14.712 uA over 2 to 6 us.
 
 CI's wall time
 --------------
 
-``bash .ci/run`` on a clean clone with an empty HOME, on the 8 cores of this machine with nothing else running. Before the drawn core and the extracted controller cells, with 16 us loop runs: 1841, 1793 and 1795 s, each at the 30 minutes that CI aims at. With the drawn core, the extracted controller cells and the 8 us loop runs, the first whole run took 1073 s (17.9 minutes), while two record runs still shared the machine during its first minutes, and the next, on the final benches with nothing else running, 1006 s (16.8 minutes), with the same figures. In the first, the spec check of signoff/dilas.toml took 965 s and its planted faults 66 s (896 s and 68 s in the second), and signoff/dilas_core.toml about 40 s. ngspice's analysis times in that spec check add up to 6890 s: 4746 s for the 33 loop runs, 1531 s for the four startup runs, 547 s for load_step, 61 s for quiescent and 6 s for bias_start. The 30 comp_offset and 4 forced_code runs print no analysis time and take about 5 CPU-minutes together. With the planted faults and the drawn core's own run, one whole sign-off costs about 130 CPU-minutes, inside the plan's 150, before the model and the logic flow are added.
+``bash .ci/run`` on a clean clone with an empty HOME, on the 8 cores of this machine. Before the drawn core and the extracted controller cells, with 16 us loop runs: 1841, 1793 and 1795 s, each at the 30 minutes that CI aims at. With the drawn core, the extracted controller cells and the 8 us loop runs, 1006 to 1264 s. With the model bench, the controller's benches, its flow and the comparator delay rows added, and the six-unit comparator, the first whole run took 1908 s (31.8 minutes), while three record runs shared the machine throughout: 1706 s for the spec check of signoff/dilas.toml, 147 s for its three planted faults and about 50 s for signoff/dilas_core.toml. {{CI2}}
 
 The drawn core
 --------------
 
-``signoff run signoff/dilas_core.toml`` draws nothing itself. It reads build/layout/dilas_core.gds, which ``make`` writes with layout/dilas_core.py, and finds no DRC error in KLayout's deck or in Magic's full rules, an LVS match of 38 devices and 5 ports against blocks/dilas_core.spice, 6720 um2 of area and 294.9 fF of wiring capacitance. Its offset row, 30 samples at tt on the extracted netlist, reads -13.10 to +11.94 mV. The delays below come from ``signoff sim ... comp_offset --samples 0`` at each corner (extracted) and ``signoff sim signoff/dilas_core.toml comp_offset --schematic --samples 0`` (schematic, which carries no wire loads now that the core is drawn).
+``signoff run signoff/dilas_core.toml`` draws nothing itself. It reads build/layout/dilas_core.gds, which ``make`` writes with layout/dilas_core.py, and finds no DRC error in KLayout's deck or in Magic's full rules, an LVS match of 40 devices and 5 ports against blocks/dilas_core.spice, 6720 um2 of area and 297.5 fF of wiring capacitance. Its offset row, 30 samples at tt on the extracted netlist, reads -12.46 to +10.63 mV. The delays below come from ``signoff sim signoff/dilas_core.toml comp_offset --samples 0`` at each corner (extracted) and the same with ``--schematic`` (schematic, which carries no wire loads now that the core is drawn), on the final design with the tail of six units.
 
-=========== ====================== ====================== ============= ============
-Corner      delay, falling / rising delay, falling / rising hysteresis    buffer
-            extracted              schematic              extracted     current
-=========== ====================== ====================== ============= ============
-tt          124.7 / 88.8 ns        75.9 / 55.9 ns         4.77 mV       1.72 uA
-ss_hot      140.7 / 101.1 ns       85.0 / 63.0 ns         5.70 mV       1.05 uA
-ss_cold     140.3 / 106.1 ns       81.5 / 61.4 ns         4.58 mV       0.66 uA
-ff_cold     115.1 / 79.9 ns        69.0 / 50.2 ns         3.61 mV       2.71 uA
-=========== ====================== ====================== ============= ============
+======= ======================= ======================= ========== =======
+Corner  delay, falling / rising delay, falling / rising hysteresis buffer
+        extracted               schematic               extracted  current
+======= ======================= ======================= ========== =======
+tt      102.9 / 74.2 ns         63.3 / 46.9 ns          5.30 mV    1.81 uA
+ss_hot  127.3 / 90.2 ns         77.8 / 56.6 ns          4.64 mV    1.15 uA
+ss_cold 120.4 / 91.8 ns         70.3 / 53.6 ns          5.42 mV    0.69 uA
+ff_cold 94.4 / 66.5 ns          58.0 / 42.1 ns          4.15 mV    2.98 uA
+======= ======================= ======================= ========== =======
 
-The decision nodes A and B carry 9.2 and 7.1 fF of wiring, which sets most of the difference (doc/failures.rst). The mirror gates D1 and D2 carry 28.1 and 25.8 fF, and the buffer nodes G and Y 13.5 and 10.4 fF. The largest coupling of the comparator output is 2.7 fF to the bias net PBIAS. The core's supply current is unchanged by the drawing (9.33 uA at tt with UP low).
+The wiring of the drawing adds 63 to 71 % to every delay. With the four-unit tail the same runs gave 124.7, 140.7, 140.3 and 115.1 ns of falling delay, and the loop locked into a cycle of 0 to 4 after a fall from 1.5 V at ss_cold, 1.98 V (doc/failures.rst). On the four-unit drawing the decision nodes A and B carried 9.2 and 7.1 fF of wiring, the mirror gates D1 and D2 28.1 and 25.8 fF, and the buffer nodes G and Y 13.5 and 10.4 fF. The six-unit drawing was not broken down by net. The core draws 12.43 uA at tt with UP low, against 9.33 uA with four tail units, because the tail and the decision stage that mirrors it carry half as much again.
 
 A power-up at 10 uA and 1.98 V (DR-1)
 -------------------------------------
 
-VIN ramps from 0 V in 10 us, reset is released at 9 us, and the load is 10 uA. The overshoot is the peak of VOUT above 1.2 V, and the settling time is counted from 9 us until VOUT stays within 1.2 V +- 60 mV. Run: ``signoff sim ... startup --corner tt --at iload=10u --at vdd=1.98`` (in ``make records``), with the drawn core. The other corners are from the first-cut schematic, before the drawn core and the extracted controller cells, with ``--corner tt,ss_hot,ss_cold,ff_cold``.
+VIN ramps from 0 V in 10 us, reset is released at 9 us, and the load is 10 uA. The overshoot is the peak of VOUT above 1.2 V, and the settling time is counted from 9 us until VOUT stays within 1.2 V +- 60 mV. Run: ``signoff sim ... startup --corner tt --at iload=10u --at vdd=1.98`` (in ``make records``) on the final design. The loop model's power-up (``make model_powerup``) starts with VIN already at 1.98 V and VOUT at 0 V, and counts from the release at 0.3 us. The first-cut rows come from the schematic before the drawn core and the extracted controller cells.
 
 =========================== ============== ============ ===================
-Corner                      Overshoot      Peak VOUT    Settled after 9 us
+Corner                      Overshoot      Peak VOUT    Settled after
+                                                        release
 =========================== ============== ============ ===================
-tt, drawn core              606 mV         1.806 V      14.1 us
+tt, transistors             605 mV         1.805 V      14.1 us
+tt, model                   545 mV         1.745 V      12.7 us
+ss_hot, model               552 mV         1.752 V      14.6 us
+ss_cold, model              607 mV         1.807 V      15.9 us
+ff_cold, model              562 mV         1.762 V      11.4 us
 tt, first cut               539 mV         1.739 V      12.5 us
 ss_hot, first cut           550 mV         1.750 V      14.5 us
 ss_cold, first cut          606 mV         1.806 V      15.8 us
 ff_cold, first cut          551 mV         1.751 V      11.2 us
 =========================== ============== ============ ===================
 
-The design review estimated 1.72 to 1.86 V and 11 to 14 us. The peak stays below the 1.98 V rating of the load's 1.8 V devices. It is the price of a register that climbs one unit a clock from code 0, which the slower drawn comparator lets climb one unit further at tt. A soft start is the first mode to add once the specification is built.
+The design review estimated 1.72 to 1.86 V and 11 to 14 us. The peak stays below the 1.98 V rating of the load's 1.8 V devices. It is the price of a register that climbs one unit a clock from code 0. The transistor run at tt peaks 60 mV above the model, which starts with VIN already up. A soft start is the first mode to add once the specification is built.
 
 Comparator at ss_cold (DR-3)
 ----------------------------
 
-ss_cold is ss, 1.62 V, 0 C, resistors high. The buffer still conducts there on 1.62 V, at 0.66 uA against 1.72 uA at tt, as the lvt devices were chosen to give, and the core draws 6.85 uA against 9.33 uA with UP low. The delays and hysteresis at every corner, drawn and schematic, are in "The drawn core" above. The falling delay of the drawn core rises from 124.7 ns at tt to 140.3 ns at ss_cold, by 13 %, and lies above the 60 ns that the plan took as the fast corner's allowance at every corner (comp_delay and comp_delay_limits in signoff/pending).
+ss_cold is ss, 1.62 V, 0 C, resistors high. The buffer still conducts there on 1.62 V, at 0.69 uA against 1.81 uA at tt, as the lvt devices were chosen to give, and the core draws 9.31 uA against 12.43 uA with UP low. The delays and hysteresis at every corner, drawn and schematic, are in "The drawn core" above. The falling delay of the drawn core rises from 102.9 ns at tt to 120.4 ns at ss_cold, by 17 %, and stays within the limits that the loop model sets for a recovery from 1.5 V ("The loop model" below).
 
 Leaving test mode at typical (DR-8)
 -----------------------------------
 
-Run: ``signoff sim ... force_exit --corner tt`` (in ``make records``), with the drawn core. The loop settles at 100 uA, FORCE_EN forces full code from 8 to 10 us, and the loop resumes.
+Run: ``signoff sim ... force_exit --corner tt`` (in ``make records``), on the final design. The loop settles at 100 uA, FORCE_EN forces full code from 8 to 10 us, and the loop resumes.
 
 ================================================ ==========
 Figure                                           tt
 ================================================ ==========
-mean VOUT before test mode, 6 to 8 us             1.1970 V
-peak VOUT with full code forced                   1.7057 V
-lowest VOUT after the exit                        1.1104 V
-mean VOUT, 15 to 20 us                            1.2011 V
-highest CMP_OUT in test mode                      1.75 V
-highest CMP_OUT from 50 ns after the exit         5.9 uV
+mean VOUT before test mode, 6 to 8 us             1.1993 V
+peak VOUT with full code forced                   1.7056 V
+lowest VOUT after the exit                        1.1132 V
+mean VOUT, 15 to 20 us                            1.1989 V
+highest CMP_OUT in test mode                      1.78 V
+highest CMP_OUT from 50 ns after the exit         6.2 uV
 ================================================ ==========
 
-After the exit VOUT fell from the forced peak, dipped 87 mV below its earlier mean, and was back at its mean within 5 us. The run does not print the register's code, nor the highest VOUT after the exit, and the quick return fits a register that held its code. CMP_OUT followed the comparator while FORCE_EN was high and stayed below 10 uV after the exit.
+After the exit VOUT fell from the forced peak, dipped 86 mV below its earlier mean, and was back at its mean within 5 us. The run does not print the register's code, nor the highest VOUT after the exit, and the quick return fits a register that held its code. CMP_OUT followed the comparator while FORCE_EN was high and stayed below 10 uV after the exit.
 
 Capacitor of drawable units (RV-3)
 ----------------------------------
@@ -134,18 +129,18 @@ The smaller plates add perimeter, so the spread widens by 0.75 % high and 0.2 % 
 Bias start-up on a slow supply (RV-4)
 -------------------------------------
 
-The bias_start bench runs dilas_core alone, with UP loaded by the controller's input cells, VREF through 10 kohm and VOUT held 10 mV above VREF through 1 kohm. VIN ramps from 0 V over 1 us or 100 us, and the tail current is read 5 us after VIN reaches its final value. The core has no device names once it is extracted, so four nfet_01v8 units like the tail copy it from the core's bias line, which the bench reaches by its inner name ``xcore.nbias``. On the schematic the copy reads within 0.15 % of the tail itself (the sum of the drain currents of xmt1 to xmt4), and moves it by at most 0.24 %. A misspelt inner name makes a new node, and the copy then reads a few pA, so the row fails. The table comes from CI's whole run, with the core extracted. The schematic read within 1 % of it (3.049 uA at tt, 2.483 uA at ss_cold on the 1 us ramp), and the analysis below was made on the schematic with ``make bias_start``.
+The bias_start bench runs dilas_core alone, with UP loaded by the controller's input cells, VREF through 10 kohm and VOUT held 10 mV above VREF through 1 kohm. VIN ramps from 0 V over 1 us or 100 us, and the tail current is read 5 us after VIN reaches its final value. The core has no device names once it is extracted, so six nfet_01v8 units like the tail copy it from the core's bias line, which the bench reaches by its inner name ``xcore.nbias``. On the schematic with four tail units, the copy then of four units read within 0.15 % of the tail itself (the sum of the drain currents of xmt1 to xmt4) and moved it by at most 0.24 %. A misspelt inner name makes a new node, and the copy then reads a few pA, so the row fails. The table comes from ``make bias_start`` on the final design, with the core extracted.
 
 ======== ================== ================== ==================
 Corner   tail, 1 us ramp    tail, 100 us ramp  buffer, 1 / 100 us
 ======== ================== ================== ==================
-tt       3.042 uA           3.042 uA           1.600 / 1.600 uA
-ss_hot   2.961 uA           2.961 uA           0.992 / 0.991 uA
-ss_cold  2.481 uA           2.489 uA           0.646 / 0.657 uA
-ff_cold  3.421 uA           3.421 uA           2.403 / 2.403 uA
+tt       4.563 uA           4.563 uA           1.707 / 1.706 uA
+ss_hot   4.440 uA           4.441 uA           0.986 / 0.986 uA
+ss_cold  3.714 uA           3.728 uA           0.638 / 0.664 uA
+ff_cold  5.129 uA           5.132 uA           2.658 / 2.646 uA
 ======== ================== ================== ==================
 
-The row bias_startup (at least 1 uA) is met at every corner. At ss_cold on the 100 us ramp the start-up node peaks at only 0.18 V, and the tail passes 1 uA when VIN reaches 1.42 V. With the start-up pull-down xms removed from a scratch copy of the netlist, both ramps still started the bias at every corner, within 0.1 %, because the beta multiplier leaves its zero state by itself while VIN rises. The ramp rows therefore cannot tell a working start-up branch from a broken one. The bench's held=1 case sets VIN at its final value from the start and puts the bias line at 0 V in the initial operating point, the zero-current state. From there the tail reaches 3.042 (tt), 2.960 (ss_hot), 2.481 (ss_cold) and 3.421 uA (ff_cold) with the core extracted, and on the schematic with xms removed it stays at 2.2 to 6.7 pA. That case is the project's own row bias_startup_held.
+The row bias_startup (at least 1 uA) is met at every corner. With four tail units, at ss_cold on the 100 us ramp the start-up node peaked at only 0.18 V, and the tail passed 1 uA when VIN reached 1.42 V. With the start-up pull-down xms removed from a scratch copy of that netlist, both ramps still started the bias at every corner, within 0.1 %, because the beta multiplier leaves its zero state by itself while VIN rises. The ramp rows therefore cannot tell a working start-up branch from a broken one. The bench's held=1 case sets VIN at its final value from the start and puts the bias line at 0 V in the initial operating point, the zero-current state. From there the tail reaches 4.563 (tt), 4.440 (ss_hot), 3.722 (ss_cold) and 5.132 uA (ff_cold) on the final design, and on the four-unit schematic with xms removed it stayed at 2.2 to 6.7 pA. That case is the project's own row bias_startup_held. In CI's first run of the final design, before the copy grew from four units to six, both rows read 2.479 uA at the least, two thirds of the figures above.
 
 Crossings
 ---------
@@ -156,24 +151,24 @@ Run: ``make crossings``, which writes build/crossings/crossings.toml with script
 Figure                                ss, 0 C,      ff, 85 C,     ff, 85 C,     ss, 0 C,       ff, 0 C,
                                       1.98 V        1.62 V        1.98 V        1.62 V, RC low 1.98 V, RC high
 ===================================== ============= ============= ============= ============== ===============
-offset, nominal devices               -0.005 mV     0.007 mV      -0.006 mV     0.005 mV       0.014 mV
-hysteresis                            4.74 mV       3.13 mV       4.42 mV       4.88 mV        3.05 mV
-delay, falling / rising               131.4 / 95.7  120.0 / 81.9  115.0 / 78.9  119.6 / 90.4   141.9 / 98.3 ns
-buffer current                        1.62 uA       2.23 uA       3.57 uA       0.73 uA        2.13 uA
+offset, nominal devices               0.000 mV      0.006 mV      -0.014 mV     0.180 mV       0.013 mV
+hysteresis                            5.39 mV       0.99 mV       4.76 mV       8.38 mV        3.60 mV
+delay, falling / rising               108.6 / 79.6  103.5 / 70.5  95.8 / 66.5   136.0 / 105.2  118.0 / 81.5 ns
+buffer current                        1.77 uA       2.35 uA       3.79 uA       0.83 uA        2.44 uA
 forced-code steps that do not rise    0             0             0             0              0
 smallest forced-code step             9.81 mV       8.59 mV       8.48 mV       9.98 mV        7.18 mV
 full-code current into 1.2 V          576.0 uA      341.5 uA      718.7 uA      283.4 uA       835.9 uA
-tail, 1 us / 100 us ramp              2.60 / 2.60   3.95 / 3.95   4.05 / 4.05   3.81 / 3.82    2.28 / 2.28 uA
+tail, 1 us / 100 us ramp              2.60 / 2.60   3.95 / 3.95   4.05 / 4.05   3.80 / 3.81    2.28 / 2.28 uA
 tail from the held zero state         2.60 uA       3.95 uA       4.05 uA       3.81 uA        2.28 uA
-input current, no load                10.55 uA      14.29 uA      16.60 uA      12.27 uA       10.32 uA
-loop, 10 uA: mean, ripple                           1.2035 V,     1.2087 V,
-                                                    20.9 mV       31.9 mV
-loop, 100 uA: mean, ripple                          1.1999 V,     1.2012 V,
-                                                    23.6 mV       44.4 mV
+input current, no load                13.29 uA      18.12 uA      20.86 uA      15.96 uA       12.87 uA
+loop, 10 uA: mean, ripple                           1.2029 V,     1.2070 V,
+                                                    16.0 mV       27.9 mV
+loop, 100 uA: mean, ripple                          1.1999 V,     1.2006 V,
+                                                    19.8 mV       38.2 mV
 gate changes with no clock edge                     0             0
 ===================================== ============= ============= ============= ============== ===============
 
-Every row that the crossings hold is met. The no-load input current reaches 16.60 uA at ff, 85 C and 1.98 V, above the 15 uA that the specification sets at 1.8 V and the typical corner only (11.64 uA there, met). The core draws 13.5 uA of it, against 9.3 uA at tt, because its beta multiplier runs hot with low resistors at ff, and the controller's extracted cells draw more at 1.98 V. The falling delay reaches 142 ns at ff, 0 C with high resistors, as at ss_cold (comp_delay in signoff/pending). On the first-cut schematic, before the drawn core and the extracted controller cells, the same crossings gave the same rows met, with delays of 78 to 93 ns and an input current of 15.13 uA at ff, 85 C, 1.98 V.
+Every row that the crossings hold is met but input_current, which the specification sets at 1.8 V and the typical corner only (14.71 uA at tt in the loop's own runs, met) and which these runs read at 13.29 to 20.86 uA. The core draws 17.8 uA of the 20.86 uA at ff, 85 C and 1.98 V, because its beta multiplier runs hot there and the six-unit tail and its decision stage carry half as much again as before. With four tail units the same crossings gave 10.32 to 16.60 uA. The hysteresis falls to 0.99 mV at ff, 85 C and 1.62 V, where the larger decision-stage current drops the most across the level-shift device. A 2.5 um level-shift device raised it to 3.10 mV there, and to 12.9 mV at ss, 0 C with low resistors, and was not kept, as no row holds the hysteresis and the loop at that crossing keeps 19.8 mV of ripple. The falling delay reaches 136.0 ns at ss, 0 C and 1.62 V with low resistors, inside the 189 ns of comp_delay_low_supply.
 
 Mismatch
 --------
@@ -183,19 +178,121 @@ Runs: ``make mismatch``. Sample n runs with seed n (1 to 30 for the offset, 1 to
 ======== ======== ======== ======================= ========================== ===================
 Corner   mean     sigma    mean - / + 3 sigma      lowest / highest sample    hysteresis range
 ======== ======== ======== ======================= ========================== ===================
-ss_cold  -0.58 mV 4.45 mV  -13.93 / +12.76 mV      -11.23 / +8.50 mV          0.29 to 19.78 mV
-ff_cold  -0.60 mV 4.20 mV  -13.18 / +11.99 mV      -10.21 / +8.10 mV          0.20 to 18.45 mV
+ss_cold  -1.02 mV 4.42 mV  -14.29 / +12.25 mV      -12.55 / +6.13 mV          0.51 to 18.10 mV
+ff_cold  -0.87 mV 3.83 mV  -12.37 / +10.62 mV      -10.87 / +5.54 mV          0.38 to 15.90 mV
 ======== ======== ======== ======================= ========================== ===================
 
-The offset stays within the specification's +-20 mV at both corners, as at tt (-13.10 to +11.94 mV in signoff/dilas_core.toml). The decision stage's own mismatch spreads the hysteresis from almost nothing to about 20 mV, and the falling delay from 85 to 164 ns at ss_cold. No row holds either, and the loop with mismatch below is the check on them.
+The offset stays within the specification's +-20 mV at both corners, as at tt (-12.46 to +10.63 mV in signoff/dilas_core.toml). The decision stage's own mismatch spreads the hysteresis from almost nothing to about 18 mV, and the falling delay from 92 to 141 ns at ss_cold. No row holds either, and the loop with mismatch below is the check on them.
 
-The loop ran with mismatch at the vout_mean point of least margin, ff_cold, 10 uA and 1.98 V (1.2098 V nominal, 50 mV inside the limit), in a configuration under build/ with the vout_mean row at that point given five samples.
+The loop ran with mismatch at ff_cold, 10 uA and 1.98 V, which was the vout_mean point of least margin with four tail units, in a configuration under build/ with the vout_mean row at that point given five samples.
 
 =========== ====================== =================
 Sample      mean VOUT              ripple
 =========== ====================== =================
-nominal     1.2098 V               34.1 mV
-1 to 5      1.2064 to 1.2184 V     29.8 to 46.1 mV
+nominal     1.2081 V               29.6 mV
+1 to 5      1.2071 to 1.2117 V     26.2 to 32.5 mV
 =========== ====================== =================
 
-Every sample keeps mean VOUT within 1.14 to 1.26 V, the highest 42 mV inside, and none had a gate change without a clock edge. The spread of the means (sigma 4.9 mV) is of the size of the offset sigma.
+Every sample keeps mean VOUT within 1.14 to 1.26 V, the highest 48 mV inside, and none had a gate change without a clock edge. No sample's register moved in the run (no clocked gate change), so the proportional pair alone carried the load. The spread of the means (sigma 1.8 mV) is about half the offset sigma at ff_cold, and its cause was not traced.
+
+The loop model
+--------------
+
+model/dilas_loop.sv integrates C dVOUT/dt = (N_on + P_on) I_unit(VIN, VOUT) - I_load in steps of 1 ns around rtl/dilas_ctrl.sv, with a comparator that decides at VREF plus its offset and half its hysteresis and follows after a delay taken from its ramp rate at that moment. Its parameters come from the model bench's characterisation at the corner (``make model_params``, which runs the bench without its transistor loop at each corner with VIN at 1.62 and at 1.98 V). The records below come from those eight parameter files on the final design.
+
+=============== ======== ========= ========== ================= =============== ============== ===============
+Corner, VIN     C        offset    hysteresis unit at 1.2 V,    falling delay,  falling delay, model's limit
+                                              VIN 1.62 / 1.98 V 0.01 / 1 mV/ns  0.03 mV/ns     (scale)
+=============== ======== ========= ========== ================= =============== ============== ===============
+tt, 1.62 V      205.4 pF +0.005 mV 4.98 mV    20.21 / 41.82 uA  142.0 / 42.4 ns 109.0 ns       207.6 ns (1.91)
+tt, 1.98 V      205.4 pF -0.014 mV 5.40 mV    20.21 / 41.82 uA  127.8 / 39.6 ns 101.3 ns       183.0 ns (1.81)
+ss_hot, 1.62 V  230.5 pF +0.009 mV 4.63 mV    15.86 / 32.31 uA  169.3 / 49.0 ns 127.6 ns       247.9 ns (1.94)
+ss_hot, 1.98 V  230.5 pF -0.017 mV 7.27 mV    15.86 / 32.31 uA  137.0 / 43.1 ns 109.3 ns       156.6 ns (1.43)
+ss_cold, 1.62 V 230.5 pF +0.017 mV 5.41 mV    17.71 / 36.00 uA  155.9 / 52.0 ns 120.7 ns       210.6 ns (1.75)
+ss_cold, 1.98 V 230.5 pF +0.000 mV 5.39 mV    17.71 / 36.00 uA  137.0 / 43.4 ns 108.7 ns       140.8 ns (1.30)
+ff_cold, 1.62 V 181.7 pF -0.002 mV 3.81 mV    24.71 / 52.24 uA  130.5 / 37.2 ns 99.4 ns        249.9 ns (2.51)
+ff_cold, 1.98 V 181.7 pF -0.016 mV 4.14 mV    24.71 / 52.24 uA  121.8 / 35.6 ns 94.7 ns        242.4 ns (2.56)
+=============== ======== ========= ========== ================= =============== ============== ===============
+
+The model bench (the command bench model, in every whole run) characterises the blocks at the corner's own supply, runs the model and the transistor loop at 100 uA with the loop bench's start, load ramp and window, and compares the two means. In CI's last whole run:
+
+=========== ============== ============== =============== =============== ========== =============
+Corner      model mean     loop mean      model ripple    loop ripple     error      stray gate
+                                                                                     changes
+=========== ============== ============== =============== =============== ========== =============
+tt          1.1992 V       1.1997 V       37.7 mV         24.9 mV         0.48 mV    0
+ss_hot      1.2000 V       1.2010 V       34.3 mV         55.7 mV         1.05 mV    0
+ss_cold     1.2003 V       1.1999 V       38.6 mV         47.6 mV         0.39 mV    0
+ff_cold     1.2020 V       1.2040 V       52.5 mV         46.2 mV         2.00 mV    0
+=========== ============== ============== =============== =============== ========== =============
+
+model_agreement (at most 15 mV) is met at every corner. The ripple agrees less well, within 21 mV, since a window of 4 us holds only a few cycles and the phase of the cycle at the window's start differs between the two. The loop's own ripple at ss_hot, 1.62 V falls from 55.7 mV in this window to 34.2 mV from 8 to 16 us (CPU time above), close to the model's 34.3 mV.
+
+Loads swept from 10 to 200 uA in 1 uA steps (``make model_sweep``, a 16 us window after an 8 us start) keep the model's mean within 1.1936 to 1.2087 V at every corner and supply end. At 100 uA the ripple lies between 19.7 and 53.1 mV. Between the loads that the rows name it rises to 69.9 mV at ss_cold, 1.62 V and 59 uA, 63.1 mV at ss_hot, 1.62 V and 52 uA, and 61.6 mV at ff_cold, 1.98 V and 107 uA, above the 60 mV of the stretch row, which holds at 100 uA, and far below the 120 mV of the ripple row. Within a window the code never moves over more than four units.
+
+=============== ================== ================= ================= ================
+Corner, VIN     lowest mean        highest mean      largest ripple    ripple at 100 uA
+=============== ================== ================= ================= ================
+tt, 1.62 V      1.1987 V at 52 uA  1.2042 V at 11 uA 36.3 mV at 49 uA  19.7 mV
+tt, 1.98 V      1.1936 V at 169 uA 1.2083 V at 44 uA 56.8 mV at 107 uA 37.6 mV
+ss_hot, 1.62 V  1.1960 V at 157 uA 1.2046 V at 42 uA 63.1 mV at 52 uA  34.4 mV
+ss_hot, 1.98 V  1.1977 V at 172 uA 1.2079 V at 11 uA 46.1 mV at 146 uA 28.8 mV
+ss_cold, 1.62 V 1.1955 V at 59 uA  1.2052 V at 10 uA 69.9 mV at 59 uA  38.6 mV
+ss_cold, 1.98 V 1.1987 V at 176 uA 1.2064 V at 12 uA 45.0 mV at 74 uA  34.9 mV
+ff_cold, 1.62 V 1.1963 V at 99 uA  1.2045 V at 28 uA 35.2 mV at 64 uA  20.8 mV
+ff_cold, 1.98 V 1.1964 V at 161 uA 1.2087 V at 10 uA 61.6 mV at 107 uA 53.1 mV
+=============== ================== ================= ================= ================
+
+Records of 1 ms (``make model_records``, window 0.1 to 1 ms, against the loop bench's 4 to 8 us) show the loop at every corner, supply end and load settled into a cycle of one to four codes. The mean of the 4 us window lies within 2.0 mV of the 0.9 ms mean at each of the 24 points (the largest, -2.0 mV, at ss_cold, 1.62 V, 200 uA). Its ripple at 100 uA lies within 0.6 mV below and 6.3 mV above the long record's. At 10 uA and 1.98 V at ss_hot the short window misses part of a slow cycle (26.0 against 40.9 mV), where no ripple row lies.
+
+The power-up from 0 V at 10 uA and 1.98 V with the register cleared (``make model_powerup``) overshoots to 1.745 V at tt, 1.752 V at ss_hot, 1.807 V at ss_cold and 1.762 V at ff_cold, and is back within 60 mV of 1.2 V after 12.7, 14.6, 15.9 and 11.4 us. The estimate in the plan was 1.72 to 1.83 V and 10 to 14 us.
+
+The comparator delay limits (``make comp_delay_limits``) scale both of the characterised delay curves until a start from 1.5 V with the register cleared, at 100 uA, no longer settles to a ripple within the 120 mV of ripple_recovery in the window of 10 to 14 us. The table gives the largest scale that settles as the falling delay at the comp_offset bench's ramp of 0.03 mV/ns. The tightest limits are 140.8 ns at ss_cold, 1.98 V and 156.6 ns at ss_hot, 1.98 V; at 1.62 V none lies below 207 ns. The model is optimistic there: with the four-unit tail, characterised at ss_cold, 1.98 V with 131.4 ns, it put the edge at 144.3 ns, while the transistor loop already locked into the cycle of 0 to 4. The rows comp_delay_high_supply and comp_delay_low_supply of signoff/dilas.toml therefore hold the comp_offset delay to the tightest limit of each supply end, less 9 %: 128 ns at 1.98 V and 189 ns at 1.62 V. The final core reads 94.6 to 109.3 ns at 1.98 V and up to 127.6 ns at 1.62 V.
+
+The planted fault comp_pair_width (RV-7) moves the model with it, since the model is characterised from the faulty netlist (``make model_fault``, the model bench without its transistor loop at tt, 100 uA, 1.8 V):
+
+==================== =============== ============
+Figure               without fault   with fault
+==================== =============== ============
+offset               -0.011 mV       +48.19 mV
+hysteresis           5.29 mV         5.65 mV
+model mean VOUT      1.1992 V        1.2486 V
+model ripple         37.7 mV         31.3 mV
+==================== =============== ============
+
+The model's mean follows the offset, 49.4 mV higher, and the faulty comparator would still leave it inside the 1.14 to 1.26 V of vout_mean at this point. The offset row catches the fault (31 to 58 mV at tt in CI).
+
+The controller's bench, reset test and flow
+-------------------------------------------
+
+The controller's testbench (``make logic_bench``, the command bench logic_bench) runs rtl/dilas_ctrl.sv inside the loop model at tt, 1.8 V, with the parameters in tests/cases/model/tt.params. Beside the model it keeps a reference register written from the hold rule alone, and at every rising edge it checks that the code is a thermometer code and moves as that reference does. Between edges it checks PROP_N, CMP_OUT and GATE_N every half model step. Every case passed:
+
+============================ ==========================================================================================
+Case                         What it drives and checks
+============================ ==========================================================================================
+run_up, run_down             the code climbs under a heavy load and descends from a high start, one unit per clock
+saturate_16, saturate_0      a load that the full array cannot carry, and no load from a high VOUT: the code stops at 16 and 0
+hold_alternate, agree_moves  the comparator output forced so that the two samples differ (the code holds) or agree (it moves)
+load_step                    20 to 60 uA with 50 ns edges: the code rises and VOUT comes back within 60 mV, undershoot under 200 mV
+reset_mid_run                reset while running: the register clears, the proportional pair stays off until the synchroniser releases, the loop restarts
+test_mode                    FORCE_EN high: the array follows FORCE_CODE, CMP_OUT follows the comparator both ways, the pair is off; on FORCE_EN low the loop resumes from its old code
+force_code_high              FORCE_CODE 17 to 31 turn on all 16 units
+prop_gate                    both PROP_N low exactly while UP is 1, the synchroniser has released and FORCE_EN is low
+============================ ==========================================================================================
+
+With the planted fault ctrl_hold_rule (the rising-edge sample clocked on the falling edge) eight of the eleven cases fail, and failures reads 8. The cases passed too with the model's unit current scaled by 0.6 and 1.5, its delays by 0.5 and 1.6 and its offset moved by 10 mV either way, so they do not depend on the exact parameters. Ten more slips of the RTL, each planted by hand in a scratch copy and not kept (the step taken on one sample, the proportional gate without the release or without FORCE_EN, no hold in test mode, the register moving before the release, ``>=`` in the force decoder, FORCE_CODE wrapping above 15, CMP_OUT always on, a one-flop synchroniser, the shift entering from the top), were each caught.
+
+The reset test (``make logic_reset``) builds 72 controllers, one for each combination of UP (low, high, toggling), FORCE_EN (low, high), FORCE_CODE (0, 1, 9, 16, 17, 31) and clock (running, or starting only after the first reset), each from an unknown state, and counts every output bit that is X or Z from the first reset on, through a second reset pulse while running. It runs once on the RTL and once on the synthesised netlist build/ctrl/dilas_ctrl.v with the kit's functional cell models. Both gave 0 unknown bits of 1368. The test was itself checked on scratch slips: a code register without reset gave 528 unknown bits on the RTL and on the gates, and a synchroniser without reset 24 on the RTL.
+
+The controller's flow (``make flow``, the command bench logic_flow) takes rtl/dilas_ctrl.sv through the stock OpenROAD flow scripts on sky130hd with flow/config.mk and flow/constraint.sdc, repairing at ss_100C_1v60 and ff_n40C_1v95, and then times the routed database with the flow's SPEF at each of four Liberty files, one at a time, with the same constraints and a derate of 0.95 early and 1.05 late.
+
+================= ================== =================
+Library           worst setup slack  worst hold slack
+================= ================== =================
+ss_100C_1v60      59.666 ns          0.637 ns
+ss_n40C_1v60      59.642 ns          0.654 ns
+ff_n40C_1v95      59.797 ns          0.161 ns
+ff_100C_1v95      59.795 ns          0.174 ns
+================= ================== =================
+
+The worst setup path is UP to the falling-edge sample, half a period less the 40 ns input budget, and the worst hold path is the reset synchroniser's first flop to its second. The detailed router ended with no violation (7 after its first pass). The routed controller has 127 logic cells (20 flops) and 48 tap cells, 1559 um2 of cells on a die of 65.6 um square, and the flow with its four timing runs took 63 to 70 s on two threads in runs of ``make flow`` (95 s in CI's first run of the final design, with the machine shared). UP and RST_N have no hold or removal check, since UP is asynchronous and the register is held until the synchroniser releases, and both keep their setup and recovery budget as a bound. The table is from CI's last whole run, and ``make flow`` gave the same figures.

@@ -1,0 +1,331 @@
+DILAS capless digital LDO
+=========================
+
+DILAS regulates a 1.2 V output for the always-on domain of an optical-link transceiver, where the loss-of-signal and wake logic stay powered while the lanes sleep. It supplies 10 to 200 uA from a 1.62 to 1.98 V input over 0 to 85 C, needs no external capacitor, and is built on SKY130.
+
+A continuous-time comparator compares VOUT with the 1.2 V reference. A controller clocked at 5 MHz moves a 16-unit thermometer-coded PMOS pass array by one unit per clock, and 205 pF of MIM capacitance holds VOUT between clocks. Two more pass units follow the comparator directly, with no clock, and give the integrating register a proportional term. The register moves only when the comparator samples taken on the falling clock edge and on the previous rising edge agree, so the code holds while the proportional pair alone can carry the load.
+
+Block diagram
+-------------
+
+::
+
+   VREF --->+-------------------------+ UP   +------------------------+ GATE_N[15:0] +--------------------+
+   VOUT --->| dilas_core              |----->| dilas_ctrl             |------------->| dilas_pass         |
+            |  comparator, bias       |      |  edge samples, hold    | PROP_N[1:0]  |  16 array units    |---> VOUT
+            +-------------------------+      |  shift register        |------------->|  2 proportional    |
+   CLK, RST_N, FORCE_EN, FORCE_CODE[4:0] --->|  force mux, prop gate  |---> CMP_OUT  +--------------------+
+                                             +------------------------+                  dilas_cap 205 pF
+
+===================== ================================================================================================
+Block                 Contents
+===================== ================================================================================================
+dilas_core            comparator (NMOS pair, lvt diode loads mirrored into a cross-coupled decision stage with a few
+                      millivolts of hysteresis, level shift, self-biased buffer) and its beta-multiplier bias with a
+                      start-up branch; drawn by layout/dilas_core.py
+dilas_ctrl            rising- and falling-edge samples of UP, 16-bit thermometer shift register with the hold rule,
+                      two-flop reset synchroniser, force decoder and mux, proportional gate; rtl/dilas_ctrl.sv,
+                      synthesised into sky130_fd_sc_hd cells supplied from VIN
+dilas_pass            16 array units and 2 proportional units, each a pfet_01v8_lvt of 0.76 um by 1 um, gate at
+                      0 V when on
+dilas_cap             113 units of cap_mim_m3_1, 30 um by 30 um each
+===================== ================================================================================================
+
+Pins
+----
+
+================= ========= ==========================================================================================
+Pin               Direction Function
+================= ========= ==========================================================================================
+VIN               supply    1.62 to 1.98 V input, which also supplies the comparator, bias and controller
+VSS               supply    ground
+VOUT              output    1.2 V, 10 to 200 uA, with the on-chip capacitor
+VREF              input     1.2 V reference
+CLK               input     5 MHz clock at VIN levels
+RST_N             input     asynchronous active-low reset, released synchronously inside
+FORCE_EN          input     test mode: the array follows FORCE_CODE, the register holds, the proportional units are
+                            off and CMP_OUT is enabled
+FORCE_CODE[4:0]   input     number of array units on in test mode, 0 to 16 (larger values give 16)
+CMP_OUT           output    comparator output in test mode (1 while VOUT is below VREF), 0 otherwise
+================= ========= ==========================================================================================
+
+Operating conditions
+--------------------
+
+==================================== ============ ============ ============
+Condition                            Minimum      Typical      Maximum
+==================================== ============ ============ ============
+VIN                                  1.62 V       1.8 V        1.98 V
+junction temperature                 0 C          27 C         85 C
+load current                         10 uA                     200 uA
+VREF                                              1.2 V
+CLK frequency                                     5 MHz
+==================================== ============ ============ ============
+
+The benches feed VREF through 10 kohm, CLK through a kit inverter with real edges, and the test pins through 1 kohm. The load's own devices are rated for 1.98 V, which the power-up overshoot stays below.
+
+Electrical characteristics
+--------------------------
+
+Figures are given as the least and greatest over the four corners (tt, ss_hot, ss_cold, ff_cold) and the conditions named, with the typical value at tt, 1.8 V, 27 C. The limits are the specification's, and the project's own rows are marked as such. Each figure names its run: "CI" is CI's whole run of 2026-12-26 on the final design, in which dilas_core is its extracted layout, the controller's cells are the kit's extracted layouts, and dilas_pass and dilas_cap are schematics.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 26 10 10 10 12 20
+
+   * - Parameter
+     - Conditions
+     - Min
+     - Typ
+     - Max
+     - Limit
+     - Run
+   * - Mean VOUT
+     - 10, 100 and 200 uA, VIN 1.62 and 1.98 V
+     - 1.1984 V
+     - 1.1997 V
+     - 1.2086 V
+     - 1.14 to 1.26 V
+     - loop, CI, extracted core
+   * - Ripple, peak to peak
+     - 100 uA, VIN 1.62 and 1.98 V
+     - 24.4 mV
+     - 24.9 mV
+     - 55.7 mV
+     - 120 mV (60 mV stretch)
+     - loop, CI, extracted core
+   * - Ripple after a fall from 1.5 V, register cleared
+     - 100 uA, VIN 1.62 and 1.98 V
+     - 19.6 mV
+     -
+     - 48.0 mV
+     - 120 mV (own row)
+     - loop, CI, extracted core
+   * - Mean VOUT, loads swept
+     - 10 to 200 uA in 1 uA steps, VIN 1.62 and 1.98 V
+     - 1.1936 V
+     -
+     - 1.2087 V
+     -
+     - ``make model_sweep``, model
+   * - Undershoot below the mean before the step
+     - 20 to 60 uA with 50 ns edges
+     - 12.7 mV
+     - 12.7 mV
+     - 58.3 mV
+     - 200 mV
+     - load_step, CI, extracted core
+   * - Input current, no load, clock running
+     - tt, 1.8 V
+     -
+     - 14.71 uA
+     -
+     - 15 uA
+     - quiescent, CI, extracted core
+   * - Input current, no load, clock running
+     - crossings: ss and ff, 0 and 85 C, 1.62 and 1.98 V
+     - 12.87 uA
+     -
+     - 20.86 uA
+     -
+     - ``make crossings``, extracted core
+   * - Start-up settling, VIN from 0 V in 10 us, reset at 90 %
+     - 100 uA, within 1.2 V +- 60 mV
+     - 3.08 us
+     - 4.82 us
+     - 7.47 us
+     - 20 us
+     - startup, CI, extracted core
+   * - Full-code current into 1.2 V
+     - FORCE_CODE 16
+     - 253.8 uA
+     - 495.7 uA
+     - 835.9 uA
+     - 230 uA at ss_hot
+     - forced_code, CI, extracted core
+   * - Forced-code steps that do not rise
+     - FORCE_CODE 0 to 16 into 12 kohm
+     - 0
+     - 0
+     - 0
+     - 0
+     - forced_code, CI, extracted core
+   * - Bias tail 5 us after VIN is up
+     - VIN ramps of 1 and 100 us, and from the zero-current state
+     - 3.714 uA
+     - 4.563 uA
+     - 5.132 uA
+     - 1 uA
+     - bias_start, CI, extracted core
+   * - Output capacitance
+     - at 1.2 V
+     - 181.7 pF
+     - 205.4 pF
+     - 230.5 pF
+     -
+     - cap_value in ``make capacitance``, schematic
+   * - Model mean VOUT against the transistors
+     - 100 uA, VIN of the corner
+     - 0.39 mV
+     - 0.48 mV
+     - 2.00 mV
+     - 15 mV
+     - model, CI, model and extracted core
+
+Comparator
+----------
+
+The comparator's input offset is untrimmed. Its systematic part is below 0.02 mV at every corner, and the random part was taken with the kit's mismatch models in 30 fixed-seed samples of the extracted core. The hysteresis keeps the decision clean at the slow ramps of the loop, and the delay is counted from the input crossing its trip point to UP crossing half of VIN.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Conditions
+     - Min
+     - Typ
+     - Max
+     - Run
+   * - Offset, mean +- 3 sigma
+     - tt, 30 samples
+     - -12.46 mV
+     -
+     - +10.63 mV
+     - comp_offset, extracted, CI
+   * - Offset, mean +- 3 sigma
+     - ss_cold / ff_cold, 30 samples
+     - -14.29 / -12.37 mV
+     -
+     - +12.25 / +10.62 mV
+     - ``make mismatch``, extracted
+   * - Hysteresis
+     - four corners, VIN of the corner
+     - 4.15 mV
+     - 5.30 mV
+     - 5.42 mV
+     - comp_offset --samples 0, extracted
+   * - Falling delay, input at 0.03 mV/ns
+     - four corners, VIN of the corner
+     - 94.4 ns
+     - 102.9 ns
+     - 127.3 ns
+     - comp_offset --samples 0, extracted
+   * - Rising delay, input at 0.1 mV/ns
+     - four corners, VIN of the corner
+     - 66.5 ns
+     - 74.2 ns
+     - 91.8 ns
+     - comp_offset --samples 0, extracted
+   * - Falling delay, input at 0.03 mV/ns
+     - VIN 1.98 V, four corners
+     - 94.6 ns
+     -
+     - 109.3 ns
+     - comp_delay_high_supply, extracted, CI (limit 128 ns)
+   * - Core supply current, UP low
+     - four corners
+     - 9.31 uA
+     - 12.43 uA
+     - 14.99 uA
+     - comp_offset --samples 0, extracted
+
+The delay shortens at faster ramps, to 36 to 52 ns at 1 mV/ns (the model bench's characterisation). The loop tolerates more: the loop model still settles after a fall from 1.5 V with delays 1.30 times these at ss_cold, 1.98 V, and 1.43 to 2.56 times elsewhere.
+
+Power-up
+--------
+
+A power-up from 0 V at light load overshoots, because the register climbs one unit a clock from code 0 until VOUT first crosses VREF and needs as many clocks to come back down. The peak stays below the 1.98 V rating of the load's 1.8 V devices. A soft start is the first mode to add.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Conditions
+     - Peak VOUT
+     - Back within 60 mV after release
+     - Run
+   * - tt, 10 uA, VIN from 0 V in 10 us to 1.98 V, reset at 9 us
+     - 1.805 V
+     - 14.1 us
+     - startup in ``make records``, extracted core
+   * - tt / ss_hot / ss_cold / ff_cold, 10 uA, VIN at 1.98 V, VOUT from 0 V
+     - 1.745 / 1.752 / 1.807 / 1.762 V
+     - 12.7 / 14.6 / 15.9 / 11.4 us
+     - ``make model_powerup``, model
+   * - tt / ss_hot / ss_cold / ff_cold, 100 uA, VIN from 0 V in 10 us, reset at 9 us
+     - plot below
+     - 4.82 / 6.21 / 7.47 / 3.08 us
+     - startup, CI, extracted core
+
+Test modes
+----------
+
+With FORCE_EN high the array follows FORCE_CODE through a combinational decoder (codes above 16 turn on every unit), the proportional units are off, the shift register holds its code, and CMP_OUT gives the comparator output. When FORCE_EN falls the loop resumes from the code that it held. A production tester can read the comparator's trip point by sweeping VREF against a forced code and watching CMP_OUT, and can check each array unit by stepping FORCE_CODE into a load.
+
+Leaving test mode was run at tt with the loop settled at 100 uA and full code forced from 8 to 10 us (``make records``, extracted core). VOUT rose to 1.706 V under full code, dipped to 1.113 V after the exit, 86 mV below its earlier mean, and was back at its mean of 1.199 V within 5 us, as a register that held its code gives. CMP_OUT reached 1.78 V in test mode and stayed below 10 uV from 50 ns after the exit. The controller's testbench checks the same sequence in the model (the array follows FORCE_CODE, CMP_OUT follows the comparator both ways, the proportional pair is off, and the loop resumes from its old code), and that FORCE_CODE from 17 to 31 gives 16 units.
+
+Controller timing
+-----------------
+
+The controller runs from VIN at 5 MHz and was taken through the kit's stock OpenROAD flow on sky130hd with a 200 ns clock, input and output budgets of 40 ns and a derate of 5 %. The routed controller was timed at four Liberty files, one at a time.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Library
+     - Worst setup slack
+     - Worst hold slack
+   * - ss_100C_1v60
+     - 59.666 ns
+     - 0.637 ns
+   * - ss_n40C_1v60
+     - 59.642 ns
+     - 0.654 ns
+   * - ff_n40C_1v95
+     - 59.797 ns
+     - 0.161 ns
+   * - ff_100C_1v95
+     - 59.795 ns
+     - 0.174 ns
+
+The detailed router left no violation. All figures are from logic_flow in CI. The kit has no Liberty above 1.95 V, so the range from 1.95 to 1.98 V is covered for timing by the 5 % derate only, and the slow Liberty at 1.60 V stands for 1.62 V. UP is asynchronous and is sampled on both clock edges, and RST_N is released through a two-flop synchroniser, so neither has a hold check. The controller's own benches are a self-checking testbench around the loop model (11 cases, no failure in CI) and a reset test of the RTL and of the synthesised cells, which found no unknown output after reset in CI.
+
+Loop model
+----------
+
+model/dilas_loop.sv is a real-number SystemVerilog model of the loop around the controller's own RTL, for runs too long for the transistors. VOUT integrates C dVOUT/dt = (N_on + P_on) I_unit(VIN, VOUT) - I_load in steps of 1 ns, and the comparator trips at VREF plus its offset and half its hysteresis, after a delay taken from its ramp rate. Its parameters are characterised at each corner from the same netlists that the transistor benches simulate. Against the transistor loop at 100 uA its mean VOUT agrees within 0.39 to 2.00 mV over the four corners (limit 15 mV, model bench in CI).
+
+The model serves the records that are too long for the transistors (doc/records.rst): a sweep of the load from 10 to 200 uA in 1 uA steps at every corner and supply end, records of 1 ms, the power-up above, and the largest comparator delay at which the loop still recovers from 1.5 V. That delay is 140.8 ns at ss_cold, 1.98 V and at least 156.6 ns elsewhere, against 94.6 to 109.3 ns for the extracted comparator at 1.98 V. On the earlier four-unit core the model put the same edge about 9 % too high, so the comparator delay rows carry that margin.
+
+Rows not met
+------------
+
+Every row of the specification is met at every corner, with SIGNOFF PASS for both sign-off configurations. The stretch row, 60 mV of ripple at 100 uA, is met with 4.3 mV to spare at ss_hot, 1.62 V, and the model finds up to 69.9 mV at loads between the rows' points (ss_cold, 1.62 V, 59 uA). One item of the plan is not met and stands in signoff/pending: a loop run costs 192.5 s of CPU time against the plan's 2 CPU-minutes. The input current exceeds 15 uA at the fast hot crossings (20.86 uA at ff, 85 C, 1.98 V), where the specification sets no limit.
+
+Plots
+-----
+
+The plots are drawn by scripts/datasheet_plots.py (``make plots``) from the run folders of CI's whole run, all with the extracted core.
+
+.. figure:: plots/loop_steady.png
+
+   VOUT in the steady loop at 100 uA, tt at 1.8 V and ss_hot at 1.62 V (loop).
+
+.. figure:: plots/load_step.png
+
+   Load step from 20 to 60 uA at 8 us, tt and ss_cold (load_step).
+
+.. figure:: plots/powerup.png
+
+   Power-up at 100 uA, VIN from 0 V in 10 us, reset released at 9 us (startup).
+
+.. figure:: plots/forced_code.png
+
+   VOUT against the forced code into 12 kohm at each corner (forced_code).
+
+.. figure:: plots/offset.png
+
+   Comparator offset over 30 mismatch samples at tt (comp_offset).
+
+.. figure:: plots/model.png
+
+   The loop model against the transistor loop at tt, 100 uA, 1.8 V (model bench).

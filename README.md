@@ -15,26 +15,29 @@ A continuous-time comparator compares VOUT with VREF. A controller clocked at 5 
 
 ## Results
 
-Every figure below comes from CI's whole run of 2026-12-25 (`bash .ci/run` on a clean clone), simulated in ngspice. dilas_core is its drawn layout (layout/dilas_core.py), extracted with capacitance only in the same run, the controller's kit cells are the kit's layouts extracted the same way, and dilas_pass and dilas_cap are hand-written schematics, since they are not drawn. The figures at the other corners are in doc/results.rst, the drawn core in doc/layout.rst, and the rows still open in signoff/pending.
+Every figure below comes from CI's whole run of 2026-12-26 (`bash .ci/run` on a clean clone), simulated in ngspice, with SIGNOFF PASS for both configurations. dilas_core is its drawn layout (layout/dilas_core.py), extracted with capacitance only in the same run, the controller's kit cells are the kit's layouts extracted the same way, and dilas_pass and dilas_cap are hand-written schematics, since they are not drawn. The figures at the other corners are in doc/results.rst, the datasheet in doc/datasheet.rst, the drawn core in doc/layout.rst, and the records of longer runs and of the model in doc/records.rst.
 
 At the typical corner (tt: 1.8 V unless a supply is given, 27 C). The run column names the bench, as in `signoff sim signoff/dilas.toml BENCH --corner tt`.
 
 | Figure | Limit | tt, extracted core | Run |
 |---|---|---|---|
-| Mean VOUT at 10 uA | 1.14 to 1.26 V | 1.2086 V at 1.62 V, 1.2082 V at 1.98 V | loop |
-| Mean VOUT at 100 uA | 1.14 to 1.26 V | 1.1983 V at 1.8 V, 1.1986 V at 1.62 V, 1.1982 V at 1.98 V | loop |
+| Mean VOUT at 10 uA | 1.14 to 1.26 V | 1.2043 V at 1.62 V, 1.2070 V at 1.98 V | loop |
+| Mean VOUT at 100 uA | 1.14 to 1.26 V | 1.1997 V at 1.8 V, 1.2003 V at 1.62 V, 1.1995 V at 1.98 V | loop |
 | Mean VOUT at 200 uA | 1.14 to 1.26 V | 1.2006 V at 1.62 V, 1.2006 V at 1.98 V | loop |
-| Ripple at 100 uA, peak to peak | 120 mV (60 mV stretch) | 31.2 mV at 1.8 V, 23.2 mV at 1.62 V, 44.1 mV at 1.98 V | loop |
-| Ripple at 100 uA after VOUT comes down from 1.5 V (own row) | 120 mV | 22.9 mV at 1.62 V, 44.1 mV at 1.98 V | loop |
-| Undershoot, 20 to 60 uA step with 50 ns edges | 200 mV | 17.5 mV | load_step |
-| Input current, no load, clock running | 15 uA | 11.64 uA | quiescent |
-| Comparator offset, mean +- 3 sigma of 30 samples | +-20 mV | -13.10 to +11.95 mV (sigma 4.17 mV) | comp_offset |
+| Ripple at 100 uA, peak to peak | 120 mV (60 mV stretch) | 24.9 mV at 1.8 V, 29.9 mV at 1.62 V, 37.8 mV at 1.98 V | loop |
+| Ripple at 100 uA after VOUT comes down from 1.5 V (own row) | 120 mV | 19.6 mV at 1.62 V, 37.8 mV at 1.98 V | loop |
+| Undershoot, 20 to 60 uA step with 50 ns edges | 200 mV | 12.7 mV | load_step |
+| Input current, no load, clock running | 15 uA | 14.71 uA | quiescent |
+| Comparator offset, mean +- 3 sigma of 30 samples | +-20 mV | -12.46 to +10.63 mV (sigma 3.85 mV) | comp_offset |
 | Full-code current into 1.2 V | 230 uA at ss_hot | 495.7 uA (253.8 uA at ss_hot) | forced_code |
 | Forced-code steps that do not rise | 0 | 0 | forced_code |
-| Start-up settling at 100 uA | 20 us | 4.84 us | startup |
-| Bias tail 5 us after a 1 or 100 us VIN ramp | at least 1 uA | 3.04 uA | bias_start |
+| Start-up settling at 100 uA | 20 us | 4.82 us | startup |
+| Bias tail 5 us after a 1 or 100 us VIN ramp | at least 1 uA | 4.56 uA | bias_start |
+| Model mean VOUT against the transistors at 100 uA | 15 mV | 0.48 mV (2.00 mV at ff_cold) | model |
+| Controller testbench failures, unknown outputs after reset | 0, 0 | 0, 0 | logic_bench, logic_reset |
+| Controller worst setup and hold slack, router violations | 0 ns, 0 ns, 0 | 59.642 ns, 0.161 ns, 0 | logic_flow |
 
-Every row of the specification with a bench is met at every corner but one project row. After a fall from 1.5 V with the register cleared, at ss_cold and 1.98 V, the loop locks into a cycle of 133.0 mV against the 120 mV of ripple_recovery, because the drawn comparator is slower than the schematic (140 ns against 82 ns at ss_cold). It is open in signoff/pending.
+Every row of the specification is met at every corner, and so are the project's own rows. The stretch row (60 mV of ripple) is met with 4.3 mV to spare at ss_hot and 1.62 V. The one item left in signoff/pending is the CPU time of a loop run, 192.5 s against the 2 CPU-minutes of the plan.
 
 ## Use
 
