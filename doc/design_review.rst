@@ -51,17 +51,17 @@ The plan was reviewed once before any design work. The reviewers worked concrete
      - Leaving test mode caused a full-scale bump, because the register ran open-loop and saturated while FORCE_EN was high.
      - minor
      - The register holds while FORCE_EN is high.
-     - a transistor run of the exit at typical (doc/records.rst); a logic bench case (not built yet)
+     - a transistor run of the exit at typical (doc/records.rst); the logic_bench case test_mode
    * - DR-9
      - The CPU budget undercounted the controller's transistors and the longer runs.
      - minor
      - Planted faults sit on short rows (offset, monotonic), and the budget is revised from a timed loop run.
-     - CI wall time and loop CPU time (doc/records.rst)
+     - CI wall time and loop CPU time (doc/records.rst); the CPU time of a loop run is open in signoff/pending
    * - DR-10
      - The supply and temperature extremes lie outside the kit's Liberty corners, and the cells are stronger hot than cold.
      - minor
      - Setup is timed at ss_100C_1v60 and ss_n40C_1v60, hold at ff_n40C_1v95 and ff_100C_1v95, with a 5 % derate for 1.95 to 1.98 V. The fast hot cases are run with the crossings.
-     - logic_flow and the crossing runs (not built yet)
+     - logic_flow (worst over the four Liberty files, doc/records.rst) and the crossing runs (doc/records.rst)
    * - R2-1
      - After a start-up overshoot, VOUT falls through VREF with the register at code 0; with 100 ns of comparator delay at ss_cold and 1.98 V the two-sample rule was estimated to lock into a 0-4-0 cycle of about 139 mV that the loop bench's gentle start never meets.
      - serious (estimate)

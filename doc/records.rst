@@ -1,7 +1,7 @@
 Records
 =======
 
-Runs kept beside the results because the design review asks for them. A run named ``signoff sim ... BENCH --corner C`` is ``signoff sim signoff/dilas.toml BENCH --corner C`` from the project's root, of 2026-12-26, with the benches as committed and on the final design, whose comparator tail has six bias units, unless it says otherwise. "CI's first run of the final design" is ``bash .ci/run`` on a clean clone of 2026-12-26 with three record runs sharing the machine, and "CI's last whole run" the one of the landed head with nothing else running. In those runs dilas_core is its layout, extracted with capacitance only in the same run, the controller's kit cells are the kit's layouts extracted the same way, and dilas_pass and dilas_cap are schematics. A figure from an earlier state of the design says so.
+Runs kept beside the results because the design review asks for them. A run named ``signoff sim ... BENCH --corner C`` is ``signoff sim signoff/dilas.toml BENCH --corner C`` from the project's root, of 2026-12-26, with the benches as committed and on the final design, whose comparator tail has six bias units, unless it says otherwise. "CI's first run of the final design" is ``bash .ci/run`` on a clean clone of 2026-12-26 with three record runs sharing the machine, and "CI's second run of the final design" the next, with nothing else running. In those runs dilas_core is its layout, extracted with capacitance only in the same run, the controller's kit cells are the kit's layouts extracted the same way, and dilas_pass and dilas_cap are schematics. A figure from an earlier state of the design says so.
 
 Solver settings of the loop (RV-1)
 ----------------------------------
@@ -28,7 +28,7 @@ CPU time (RV-2)
 
 The loop run is 8 us: the load ramps in over 4 us and the window is 4 to 8 us. The recovery rows run 14 us with a window of 10 to 14 us, because the swing after the fall from 1.5 V takes about 10 us to die away at ss and 1.62 V. quiescent runs 6 us with a window of 2 to 6 us. load_step steps at 8 us and ends at 10 us. startup keeps its 30 us, which the 20 us limit needs after a release at 9 us.
 
-The loop run at tt, 100 uA and 1.8 V of CI's first run of the final design, rerun alone on this machine from its own run folder under ``/usr/bin/time``, took 192.5 s of user CPU time (193.4 s of wall time) for 6135 time points, with the same figures. That is above the 2 CPU-minutes that the plan sets for one loop run, and the 1.5 CPU-minutes that it would like were not reached (loop_cpu in signoff/pending). ngspice's own analysis time follows the wall clock, so in a whole run it grows with the load on the machine. In CI's first run of the final design, with eight runs and three record runs sharing the 8 cores, it read 150 to 382 s for the 33 loop runs, 178 to 200 s for the model bench's four transistor loops, 611 to 725 s for the four startup runs and 159 to 201 s for load_step. The records of the solver settings above are the attempts to make a loop run cheaper: every cheaper setting tried flipped a flop at one point or another.
+The loop run at tt, 100 uA and 1.8 V of CI's second run of the final design, rerun from its own run folder under ``/usr/bin/time`` with nothing else running, took 119.2 s of user CPU time (120.0 s of wall time) for 6135 time points, with the same figures. That is inside the 2 CPU-minutes that the plan sets for one loop run, by less than a second, and the 1.5 CPU-minutes that it would like were not reached. The same run from CI's first run of the final design, started while the machine was still loaded, took 192.5 s. ngspice's own analysis time follows the wall clock, so in a whole run it grows with the load on the machine: in CI's second run of the final design, with eight runs at once on the 8 cores, it read 115 to 258 s for the 33 loop runs (161.5 s for the run above), 102 to 129 s for the model bench's four transistor loops, 434 to 475 s for the four startup runs and 133 to 178 s for load_step. The whole of ``.ci/run`` took 163.9 CPU-minutes (9753 s of user and 81 s of system time), above the 150 of the plan (signoff_cpu in signoff/pending). The records of the solver settings above are the attempts to make a loop run cheaper: every cheaper setting tried flipped a flop at one point or another, but for 10 ns steps, which saved about a tenth at the four points where they ran.
 
 The shorter runs were checked against runs twice as long, with the same settings, at the points of least margin (``make records``, with the final design):
 
@@ -42,12 +42,12 @@ ss_cold, 100 uA, 1.62 V, from 1.5 V          1.2022 V          1.2020 V         
 ss_cold, 100 uA, 1.98 V, from 1.5 V          1.2002 V          1.2002 V          33.7 mV           27.4 mV
 ============================================ ================= ================= ================= =================
 
-The normal windows are 4 to 8 us (10 to 14 us from 1.5 V), taken from CI's last whole run, and the doubled ones 8 to 16 us (20 to 28 us). Every mean agrees within 2.0 mV. The short window's ripple reads 6.6 mV low at tt, 1.98 V, and up to 21.5 mV high at ss_hot, 1.62 V, where VOUT is still settling at 4 us. The loop model backs the mean over many more points: at every corner, both supply ends and 10, 100 and 200 uA the mean of its 4 to 8 us window lies within 2.0 mV of the mean over 0.1 to 1 ms ("The loop model" below). With four tail units the same check had found the mean 2.7 and 4.1 mV off at tt, 1.98 V and ss_hot, 1.62 V, where that slower comparator's cycle was larger. load_step at ss_cold read 55.1 mV of undershoot with the step at 12 us in an 18 us run, against 58.3 mV in CI's 10 us run, and quiescent at tt read 14.712 uA over 4 to 14 us against 14.712 uA over 2 to 6 us.
+The normal windows are 4 to 8 us (10 to 14 us from 1.5 V), taken from CI's second run of the final design, and the doubled ones 8 to 16 us (20 to 28 us). Every mean agrees within 2.0 mV. The short window's ripple reads 6.6 mV low at tt, 1.98 V, and up to 21.5 mV high at ss_hot, 1.62 V, where VOUT is still settling at 4 us. The loop model backs the mean over many more points: at every corner, both supply ends and 10, 100 and 200 uA the mean of its 4 to 8 us window lies within 2.0 mV of the mean over 0.1 to 1 ms ("The loop model" below). With four tail units the same check had found the mean 2.7 and 4.1 mV off at tt, 1.98 V and ss_hot, 1.62 V, where that slower comparator's cycle was larger. load_step at ss_cold read 55.1 mV of undershoot with the step at 12 us in an 18 us run, against 58.3 mV in CI's 10 us run, and quiescent at tt read 14.712 uA over 4 to 14 us against 14.712 uA over 2 to 6 us.
 
 CI's wall time
 --------------
 
-``bash .ci/run`` on a clean clone with an empty HOME, on the 8 cores of this machine. Before the drawn core and the extracted controller cells, with 16 us loop runs: 1841, 1793 and 1795 s, each at the 30 minutes that CI aims at. With the drawn core, the extracted controller cells and the 8 us loop runs, 1006 to 1264 s. With the model bench, the controller's benches, its flow and the comparator delay rows added, and the six-unit comparator, the first whole run took 1908 s (31.8 minutes), while three record runs shared the machine throughout: 1706 s for the spec check of signoff/dilas.toml, 147 s for its three planted faults and about 50 s for signoff/dilas_core.toml. {{CI2}}
+``bash .ci/run`` on a clean clone with an empty HOME, on the 8 cores of this machine. Before the drawn core and the extracted controller cells, with 16 us loop runs: 1841, 1793 and 1795 s, each at the 30 minutes that CI aims at. With the drawn core, the extracted controller cells and the 8 us loop runs, 1006 to 1264 s. With the model bench, the controller's benches, its flow and the comparator delay rows added, and the six-unit comparator, the first whole run took 1908 s (31.8 minutes), while three record runs shared the machine throughout: 1706 s for the spec check of signoff/dilas.toml, 147 s for its three planted faults and about 50 s for signoff/dilas_core.toml. The second, with nothing else running, took 1466 s (24.4 minutes): 1283 s for the spec check of signoff/dilas.toml, 137 s for its planted faults and about 40 s for signoff/dilas_core.toml, with the same figures as the first but for the bias tail, whose copy had grown to six units in between.
 
 The drawn core
 --------------
@@ -214,7 +214,7 @@ ff_cold, 1.62 V 181.7 pF -0.002 mV 3.81 mV    24.71 / 52.24 uA  130.5 / 37.2 ns 
 ff_cold, 1.98 V 181.7 pF -0.016 mV 4.14 mV    24.71 / 52.24 uA  121.8 / 35.6 ns 94.7 ns        242.4 ns (2.56)
 =============== ======== ========= ========== ================= =============== ============== ===============
 
-The model bench (the command bench model, in every whole run) characterises the blocks at the corner's own supply, runs the model and the transistor loop at 100 uA with the loop bench's start, load ramp and window, and compares the two means. In CI's last whole run:
+The model bench (the command bench model, in every whole run) characterises the blocks at the corner's own supply, runs the model and the transistor loop at 100 uA with the loop bench's start, load ramp and window, and compares the two means. In CI's second run of the final design:
 
 =========== ============== ============== =============== =============== ========== =============
 Corner      model mean     loop mean      model ripple    loop ripple     error      stray gate
@@ -295,4 +295,4 @@ ff_n40C_1v95      59.797 ns          0.161 ns
 ff_100C_1v95      59.795 ns          0.174 ns
 ================= ================== =================
 
-The worst setup path is UP to the falling-edge sample, half a period less the 40 ns input budget, and the worst hold path is the reset synchroniser's first flop to its second. The detailed router ended with no violation (7 after its first pass). The routed controller has 127 logic cells (20 flops) and 48 tap cells, 1559 um2 of cells on a die of 65.6 um square, and the flow with its four timing runs took 63 to 70 s on two threads in runs of ``make flow`` (95 s in CI's first run of the final design, with the machine shared). UP and RST_N have no hold or removal check, since UP is asynchronous and the register is held until the synchroniser releases, and both keep their setup and recovery budget as a bound. The table is from CI's last whole run, and ``make flow`` gave the same figures.
+The worst setup path is UP to the falling-edge sample, half a period less the 40 ns input budget, and the worst hold path is the reset synchroniser's first flop to its second. The detailed router ended with no violation (7 after its first pass). The routed controller has 127 logic cells (20 flops) and 48 tap cells, 1559 um2 of cells on a die of 65.6 um square, and the flow with its four timing runs took 63 to 70 s on two threads in runs of ``make flow`` (95 s in CI's first run of the final design, with the machine shared). UP and RST_N have no hold or removal check, since UP is asynchronous and the register is held until the synchroniser releases, and both keep their setup and recovery budget as a bound. The table is from CI's second run of the final design, and ``make flow`` gave the same figures.

@@ -60,7 +60,6 @@ module dilas_loop #(
     int found;
     string key;
     real a, b, c;
-    int seen;
     real last_vin;
     int column;
     int edge_index;
@@ -78,7 +77,6 @@ module dilas_loop #(
     rows = 0;
     points = 0;
     column = 0;
-    seen = 0;
 
     while (!$feof(fd)) begin
       found = $fscanf(fd, "%s", key);
@@ -126,7 +124,6 @@ module dilas_loop #(
         else if (key == "hyst_v") hyst_v = a;
         else if (key == "load_floor_v") load_floor_v = a;
         else $fatal(1, "dilas_loop: unknown parameter %s", key);
-        seen++;
       end
     end
     $fclose(fd);
