@@ -299,7 +299,7 @@ The model serves the records that are too long for the transistors (doc/records.
 Rows not met
 ------------
 
-Every row of the specification is met at every corner, with SIGNOFF PASS for both sign-off configurations. The stretch row, 60 mV of ripple at 100 uA, is met with 4.3 mV to spare at ss_hot, 1.62 V, and the model finds up to 69.9 mV at loads between the rows' points (ss_cold, 1.62 V, 59 uA). One item of the plan is not met and stands in signoff/pending: the whole sign-off costs 163.9 CPU-minutes against the plan's 150. The input current exceeds 15 uA at the fast hot crossings (20.86 uA at ff, 85 C, 1.98 V), where the specification sets no limit.
+Every row of the specification is met at every corner, with SIGNOFF PASS for both sign-off configurations. The stretch row, 60 mV of ripple at 100 uA, is met with 4.3 mV to spare at ss_hot, 1.62 V, and the model finds up to 69.9 mV at loads between the rows' points (ss_cold, 1.62 V, 59 uA). One item of the plan is not met and stands in signoff/pending: the whole sign-off costs 163.9 to 179.2 CPU-minutes against the plan's 150. The input current exceeds 15 uA at the fast hot crossings (20.86 uA at ff, 85 C, 1.98 V), where the specification sets no limit.
 
 Plots
 -----

@@ -28,7 +28,7 @@ CPU time (RV-2)
 
 The loop run is 8 us: the load ramps in over 4 us and the window is 4 to 8 us. The recovery rows run 14 us with a window of 10 to 14 us, because the swing after the fall from 1.5 V takes about 10 us to die away at ss and 1.62 V. quiescent runs 6 us with a window of 2 to 6 us. load_step steps at 8 us and ends at 10 us. startup keeps its 30 us, which the 20 us limit needs after a release at 9 us.
 
-The loop run at tt, 100 uA and 1.8 V of CI's second run of the final design, rerun from its own run folder under ``/usr/bin/time`` with nothing else running, took 119.2 s of user CPU time (120.0 s of wall time) for 6135 time points, with the same figures. That is inside the 2 CPU-minutes that the plan sets for one loop run, by less than a second, and the 1.5 CPU-minutes that it would like were not reached. The same run from CI's first run of the final design, started while the machine was still loaded, took 192.5 s. ngspice's own analysis time follows the wall clock, so in a whole run it grows with the load on the machine: in CI's second run of the final design, with eight runs at once on the 8 cores, it read 115 to 258 s for the 33 loop runs (161.5 s for the run above), 102 to 129 s for the model bench's four transistor loops, 434 to 475 s for the four startup runs and 133 to 178 s for load_step. The whole of ``.ci/run`` took 163.9 CPU-minutes (9753 s of user and 81 s of system time), above the 150 of the plan (signoff_cpu in signoff/pending). The records of the solver settings above are the attempts to make a loop run cheaper: every cheaper setting tried flipped a flop at one point or another, but for 10 ns steps, which saved about a tenth at the four points where they ran.
+The loop run at tt, 100 uA and 1.8 V of CI's second run of the final design, rerun from its own run folder under ``/usr/bin/time`` with nothing else running, took 119.2 s of user CPU time (120.0 s of wall time) for 6135 time points, with the same figures. That is inside the 2 CPU-minutes that the plan sets for one loop run, by less than a second, and the 1.5 CPU-minutes that it would like were not reached. The same run from CI's first run of the final design, started while the machine was still loaded, took 192.5 s. ngspice's own analysis time follows the wall clock, so in a whole run it grows with the load on the machine: in CI's second run of the final design, with eight runs at once on the 8 cores, it read 115 to 258 s for the 33 loop runs (161.5 s for the run above), 102 to 129 s for the model bench's four transistor loops, 434 to 475 s for the four startup runs and 133 to 178 s for load_step. The whole of ``.ci/run`` took 163.9 CPU-minutes (9753 s of user and 81 s of system time), and 179.2 CPU-minutes in the third run of the final design, with the same runs and figures, so the CPU time of this machine varies by about a tenth from run to run. Both lie above the 150 of the plan (signoff_cpu in signoff/pending). The records of the solver settings above are the attempts to make a loop run cheaper: every cheaper setting tried flipped a flop at one point or another, but for 10 ns steps, which saved about a tenth at the four points where they ran.
 
 The shorter runs were checked against runs twice as long, with the same settings, at the points of least margin (``make records``, with the final design):
 
@@ -42,12 +42,12 @@ ss_cold, 100 uA, 1.62 V, from 1.5 V          1.2022 V          1.2020 V         
 ss_cold, 100 uA, 1.98 V, from 1.5 V          1.2002 V          1.2002 V          33.7 mV           27.4 mV
 ============================================ ================= ================= ================= =================
 
-The normal windows are 4 to 8 us (10 to 14 us from 1.5 V), taken from CI's second run of the final design, and the doubled ones 8 to 16 us (20 to 28 us). Every mean agrees within 2.0 mV. The short window's ripple reads 6.6 mV low at tt, 1.98 V, and up to 21.5 mV high at ss_hot, 1.62 V, where VOUT is still settling at 4 us. The loop model backs the mean over many more points: at every corner, both supply ends and 10, 100 and 200 uA the mean of its 4 to 8 us window lies within 2.0 mV of the mean over 0.1 to 1 ms ("The loop model" below). With four tail units the same check had found the mean 2.7 and 4.1 mV off at tt, 1.98 V and ss_hot, 1.62 V, where that slower comparator's cycle was larger. load_step at ss_cold read 55.1 mV of undershoot with the step at 12 us in an 18 us run, against 58.3 mV in CI's 10 us run, and quiescent at tt read 14.712 uA over 4 to 14 us against 14.712 uA over 2 to 6 us.
+The normal windows are 4 to 8 us (10 to 14 us from 1.5 V), taken from CI's second run of the final design, and the doubled ones 8 to 16 us (20 to 28 us). Every mean agrees within 2.0 mV. The short window's ripple reads 6.6 mV low at tt, 1.98 V, and 21.5 mV high at ss_hot, 1.62 V, where VOUT starts the window about 30 mV below its mean (doc/plots/loop_steady.png). The loop model backs the mean over many more points: at every corner, both supply ends and 10, 100 and 200 uA the mean of its 4 to 8 us window lies within 2.0 mV of the mean over 0.1 to 1 ms ("The loop model" below). With four tail units the same check had found the mean 2.7 and 4.1 mV off at tt, 1.98 V and ss_hot, 1.62 V, where that slower comparator's cycle was larger. load_step at ss_cold read 55.1 mV of undershoot with the step at 12 us in an 18 us run, against 58.3 mV in CI's 10 us run, and quiescent at tt read 14.712 uA over 4 to 14 us against 14.712 uA over 2 to 6 us.
 
 CI's wall time
 --------------
 
-``bash .ci/run`` on a clean clone with an empty HOME, on the 8 cores of this machine. Before the drawn core and the extracted controller cells, with 16 us loop runs: 1841, 1793 and 1795 s, each at the 30 minutes that CI aims at. With the drawn core, the extracted controller cells and the 8 us loop runs, 1006 to 1264 s. With the model bench, the controller's benches, its flow and the comparator delay rows added, and the six-unit comparator, the first whole run took 1908 s (31.8 minutes), while three record runs shared the machine throughout: 1706 s for the spec check of signoff/dilas.toml, 147 s for its three planted faults and about 50 s for signoff/dilas_core.toml. The second, with nothing else running, took 1466 s (24.4 minutes): 1283 s for the spec check of signoff/dilas.toml, 137 s for its planted faults and about 40 s for signoff/dilas_core.toml, with the same figures as the first but for the bias tail, whose copy had grown to six units in between.
+``bash .ci/run`` on a clean clone with an empty HOME, on the 8 cores of this machine. Before the drawn core and the extracted controller cells, with 16 us loop runs: 1841, 1793 and 1795 s, each at the 30 minutes that CI aims at. With the drawn core, the extracted controller cells and the 8 us loop runs, 1006 to 1264 s. With the model bench, the controller's benches, its flow and the comparator delay rows added, and the six-unit comparator, the first whole run took 1908 s (31.8 minutes), while three record runs shared the machine throughout: 1706 s for the spec check of signoff/dilas.toml, 147 s for its three planted faults and about 50 s for signoff/dilas_core.toml. The second, with nothing else running, took 1466 s (24.4 minutes): 1283 s for the spec check of signoff/dilas.toml, 137 s for its planted faults and about 40 s for signoff/dilas_core.toml, with the same figures as the first but for the bias tail, whose copy had grown to six units in between. The third took 1578 s (26.3 minutes), with the same figures as the second.
 
 The drawn core
 --------------
@@ -64,7 +64,7 @@ ss_cold 120.4 / 91.8 ns         70.3 / 53.6 ns          5.42 mV    0.69 uA
 ff_cold 94.4 / 66.5 ns          58.0 / 42.1 ns          4.15 mV    2.98 uA
 ======= ======================= ======================= ========== =======
 
-The wiring of the drawing adds 63 to 71 % to every delay. With the four-unit tail the same runs gave 124.7, 140.7, 140.3 and 115.1 ns of falling delay, and the loop locked into a cycle of 0 to 4 after a fall from 1.5 V at ss_cold, 1.98 V (doc/failures.rst). On the four-unit drawing the decision nodes A and B carried 9.2 and 7.1 fF of wiring, the mirror gates D1 and D2 28.1 and 25.8 fF, and the buffer nodes G and Y 13.5 and 10.4 fF. The six-unit drawing was not broken down by net. The core draws 12.43 uA at tt with UP low, against 9.33 uA with four tail units, because the tail and the decision stage that mirrors it carry half as much again.
+The wiring of the drawing adds 58 to 71 % to every delay. With the four-unit tail the same runs gave 124.7, 140.7, 140.3 and 115.1 ns of falling delay, and the loop locked into a cycle of 0 to 4 after a fall from 1.5 V at ss_cold, 1.98 V (doc/failures.rst). On the four-unit drawing the decision nodes A and B carried 9.2 and 7.1 fF of wiring, the mirror gates D1 and D2 28.1 and 25.8 fF, and the buffer nodes G and Y 13.5 and 10.4 fF. The six-unit drawing was not broken down by net. The core draws 12.43 uA at tt with UP low, against 9.33 uA with four tail units, because the tail and the decision stage that mirrors it carry half as much again.
 
 A power-up at 10 uA and 1.98 V (DR-1)
 -------------------------------------

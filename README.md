@@ -37,7 +37,7 @@ At the typical corner (tt: 1.8 V unless a supply is given, 27 C). The run column
 | Controller testbench failures, unknown outputs after reset | 0, 0 | 0, 0 | logic_bench, logic_reset |
 | Controller worst setup and hold slack, router violations | 0 ns, 0 ns, 0 | 59.642 ns, 0.161 ns, 0 | logic_flow |
 
-Every row of the specification is met at every corner, and so are the project's own rows. The stretch row (60 mV of ripple) is met with 4.3 mV to spare at ss_hot and 1.62 V. The one item left in signoff/pending is the CPU time of the whole sign-off, 163.9 CPU-minutes against the 150 of the plan.
+Every row of the specification is met at every corner, and so are the project's own rows. The stretch row (60 mV of ripple) is met with 4.3 mV to spare at ss_hot and 1.62 V. The one item left in signoff/pending is the CPU time of the whole sign-off, 163.9 to 179.2 CPU-minutes against the 150 of the plan.
 
 ## Use
 
