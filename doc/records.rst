@@ -280,7 +280,7 @@ force_code_high              FORCE_CODE 17 to 31 turn on all 16 units
 prop_gate                    both PROP_N low exactly while UP is 1, the synchroniser has released and FORCE_EN is low
 ============================ ==========================================================================================
 
-With the planted fault ctrl_hold_rule (the rising-edge sample clocked on the falling edge) eight of the eleven cases fail, and failures reads 8. The cases passed too with the model's unit current scaled by 0.6 and 1.5, its delays by 0.5 and 1.6 and its offset moved by 10 mV either way, so they do not depend on the exact parameters. Ten more slips of the RTL, each planted by hand in a scratch copy and not kept (the step taken on one sample, the proportional gate without the release or without FORCE_EN, no hold in test mode, the register moving before the release, ``>=`` in the force decoder, FORCE_CODE wrapping above 15, CMP_OUT always on, a one-flop synchroniser, the shift entering from the top), were each caught.
+With the planted fault ctrl_hold_rule (the rising-edge sample clocked on the falling edge) nine of the eleven cases fail, and failures reads 9, with the parameters from CI's run of the final design in tests/cases/model/tt.params; with the earlier hand-typed tt parameters it read 8. With the earlier hand-typed parameters, the cases passed too with the model's unit current scaled by 0.6 and 1.5, its delays by 0.5 and 1.6 and its offset moved by 10 mV either way, so they do not depend on the exact parameters. Ten more slips of the RTL, each planted by hand in a scratch copy and not kept (the step taken on one sample, the proportional gate without the release or without FORCE_EN, no hold in test mode, the register moving before the release, ``>=`` in the force decoder, FORCE_CODE wrapping above 15, CMP_OUT always on, a one-flop synchroniser, the shift entering from the top), were each caught.
 
 The reset test (``make logic_reset``) builds 72 controllers, one for each combination of UP (low, high, toggling), FORCE_EN (low, high), FORCE_CODE (0, 1, 9, 16, 17, 31) and clock (running, or starting only after the first reset), each from an unknown state, and counts every output bit that is X or Z from the first reset on, through a second reset pulse while running. It runs once on the RTL and once on the synthesised netlist build/ctrl/dilas_ctrl.v with the kit's functional cell models. Both gave 0 unknown bits of 1368. The test was itself checked on scratch slips: a code register without reset gave 528 unknown bits on the RTL and on the gates, and a synchroniser without reset 24 on the RTL.
 

@@ -42,4 +42,4 @@ controller router violations (0)                          0
 dilas_core: DRC errors in KLayout and Magic, LVS          0 and 0, 40 devices and 5 ports matched
 ========================================================= ============================================
 
-The input current rose from 11.64 uA with the four-unit tail, as the tail and the decision stage that mirrors it carry half as much again, and it keeps 0.29 uA of margin. The bias tail is read by a copy of the tail from the bias line, which grew from four units to six with the tail. The planted faults were caught in the same run: the array unit with its gate tied to VIN fails monotonic, the narrower input-pair device, drawn into the layout too, fails offset on the extracted core (33.5 to 60.0 mV), the hold-rule slip in the controller fails eight of the eleven cases of the logic bench, and the tail fingers left on a net of their own fail LVS. The comparator's delay, hysteresis and buffer current at each corner, the model's records and the controller's flow are in doc/records.rst, and the datasheet is doc/datasheet.rst.
+The input current rose from 11.64 uA with the four-unit tail, as the tail and the decision stage that mirrors it carry half as much again, and it keeps 0.29 uA of margin. The bias tail is read by a copy of the tail from the bias line, which grew from four units to six with the tail. The planted faults were caught in the same run: the array unit with its gate tied to VIN fails monotonic, the narrower input-pair device, drawn into the layout too, fails offset on the extracted core (33.5 to 60.0 mV), the hold-rule slip in the controller fails nine of the eleven cases of the logic bench (eight in the earlier runs, whose bench read hand-typed parameters), and the tail fingers left on a net of their own fail LVS. The comparator's delay, hysteresis and buffer current at each corner, the model's records and the controller's flow are in doc/records.rst, and the datasheet is doc/datasheet.rst.
