@@ -129,7 +129,7 @@ MODEL_RUNS = $(PYTHON) scripts/model_runs.py
 
 $(MODEL)/loop.vvp: model/dilas_loop_tb.sv model/dilas_loop.sv rtl/dilas_ctrl.sv
 	mkdir -p $(MODEL)
-	iverilog -g2012 -o $@ $^
+	$(IVERILOG) -o $@ $^
 
 model_sweep: $(MODEL)/loop.vvp
 	$(MODEL_RUNS) sweep $< $(MODEL)/params/*.params --out $(MODEL)/records --jobs $(JOBS)

@@ -12,7 +12,7 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from bench_figures import settling  # noqa: E402
+from bench_figures import read_values, settling  # noqa: E402
 
 FIGURES = ["model_mean_v", "model_ripple_mv", "model_code_low", "model_code_high"]
 MEAN_BAND = 0.06
@@ -31,26 +31,13 @@ def params_point(path):
     return match["corner"], float(match["vdd"])
 
 
-def read_figures(text):
-    """The model testbench's figures, each printed exactly once."""
-    found = {}
-    for name in FIGURES:
-        hits = re.findall(rf"(?m)^{name} = (\S+)$", text)
-        if len(hits) != 1:
-            raise ValueError(f"{name} printed {len(hits)} times")
-        found[name] = float(hits[0])
-        if not math.isfinite(found[name]):
-            raise ValueError(f"{name} is {hits[0]}")
-    return found
-
-
 def run_model(vvp, params, **plusargs):
     command = ["vvp", "-n", str(vvp), f"+model_params={params}"]
     command += [f"+{key}={value}" for key, value in plusargs.items()]
     done = subprocess.run(command, capture_output=True, text=True, timeout=3600)
     if done.returncode != 0 or "FATAL" in done.stdout + done.stderr:
         raise RuntimeError(f"model run failed: {' '.join(command)}\n{done.stdout}{done.stderr}")
-    return read_figures(done.stdout)
+    return read_values(done.stdout, FIGURES)
 
 
 def worst(rows):

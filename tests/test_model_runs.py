@@ -15,7 +15,7 @@ model/dilas_loop_tb.sv:83: $finish called at 14000000 (1ps)
 
 
 def test_figures_read():
-    figures = model_runs.read_figures(PRINTED)
+    figures = model_runs.read_values(PRINTED, model_runs.FIGURES)
     assert figures == {"model_mean_v": 1.201058, "model_ripple_mv": 41.0099,
                        "model_code_low": 1, "model_code_high": 2}
 
@@ -29,7 +29,7 @@ def test_figures_read():
 ])
 def test_figures_missing_or_garbled(text):
     with pytest.raises(ValueError):
-        model_runs.read_figures(text)
+        model_runs.read_values(text, model_runs.FIGURES)
 
 
 def test_params_point():
