@@ -229,7 +229,7 @@ The comparator's input offset is untrimmed. Its systematic part is below 0.02 mV
      - 14.99 uA
      - comp_offset --samples 0, extracted
 
-The delay shortens at faster ramps, to 36 to 52 ns at 1 mV/ns (the model bench's characterisation). The loop tolerates more: the loop model still settles after a fall from 1.5 V with every delay 1.30 times its characterised value at ss_cold, 1.98 V, and 1.43 to 2.56 times elsewhere. Outside the locked corners the hysteresis ranges from 0.99 mV (ff, 85 C, 1.62 V) to 8.38 mV (ss, 0 C, 1.62 V, low resistors), and mismatch spreads it from 0.4 to 18 mV (``make crossings`` and ``make mismatch``).
+The delay shortens at faster ramps, to 36 to 52 ns at 1 mV/ns (the model bench's characterisation in ``make model_params``). The loop tolerates more: the loop model still settles after a fall from 1.5 V with every delay 1.30 times its characterised value at ss_cold, 1.98 V, and 1.43 to 2.56 times elsewhere. Outside the locked corners the hysteresis ranges from 0.99 mV (ff, 85 C, 1.62 V) to 8.38 mV (ss, 0 C, 1.62 V, low resistors), and mismatch spreads it from 0.4 to 18 mV (``make crossings`` and ``make mismatch``).
 
 Power-up
 --------

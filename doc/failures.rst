@@ -93,6 +93,12 @@ Layout errors in the scratch devices
 Recovery from 1.5 V locked into a cycle of 0 to 4 at ss_cold, 1.98 V
    With the extracted core in the loop, the ripple_recovery run at ss_cold, 100 uA, 1.98 V read 133.0 mV: the code went 0 1 2 3 4 3 2 1 0 0 every 2 us without end, the cycle of about 139 mV that the design review estimated (R2-1) for a slow comparator. The same point from the gentle start read 39.0 mV, and on the schematic (90.5 ns) it had read 27.1 mV from 1.5 V. On the schematic with the extracted wiring added as capacitors (128.7 ns at ss_cold) the cycle appeared too (129.2 mV). It went away there with mirrors of 1.5 or 2 into the decision stage (112.1 and 103.2 ns, 25.6 and 23.5 mV). Drawn and extracted, the mirror ratio of 2 gave 116.4 ns at ss_cold and still 128.9 mV, at an input current of 14.81 uA at tt against the 15 uA limit. A narrower cross-coupled pair (xm6 and xm7 at 0.445 um, hysteresis 1.25 mV at ss_cold) left the delay at 141.2 ns and gave 129.4 mV. Both changes were taken back. A decision stage of 1 um in place of 1.5 um moved the delay by 2 % (137.3 ns) and dropped the hysteresis to 1.46 mV, and a buffer tail of 2 um in place of 4 um moved it by 3 % (136.1 ns), so neither was run in the loop. A tail of five bias units in place of four gave 127.1 ns and still 128.2 mV. A tail of six units gave 119.9 ns at ss_cold and 32.5 mV from 1.5 V, with the input current at tt up from 11.64 to 14.84 uA, inside the 15 uA limit, and it was kept, with the level-shift device of the next entry. The loop model, given the four-unit core's delays at five ramp rates from a scratch deck at ss_cold, put the edge at 1.10 times those delays, which the transistor loop does not confirm: the core at 1.0 already locked. The delay alone does not decide the lock, since the mirror ratio of 2 reached 116.4 ns and still locked, while six tail units at 119.9 ns did not. Run: ``signoff sim signoff/dilas.toml loop --corner ss_cold --at iload=100u --at vdd=1.98 --at vout_start=1.5 --at load_rise=50n --at t_from=10u --at t_to=14u`` on each variant, with the code read from the gates that the run writes.
 
+Tail copy read two thirds of the six-unit tail
+   The bias_start bench reads the tail through a copy of four units on the bias line, sized for the four-unit tail, so after the tail grew to six it read 2.479 uA at ss_cold against a tail of about 3.7 uA. The row still held with room, but the figure was no longer the tail. The copy now has six units and reads 3.714 uA. Run: CI's first run of the final design, then ``make bias_start``.
+
+Scratch comparator deck stopped on a model check
+   A copy of a comp_offset run folder, run by hand with several ramp rates, stopped on a BSIM parameter check (Pclm negative) in the start-up branch's regular-VT device. signoff runs ngspice with a start-up file that sets the kit's compatibility mode and skips that check, and the copy now uses it through SPICE_USERINIT_DIR. Run: scratch delay decks at ss_cold.
+
 Hysteresis lost at ss_hot, 1.62 V with the six-unit tail
    With the tail of six units the model bench's characterisation read a hysteresis of 0.18 mV at ss_hot, 1.62 V, against 5.70 mV before, and delays of 76 ns, the comparator acting as a plain amplifier. The larger decision-stage current raised the drop of the level-shift device xm17 and pushed the mirrors into triode, the failure that a mirror ratio of 2 had shown at ss_cold on the first cut. xm17 went from 5 um to 3.3 um long, in proportion to the current, and the hysteresis is back at 4.64 mV at ss_hot with a falling delay of 127.3 ns (120.4 ns at ss_cold). From 1.5 V the loop then read 33.7 mV at ss_cold, 1.98 V and 27.3 mV at ss_hot, 1.98 V, and 55.7 mV from the gentle start at ss_hot, 1.62 V, with an input current of 14.71 uA at tt. Run: ``make model_params``; ``signoff sim signoff/dilas_core.toml comp_offset --samples 0`` at the four corners; the loop and quiescent benches at those points.
 
@@ -105,6 +111,9 @@ Model's start level lost at time 0
 Delays at one ramp rate gave a limit cycle three times too large
    With one falling and one rising delay taken at the slow ramps of comp_offset (124.7 and 88.8 ns at tt), the model read 151 mV of ripple at tt, 100 uA, 1.98 V, against 44.1 mV in the transistor loop, and its code cycled from 0 to 4. In the loop VOUT crosses the trip points at 0.2 to 0.4 mV/ns, where the comparator is much faster. The model now takes the delay of each edge from a table against the ramp rate at the moment of the trip (log-log between 0.01 and 1 mV/ns), and read 41.1 mV there with hand-typed delays. Run: the model testbench at tt with a scratch parameter file.
 
+Parameter file read with a string case
+   The model stopped at its first parameter file with operand width errors from vvp, because Icarus 13 mishandles ``case`` on a string variable. The keys are now compared in an if-else chain. Run: the model testbench at tt with a scratch parameter file.
+
 Pair-width fault read on the fast part of a trip ramp
    Under comp_pair_width the model bench read 7.03 mV of hysteresis and a falling delay of 66 ns at 0.01 mV/ns, shorter than its 94 ns at 0.03 mV/ns. The bench's trip ramps slowed to 0.5 mV/us only within 15 mV of VREF, so the fault's trip points (+42 and +49 mV) fell on the faster part and lagged by about 0.5 mV. The trip ramps now run at 0.5 mV/us over the whole 80 mV, which takes the comparator run from 13 to 35 s, and the fault reads 5.00 mV and 167 ns. Run: the first ``make model_fault``.
 
@@ -116,6 +125,9 @@ Floating gate in the unit deck
 
 Controller benches and flow
 ---------------------------
+
+Controller bench on hand-typed parameters
+   The controller's testbench read tests/cases/model/tt.params, whose header said it came from a characterisation at tt, while its offset and the delays at the faster ramps had been typed by hand, for the four-unit core. It now holds the model bench's own output at tt from CI's run of the final design, all eleven cases still pass, and the planted hold-rule fault fails nine of them instead of eight. Run: ``make logic_bench``, and the same on a copy with ctrl_hold_rule.
 
 Icarus's ``$isunknown`` on a concatenation
    Every case of the first testbench run failed on an unknown comparator sample. Icarus 13 returns 1 from ``$isunknown({a, b})`` for known values whose last bit is 0, as a small scratch test showed. The bench uses ``(a ^ b) === 1'bx`` instead. Run: ``make logic_bench``.
