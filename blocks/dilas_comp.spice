@@ -28,7 +28,7 @@ xm6 A B SHIFT VSS sky130_fd_pr__nfet_01v8 w=0.47 l=1.5 nf=1 ad=0.14 as=0.14 pd=1
 xm7 B A SHIFT VSS sky130_fd_pr__nfet_01v8 w=0.47 l=1.5 nf=1 ad=0.14 as=0.14 pd=1.52 ps=1.52 $ matches xm6
 
 * level shift
-xm17 SHIFT VIN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=3.3 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ triode, about 0.15 V, short enough for the six-unit tail
+xm17 SHIFT VIN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=3.3 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ triode level shift, 3.3 not 5 so that the six-unit tail keeps the hysteresis at ss_hot
 
 * self-biased buffer
 * it draws current only while OUT is low, because xm9 is then the conducting side
