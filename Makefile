@@ -7,7 +7,7 @@ FLOW_HOME ?= /opt/orfs/flow
 HD := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
 CTRL := build/ctrl
 
-.PHONY: all ctrl layout picture test flow records capacitance bias_start crossings mismatch clean \
+.PHONY: all ctrl layout picture test flow records capacitance bias_start crossings mismatch recovery_mismatch clean \
 	model_sweep model_records model_powerup comp_delay_limits logic_bench logic_reset plots
 .DELETE_ON_ERROR:
 
@@ -83,6 +83,13 @@ mismatch: all
 	$(PYTHON) scripts/record_configs.py mismatch $(MISMATCH)/mismatch.toml
 	signoff validate $(MISMATCH)/mismatch.toml
 	signoff sim $(MISMATCH)/mismatch.toml loop -j $(JOBS) --out $(MISMATCH)/loop
+
+# the recovery from 1.5 V at ss_cold and 1.98 V with 30 mismatch samples, every sample held to
+# the recovery rows
+recovery_mismatch: all
+	$(PYTHON) scripts/record_configs.py recovery_mismatch $(MISMATCH)/recovery.toml
+	signoff validate $(MISMATCH)/recovery.toml
+	signoff sim $(MISMATCH)/recovery.toml loop -j $(JOBS) --out $(MISMATCH)/recovery
 
 # the model's parameter files at every corner and both supply ends, from the model bench's own
 # characterisation at that supply, without its transistor loop

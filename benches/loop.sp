@@ -17,6 +17,8 @@ bload vout 0 i={iload}*min(time/{load_rise}, 1)*min(max(v(vout), 0)/0.2, 1)
 .meas tran vout_mean avg v(vout) from={t_from} to={t_to}
 .meas tran vout_pp pp v(vout) from={t_from} to={t_to}
 .meas tran ripple_pp_mv param='vout_pp*1000'
+.meas tran vout_low min v(vout) from={t_from} to={t_to}
+.meas tran vout_high max v(vout) from={t_from} to={t_to}
 
 * the clock and the array gates, for the count of register steps that no clock edge caused;
 * quit, as batch mode otherwise ran the transient a second time after this section, and print

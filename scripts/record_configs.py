@@ -56,6 +56,13 @@ MISMATCH_ROWS = [
     ("unclocked_steps", {"at": MISMATCH_AT, "corners": [MISMATCH_CORNER], "reason": MISMATCH_REASON}),
 ]
 
+# the recovery from 1.5 V at the point where the comparator's delay has the least room, every
+# mismatch sample held to the rows
+RECOVERY_CORNER = CORNERS[0]
+RECOVERY_SAMPLES = 30
+RECOVERY_REASON = "ss_cold at 1.98 V is where the loop tolerates the least comparator delay"
+RECOVERY_ROWS = ["ripple_recovery", "recovery_low", "recovery_high"]
+
 # the model's parameters at every corner, and the model alone for the planted pair-width fault
 MODEL_BENCH = "model"
 MODEL_CHARACTERISE = "python3 scripts/model_bench.py --characterise-only"
@@ -128,6 +135,19 @@ def mismatch(config, limits):
     return write("mismatch", config, limits, corners, ["loop"], MISMATCH_ROWS)
 
 
+def recovery_mismatch(config, limits):
+    # the recovery rows' own point, at the corner's supply alone
+    found = {row["name"]: row for row in limits.get("spec", []) + config.get("spec", [])}
+    changes = []
+    for name in RECOVERY_ROWS:
+        if name not in found:
+            raise ValueError(f"no row {name} in {LIMITS} or {CONFIG}")
+        at = dict(found[name].get("at", {}), vdd=RECOVERY_CORNER["vdd"])
+        changes.append((name, {"name": f"{name}_mismatch", "at": at, "samples": RECOVERY_SAMPLES,
+                               "corners": [RECOVERY_CORNER["name"]], "reason": RECOVERY_REASON}))
+    return write("recovery_mismatch", config, limits, [RECOVERY_CORNER], ["loop"], changes)
+
+
 def model_params(config, limits):
     return write("model_params", config, limits, limits["corner"], [MODEL_BENCH], [],
                  {MODEL_BENCH: MODEL_CHARACTERISE})
@@ -141,7 +161,8 @@ def model_fault(config, limits):
 
 
 def main(kind, output):
-    writers = {"crossings": crossings, "mismatch": mismatch, "model_params": model_params, "model_fault": model_fault}
+    writers = {"crossings": crossings, "mismatch": mismatch, "model_params": model_params, "model_fault": model_fault,
+               "recovery_mismatch": recovery_mismatch}
     if kind not in writers:
         raise ValueError(f"no configuration named {kind}")
     if Path(output).resolve().parent == CONFIG.resolve().parent:
@@ -154,7 +175,7 @@ def main(kind, output):
 if __name__ == "__main__":
     try:
         if len(sys.argv) != 3:
-            raise ValueError("usage: record_configs.py crossings|mismatch|model_params|model_fault OUTPUT")
+            raise ValueError("usage: record_configs.py crossings|mismatch|recovery_mismatch|model_params|model_fault OUTPUT")
         main(*sys.argv[1:])
     except (OSError, ValueError, tomllib.TOMLDecodeError) as error:
         sys.exit(f"record_configs: {error}")

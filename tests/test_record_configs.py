@@ -74,3 +74,17 @@ def test_model_configuration_needs_the_command_bench():
     config["bench"] = [bench for bench in config["bench"] if bench["name"] != "model"]
     with pytest.raises(ValueError, match="no command bench model"):
         record_configs.model_params(config, limits)
+
+
+def test_recovery_mismatch_holds_every_sample_at_one_point():
+    written = tomllib.loads(record_configs.recovery_mismatch(*project()))
+    assert [corner["name"] for corner in written["corner"]] == ["ss_cold_1v98"]
+    assert written["corner"][0]["vdd"] == 1.98
+    assert [bench["name"] for bench in written["bench"]] == ["loop"]
+    found = {row["name"]: row for row in written["spec"]}
+    assert sorted(found) == ["recovery_high_mismatch", "recovery_low_mismatch", "ripple_recovery_mismatch"]
+    for row in found.values():
+        assert row["samples"] == 30
+        assert "statistic" not in row
+        assert row["at"]["vout_start"] == 1.5
+        assert row["at"]["vdd"] == 1.98
