@@ -69,7 +69,7 @@ def read_wave(path):
 
 
 def settling(times, volts, start):
-    """Time from start until VOUT stays inside the band, and the peak after start.
+    """Time from start until VOUT stays inside the band, and the peak after start (V, and mV above the target).
 
     Where VOUT ends outside the band the time to the end of the run is given, which is a lower bound.
     """
@@ -87,7 +87,7 @@ def settling(times, volts, start):
         settle = 0.0
     else:
         settle = next(time for time in times if time > last_out) - start
-    return {"settle_us": settle * 1e6, "settled": int(settled), "overshoot_mv": (peak - TARGET) * 1e3}
+    return {"settle_us": settle * 1e6, "settled": int(settled), "overshoot_mv": (peak - TARGET) * 1e3, "peak_v": peak}
 
 
 # loop: the register may move only just after a rising clock edge

@@ -144,6 +144,14 @@ def test_settle_time_and_overshoot():
     assert result["settle_us"] == pytest.approx(8.0, abs=0.02)
     assert result["settled"] == 1
     assert result["overshoot_mv"] == pytest.approx(300, abs=0.1)
+    assert result["peak_v"] == pytest.approx(1.5, abs=1e-4)
+
+
+def test_peak_counts_only_after_the_start():
+    points = [(time, 1.9 if 2e-6 < time < 3e-6 else volt) for time, volt in power_up(settle_at=8e-6)]
+    times, volts = zip(*points)
+    result = bench_figures.settling(list(times), list(volts), 9e-6)
+    assert result["peak_v"] == pytest.approx(1.5, abs=1e-4)
 
 
 def test_undershoot_counts_as_outside():
