@@ -13,15 +13,36 @@ CTRL := build/ctrl
 
 all: ctrl layout
 
-ctrl: $(CTRL)/dilas_ctrl.spice
+# The controller goes once through the stock OpenROAD flow, which synthesises, places and routes
+# it and times it at four libraries. Its routed netlist, with the routed capacitance of each net,
+# is the controller that every simulation includes.
+FLOW := build/flow
+ROUTED := $(FLOW)/results/sky130hd/dilas_ctrl/base
+FLOW_INPUTS := rtl/dilas_ctrl.sv flow/config.mk flow/constraint.sdc flow/pre_cts.tcl flow/pre_place.tcl flow/run_flow.py flow/timing.tcl
 
-$(CTRL)/dilas_ctrl.json: rtl/dilas_ctrl.sv scripts/synth_ctrl.tcl
+ctrl: $(CTRL)/dilas_ctrl.spice $(CTRL)/dilas_ctrl.v
+
+flow: $(ROUTED)/6_final.v
+
+$(ROUTED)/6_final.v: $(FLOW_INPUTS)
+	FLOW_HOME=$(FLOW_HOME) PDK_ROOT=$(PDK_ROOT) $(PYTHON) flow/run_flow.py --work $(FLOW)
+
+$(CTRL)/dilas_ctrl.v: $(ROUTED)/6_final.v
 	mkdir -p $(CTRL)
-	PDK_ROOT=$(PDK_ROOT) $(YOSYS) -q -l $(CTRL)/yosys.log -c scripts/synth_ctrl.tcl
+	cp $< $@
 
-$(CTRL)/dilas_ctrl.spice: $(CTRL)/dilas_ctrl.json scripts/yosys_to_spice.py
+# read without any optimisation, as opt_clean would drop a cell whose output is unconnected
+$(CTRL)/dilas_ctrl.json: $(ROUTED)/6_final.v
+	mkdir -p $(CTRL)
+	$(YOSYS) -q -l $(CTRL)/yosys.log -p "read_liberty -lib -ignore_miss_dir -setattr blackbox \
+		$(HD)/lib/sky130_fd_sc_hd__tt_025C_1v80.lib; read_verilog $<; hierarchy -check -top dilas_ctrl; \
+		write_json $@"
+
+# ports in the RTL's order, which dilas_top follows, from the flow's own synthesis
+$(CTRL)/dilas_ctrl.spice: $(CTRL)/dilas_ctrl.json $(ROUTED)/6_final.v scripts/yosys_to_spice.py
 	$(PYTHON) scripts/yosys_to_spice.py $< $@ --top dilas_ctrl --power VIN --ground VSS \
-		--kit $(HD)/spice/sky130_fd_sc_hd.spice
+		--kit $(HD)/spice/sky130_fd_sc_hd.spice --spef $(ROUTED)/6_final.spef \
+		--port-order $(ROUTED)/1_2_yosys.v
 
 layout: build/layout/dilas_core.gds
 
@@ -34,10 +55,6 @@ picture: layout
 
 test:
 	$(PYTHON) -m pytest -q tests
-
-# the controller through the stock OpenROAD flow, timed at four libraries
-flow:
-	FLOW_HOME=$(FLOW_HOME) PDK_ROOT=$(PDK_ROOT) $(PYTHON) flow/run_flow.py --work build/flow
 
 # runs kept in doc/records.rst, too long or too many for CI
 SIM := signoff sim signoff/dilas.toml
@@ -121,7 +138,7 @@ model_fault: all
 	done
 
 clean:
-	rm -rf build/ctrl build/layout build/flow
+	rm -rf build/ctrl build/layout $(FLOW)
 
 # records of the loop model, from the parameter files that model_params writes
 MODEL := build/model
@@ -144,7 +161,7 @@ comp_delay_limits: $(MODEL)/loop.vvp
 	$(MODEL_RUNS) delay_limits $< $(MODEL)/params/*.params --out $(MODEL)/records
 
 # controller in Icarus: the bench around the loop model, and the reset test on the RTL and on
-# the synthesised cells (the kit's functional models)
+# the routed netlist's cells (the kit's functional models)
 IVERILOG ?= iverilog -g2012
 VVP ?= vvp -n
 LOGIC := build/logic
@@ -155,7 +172,10 @@ logic_bench:
 	$(IVERILOG) -o $(LOGIC)/bench.vvp benches/dilas_ctrl_tb.sv model/dilas_loop.sv rtl/dilas_ctrl.sv
 	$(VVP) $(LOGIC)/bench.vvp +model_params=tests/cases/model/tt.params
 
-logic_reset: $(CTRL)/dilas_ctrl.json
+# The gate-level run takes the routed netlist that make wrote, and never starts the flow, which
+# would empty build/flow under a running sign-off.
+logic_reset:
+	test -f $(CTRL)/dilas_ctrl.v || { echo "logic_reset: no $(CTRL)/dilas_ctrl.v, run make first"; exit 1; }
 	mkdir -p $(LOGIC)
 	$(IVERILOG) -o $(LOGIC)/reset_rtl.vvp benches/dilas_ctrl_reset_tb.sv rtl/dilas_ctrl.sv
 	$(IVERILOG) -o $(LOGIC)/reset_gates.vvp benches/dilas_ctrl_reset_tb.sv $(CELL_MODELS) $(CTRL)/dilas_ctrl.v

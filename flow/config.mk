@@ -17,6 +17,11 @@ export FAST_LIB_FILES = $(KIT_LIB)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 # floorplan
 export CORE_UTILIZATION = 30
 
+# clock and ports
+export PRE_CTS_TCL = $(FLOW_DIR)pre_cts.tcl
+export DONT_BUFFER_PORTS = 1
+export PRE_GLOBAL_PLACE_TCL = $(FLOW_DIR)pre_place.tcl
+
 # repair
 # The hold margin covers the spread between the flow's own timing and the
 # one-library runs after the route.

@@ -27,3 +27,8 @@ set_output_delay -min 0 -clock clk [all_outputs]
 # register stays held until then. Neither has a hold or removal check, and
 # their setup budget stays as a bound on the path to the first registers.
 set_false_path -hold -from [get_ports {up rst_n}]
+
+# test inputs
+# force_en and force_code are static while the clock runs, so they get no
+# hold check and hold repair leaves their paths alone.
+set_false_path -hold -from [get_ports {force_en force_code[*]}]

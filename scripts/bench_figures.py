@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Figures that the benches derive from what ngspice printed or wrote in the run folder."""
 
+import bisect
 import math
 import os
 import re
@@ -122,24 +123,48 @@ def crossings(times, volts, level, rising):
     return found
 
 
-def unclocked_steps(times, clock, gates, window=CLOCK_WINDOW):
-    """Array gate changes that follow no rising clock edge within the window, and those that do.
-
-    The clock's half swing is the threshold for the gates too, as both swing from VSS to VIN.
-    """
-    level = (max(clock) + min(clock)) / 2
+def rising_edges(times, clock):
+    """The clock's half swing, which is the threshold for the gates too as both swing from VSS to VIN,
+    and the times of its rising edges."""
     if max(clock) - min(clock) < 0.5:
         raise ValueError("the clock does not switch")
-    edges = crossings(times, clock, level, True)
+    level = (max(clock) + min(clock)) / 2
+    return level, crossings(times, clock, level, True)
+
+
+def last_edge(edges, when):
+    index = bisect.bisect_right(edges, when) - 1
+    return index if index >= 0 else None
+
+
+def unclocked_steps(times, clock, gates, window=CLOCK_WINDOW):
+    """Array gate changes that follow no rising clock edge within the window, and those that do."""
+    level, edges = rising_edges(times, clock)
     late = clocked = 0
     for gate in gates:
         for when in crossings(times, gate, level, None):
-            last = max((edge for edge in edges if edge <= when), default=None)
-            if last is not None and when - last <= window:
+            last = last_edge(edges, when)
+            if last is not None and when - edges[last] <= window:
                 clocked += 1
             else:
                 late += 1
     return {"unclocked_steps": late, "clocked_steps": clocked}
+
+
+def double_steps(times, clock, gates, window=CLOCK_WINDOW):
+    """Rising clock edges after which more than one array gate changes within the window.
+
+    The register moves one unit a clock, so two gates changing at one edge is a double shift, which
+    the count of unclocked changes cannot see.
+    """
+    level, edges = rising_edges(times, clock)
+    changed = {}
+    for number, gate in enumerate(gates):
+        for when in crossings(times, gate, level, None):
+            last = last_edge(edges, when)
+            if last is not None and when - edges[last] <= window:
+                changed.setdefault(last, set()).add(number)
+    return {"double_steps": sum(len(numbers) > 1 for numbers in changed.values())}
 
 
 def main(bench):
@@ -155,6 +180,7 @@ def main(bench):
     elif bench == "loop":
         times, signals = read_columns(folder / "code.txt", GATES + 1)
         results = unclocked_steps(times, signals[0], signals[1:])
+        results.update(double_steps(times, signals[0], signals[1:]))
     elif bench == "startup":
         start = read_values(log(), ["release_s"])["release_s"]
         results = settling(*read_wave(folder / "vout.txt"), start)

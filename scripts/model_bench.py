@@ -11,7 +11,7 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from bench_figures import crossings, read_columns, read_values, unclocked_steps  # noqa: E402
+from bench_figures import crossings, double_steps, read_columns, read_values, unclocked_steps  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
 REFERENCE = 1.2
@@ -269,6 +269,7 @@ def run_loop(corner):
     loop = read_values(text, ["vout_mean", "ripple_pp_mv"])
     times, signals = read_columns(folder / "code.txt", GATES + 1)
     loop.update(unclocked_steps(times, signals[0], signals[1:]))
+    loop.update(double_steps(times, signals[0], signals[1:]))
     return loop
 
 
@@ -293,6 +294,7 @@ def main(argv):
         loop = run_loop(corner)
         figures.update(agreement(run_model(corner, params), loop))
         figures["unclocked_steps"] = loop["unclocked_steps"]
+        figures["double_steps"] = loop["double_steps"]
     figures.update(parameter_figures(cap_f, comp, grid, rows))
 
     for name, number in figures.items():

@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
-"""Write a mapped Yosys JSON netlist as a SPICE subcircuit of kit cells."""
+"""Write a mapped Yosys JSON netlist as a SPICE subcircuit of kit cells, with each net's routed
+capacitance from a SPEF file."""
 
 import argparse
 import json
@@ -8,12 +9,7 @@ import sys
 from pathlib import Path
 
 SUPPLY_PINS = {"VPWR": "power", "VPB": "power", "VGND": "ground", "VNB": "ground"}
-
-# Every net that reaches a cell input gets a wire load to ground: a stub at the driver and one branch
-# for each input pin. Each is about 7 um of met1 at 0.14 fF/um, the typical spacing of cells placed
-# in a block of about 35 um a side such as this controller.
-WIRE_STUB_FF = 1.0
-WIRE_PIN_FF = 1.0
+CAP_UNITS = {"PF": 1e-12, "FF": 1e-15}
 
 
 class NetlistError(Exception):
@@ -21,7 +17,12 @@ class NetlistError(Exception):
 
 
 def read_kit_ports(paths):
-    ports = {}
+    return read_kit(paths)[0]
+
+
+def read_kit(paths):
+    """Port order of every kit subcircuit, and the names of those with no devices (fill, tap)."""
+    ports, empty = {}, set()
     for path in paths:
         lines = []
         for raw in Path(path).read_text().splitlines():
@@ -29,15 +30,85 @@ def read_kit_ports(paths):
                 lines[-1] += " " + raw[1:]
             else:
                 lines.append(raw)
+        current = None
         for line in lines:
             tokens = line.split()
-            if len(tokens) < 2 or tokens[0].lower() != ".subckt":
+            if not tokens or tokens[0].startswith("*"):
                 continue
-            pins = [t for t in tokens[2:] if "=" not in t]
-            ports[tokens[1]] = pins
+            keyword = tokens[0].lower()
+            if keyword == ".subckt" and len(tokens) > 1:
+                current = tokens[1]
+                ports[current] = [t for t in tokens[2:] if "=" not in t]
+                empty.add(current)
+            elif keyword == ".ends":
+                current = None
+            elif current is not None and not keyword.startswith("."):
+                empty.discard(current)
     if not ports:
         raise NetlistError(f"no subcircuits found in {', '.join(map(str, paths))}")
-    return ports
+    return ports, empty
+
+
+def read_spef(path):
+    """Total capacitance (F) of every net in a SPEF file, by its unescaped name.
+
+    The total holds the net's ground and coupling capacitance, so coupling is lumped to ground.
+    """
+    text = Path(path).read_text()
+    if not text.lstrip().startswith("*SPEF"):
+        raise NetlistError(f"{path}: not a SPEF file")
+    unit = re.search(r"(?m)^\*C_UNIT\s+(\S+)\s+(\S+)\s*$", text)
+    if not unit or unit.group(2).upper() not in CAP_UNITS:
+        raise NetlistError(f"{path}: no capacitance unit")
+    try:
+        scale = float(unit.group(1)) * CAP_UNITS[unit.group(2).upper()]
+    except ValueError:
+        raise NetlistError(f"{path}: capacitance unit {unit.group(1)!r} is not a number") from None
+
+    aliases = {}
+    section = re.search(r"(?ms)^\*NAME_MAP\s*$(.*?)^\*(?:PORTS|D_NET|POWER_NETS|GROUND_NETS)\b", text)
+    if section:
+        for line in section.group(1).splitlines():
+            words = line.split()
+            if len(words) == 2 and words[0].startswith("*"):
+                aliases[words[0]] = words[1]
+
+    nets = {}
+    starts = re.findall(r"(?m)^\*D_NET\b(.*)$", text)
+    if not starts:
+        raise NetlistError(f"{path}: no nets")
+    if len(re.findall(r"(?m)^\*END\s*$", text)) != len(starts):
+        raise NetlistError(f"{path}: {len(starts)} nets but not as many *END lines")
+    for rest in starts:
+        words = rest.split()
+        if len(words) != 2:
+            raise NetlistError(f"{path}: net line '*D_NET{rest}' is not a name and a capacitance")
+        name = aliases.get(words[0], words[0])
+        if name.startswith("*"):
+            raise NetlistError(f"{path}: net {name} is not in the name map")
+        try:
+            farads = float(words[1]) * scale
+        except ValueError:
+            raise NetlistError(f"{path}: capacitance of {name} is not a number: {words[1]!r}") from None
+        if not farads >= 0 or farads == float("inf"):
+            raise NetlistError(f"{path}: capacitance of {name} is {words[1]}")
+        name = name.replace("\\", "")
+        if name in nets:
+            raise NetlistError(f"{path}: net {name} is listed twice")
+        nets[name] = farads
+    return nets
+
+
+def read_port_order(path, top):
+    """Port names of the module's header in a Verilog netlist, in their written order."""
+    text = Path(path).read_text()
+    match = re.search(rf"\bmodule\s+{re.escape(top)}\s*\(([^;]*?)\)\s*;", text)
+    if not match:
+        raise NetlistError(f"{path}: no header of module {top}")
+    names = [name.strip() for name in match.group(1).split(",")]
+    if not all(re.fullmatch(r"[A-Za-z_][A-Za-z0-9_$]*", name) for name in names):
+        raise NetlistError(f"{path}: the header of {top} is not a plain list of port names")
+    return names
 
 
 def spice_name(name):
@@ -47,9 +118,14 @@ def spice_name(name):
     return name.upper()
 
 
-def port_bits(module):
+def port_bits(module, order=None):
+    ports = module["ports"]
+    if order is not None:
+        if sorted(order) != sorted(ports):
+            raise NetlistError(f"the port order {' '.join(order)} does not name the ports {' '.join(ports)}")
+        ports = {name: ports[name] for name in order}
     bits = []
-    for name, port in module["ports"].items():
+    for name, port in ports.items():
         wire = port["bits"]
         if len(wire) == 1:
             bits.append((spice_name(name), port["direction"], wire[0]))
@@ -85,7 +161,22 @@ def net_names(module, ports, reserved):
     return names
 
 
-def convert(netlist, kit_ports, top, power, ground, source):
+def bits_by_name(module):
+    """The bit of every named net, bus bits written as name[index] as the SPEF writes them."""
+    found = {}
+    for name, wire in module.get("netnames", {}).items():
+        bits = wire["bits"]
+        offset = wire.get("offset", 0)
+        if len(bits) == 1 and not wire.get("upto") and offset == 0:
+            found[name] = bits[0]
+            continue
+        for index, bit in enumerate(bits):
+            number = offset + (len(bits) - 1 - index if wire.get("upto") else index)
+            found[f"{name}[{number}]"] = bit
+    return found
+
+
+def convert(netlist, kit_ports, top, power, ground, source, capacitance, empty=(), order=None):
     try:
         module = netlist["modules"][top]
     except (KeyError, TypeError):
@@ -94,7 +185,7 @@ def convert(netlist, kit_ports, top, power, ground, source):
     if not cells:
         raise NetlistError(f"module {top} has no cells")
 
-    ports = port_bits(module)
+    ports = port_bits(module, order)
     names = net_names(module, ports, (power, ground))
     supplies = {"power": power, "ground": ground}
 
@@ -108,11 +199,14 @@ def convert(netlist, kit_ports, top, power, ground, source):
         raise NetlistError(f"subcircuit pins repeat: {' '.join(header)}")
 
     instances = []
-    fanout = {}
+    loaded = set()
+    kept = []
     for index, (name, cell) in enumerate(cells.items(), start=1):
         kind = cell["type"]
         if kind not in kit_ports:
             raise NetlistError(f"cell {kind} ({name}) is not in the kit's SPICE")
+        if kind in empty:
+            continue
         connections = cell["connections"]
         directions = dict(netlist["modules"].get(kind, {}).get("ports", {}))
         directions = {pin: port["direction"] for pin, port in directions.items()}
@@ -134,11 +228,17 @@ def convert(netlist, kit_ports, top, power, ground, source):
             if directions.get(pin) not in ("input", "output"):
                 raise NetlistError(f"pin {pin} of {kind} ({name}) has no direction")
             if directions[pin] == "input":
-                fanout[pins[-1]] = fanout.get(pins[-1], 0) + 1
+                loaded.add(bits[0])
         extra = set(connections) - set(kit_ports[kind])
         if extra:
             raise NetlistError(f"{kind} ({name}) has pins {sorted(extra)} that the kit lacks")
         instances.append(f"x{index} {' '.join(pins)} {kind}")
+        outputs = [pin for pin in kit_ports[kind] if pin not in SUPPLY_PINS and directions.get(pin) == "output"]
+        signals = [pin for pin in kit_ports[kind] if pin not in SUPPLY_PINS]
+        if not signals:
+            kept.append(f"x{index} ({kind}) has no signal pins, a decap")
+        elif outputs and not any(pin in connections for pin in outputs):
+            kept.append(f"x{index} ({kind}) drives nothing, a dummy load that draws current from its inputs")
 
     # ngspice folds case, so names that differ only in case would join nets
     spellings = {}
@@ -149,13 +249,26 @@ def convert(netlist, kit_ports, top, power, ground, source):
         if len(variants) > 1:
             raise NetlistError(f"net names {' and '.join(sorted(variants))} collide")
 
+    # routed capacitance, required of every net that reaches a cell input
+    by_name = bits_by_name(module)
+    unknown = sorted(name for name in capacitance if name not in by_name)
+    if unknown:
+        raise NetlistError(f"the SPEF names nets that the netlist lacks: {' '.join(unknown[:5])}")
+    farads = {by_name[name]: value for name, value in capacitance.items()}
+    missing = sorted(net(bit) for bit in loaded if bit not in farads)
+    if missing:
+        raise NetlistError(f"the SPEF has no capacitance for {' '.join(missing[:5])}")
+
     lines = [f"* generated by scripts/yosys_to_spice.py from {source} ({netlist.get('creator', 'Yosys')})"]
+    lines += [f"* kept: {note}" for note in kept]
     lines.append(f".subckt {top} {' '.join(header[:12])}")
     for start in range(12, len(header), 12):
         lines.append(f"+ {' '.join(header[start:start + 12])}")
     lines += instances
-    for number, (name, pins) in enumerate(fanout.items(), start=1):
-        lines.append(f"cw{number} {name} {ground} {WIRE_STUB_FF + WIRE_PIN_FF * pins:g}f")
+    # a net that no kept cell touches would float
+    wired = sorted((bit for bit in farads if net(bit) in set(nets)), key=net)
+    for number, bit in enumerate(wired, start=1):
+        lines.append(f"cw{number} {net(bit)} {ground} {farads[bit] * 1e15:.4g}f")
     lines.append(f".ends {top}")
     return "\n".join(lines) + "\n"
 
@@ -165,6 +278,8 @@ def main(argv=None):
     parser.add_argument("netlist", help="Yosys JSON netlist (write_json)")
     parser.add_argument("output", help="SPICE file to write")
     parser.add_argument("--kit", nargs="+", required=True, help="kit SPICE files with the cells' port order")
+    parser.add_argument("--spef", required=True, help="routed capacitance of the nets (SPEF)")
+    parser.add_argument("--port-order", help="Verilog file whose header of the top module gives the port order")
     parser.add_argument("--top", required=True)
     parser.add_argument("--power", default="VIN")
     parser.add_argument("--ground", default="VSS")
@@ -172,7 +287,10 @@ def main(argv=None):
 
     try:
         netlist = json.loads(Path(args.netlist).read_text())
-        text = convert(netlist, read_kit_ports(args.kit), args.top, args.power, args.ground, args.netlist)
+        ports, empty = read_kit(args.kit)
+        order = read_port_order(args.port_order, args.top) if args.port_order else None
+        text = convert(netlist, ports, args.top, args.power, args.ground, args.netlist,
+                       read_spef(args.spef), empty, order)
     except (OSError, ValueError, KeyError, TypeError, AttributeError, NetlistError) as error:
         print(f"yosys_to_spice: {error}", file=sys.stderr)
         return 1

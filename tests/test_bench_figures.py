@@ -273,6 +273,7 @@ def test_loop_bench_end_to_end(tmp_path):
     assert done.returncode == 0, done.stderr
     assert "unclocked_steps = 1" in done.stdout
     assert "clocked_steps = 1" in done.stdout
+    assert "double_steps = 0" in done.stdout
 
 
 def test_loop_bench_missing_file_fails(tmp_path):
@@ -308,3 +309,46 @@ def test_window_is_five_nanoseconds():
     outside = square(TIMES, [RISES[2] + 8e-9], [])
     assert bench_figures.unclocked_steps(TIMES, clock, [inside])["unclocked_steps"] == 0
     assert bench_figures.unclocked_steps(TIMES, clock, [outside])["unclocked_steps"] == 1
+
+
+def test_two_gates_at_one_edge_are_one_double_step():
+    clock = square(TIMES, RISES, FALLS)
+    first = square(TIMES, [RISES[2] + 1e-9], [])
+    second = square(TIMES, [RISES[2] + 3e-9], [])
+    assert bench_figures.double_steps(TIMES, clock, [first, second]) == {"double_steps": 1}
+    assert bench_figures.unclocked_steps(TIMES, clock, [first, second])["unclocked_steps"] == 0
+
+
+def test_gates_at_two_edges_are_no_double_step():
+    clock = square(TIMES, RISES, FALLS)
+    first = square(TIMES, [RISES[2] + 1e-9], [RISES[6] + 1e-9])
+    second = square(TIMES, [RISES[3] + 1e-9], [])
+    for gates in ([first, second], [second, first]):
+        assert bench_figures.double_steps(TIMES, clock, gates) == {"double_steps": 0}
+
+
+def test_double_steps_counted_by_edge_and_within_the_window():
+    clock = square(TIMES, RISES, FALLS)
+    gates = [square(TIMES, [RISES[1] + 1e-9], [RISES[4] + 1e-9]),
+             square(TIMES, [RISES[1] + 2e-9], [RISES[4] + 8e-9]),
+             square(TIMES, [RISES[1] + 4e-9], [RISES[7] + 1e-9]),
+             square(TIMES, [RISES[7] + 2e-9], [])]
+    # two edges with more than one gate, and a change 8 ns after an edge that is outside the window
+    assert bench_figures.double_steps(TIMES, clock, gates) == {"double_steps": 2}
+    assert bench_figures.double_steps(TIMES, clock, gates[:2]) == {"double_steps": 1}
+
+
+def test_double_steps_end_to_end(tmp_path):
+    times = TIMES[::5]
+    clock = square(times, RISES, FALLS)
+    gates = [square(times, [RISES[3] + 1e-9], [])] * 2 + [[1.8] * len(times)] * 14
+    code_file(tmp_path, times, clock, gates)
+    done = run("loop", tmp_path)
+    assert done.returncode == 0, done.stderr
+    assert "double_steps = 1" in done.stdout
+    assert "unclocked_steps = 0" in done.stdout
+
+
+def test_double_steps_with_still_clock_fails():
+    with pytest.raises(ValueError):
+        bench_figures.double_steps(TIMES, [1.8] * len(TIMES), [[0.0] * len(TIMES)] * 2)

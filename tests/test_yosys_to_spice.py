@@ -22,14 +22,25 @@ def netlist():
     return json.loads((CASES / "netlist.json").read_text())
 
 
+def spef():
+    return yosys_to_spice.read_spef(CASES / "pair.spef")
+
+
+def convert(design, ports=None, **options):
+    ports = kit() if ports is None else ports
+    empty = yosys_to_spice.read_kit([CASES / "kit.spice"])[1]
+    return yosys_to_spice.convert(design, ports, "pair", "VIN", "VSS", "case", options.pop("capacitance", spef()),
+                                  empty, **options)
+
+
 def body(text):
     return text.splitlines()[1:]
 
 
-def run(netlist_path, output):
+def run(netlist_path, output, spef_path=CASES / "pair.spef"):
     return subprocess.run(
         [sys.executable, str(SCRIPT), str(netlist_path), str(output),
-         "--kit", str(CASES / "kit.spice"), "--top", "pair"],
+         "--kit", str(CASES / "kit.spice"), "--top", "pair", "--spef", str(spef_path)],
         capture_output=True, text=True)
 
 
@@ -48,15 +59,15 @@ def test_continuation_lines_are_joined():
 
 # nand2 lists its connections as Y B A, the reverse of the kit
 def test_pins_follow_kit_order_not_netlist_order():
-    text = yosys_to_spice.convert(netlist(), kit(), "pair", "VIN", "VSS", "case")
+    text = convert(netlist())
     nand = next(line for line in text.splitlines() if line.endswith("nand2_1"))
-    assert nand.split()[1:-1] == ["A", "n7", "VSS", "VSS", "VIN", "VIN", "NODE"]
+    assert nand.split()[1:-1] == ["A", "TIE_B", "VSS", "VSS", "VIN", "VIN", "NODE"]
 
 
 def test_swapped_kit_order_changes_instance():
     ports = kit()
     ports["sky130_fd_sc_hd__nand2_1"] = ["B", "A", "VGND", "VNB", "VPB", "VPWR", "Y"]
-    text = yosys_to_spice.convert(netlist(), ports, "pair", "VIN", "VSS", "case")
+    text = convert(netlist(), ports)
     assert body(text) != body((CASES / "expected.spice").read_text())
 
 
@@ -64,42 +75,42 @@ def test_pin_the_kit_lacks_fails():
     ports = kit()
     ports["sky130_fd_sc_hd__inv_1"] = ["IN", "VGND", "VNB", "VPB", "VPWR", "Y"]
     with pytest.raises(yosys_to_spice.NetlistError):
-        yosys_to_spice.convert(netlist(), ports, "pair", "VIN", "VSS", "case")
+        convert(netlist(), ports)
 
 
 def test_unconnected_input_fails():
     design = netlist()
     del design["modules"]["pair"]["cells"]["$abc$1"]["connections"]["B"]
     with pytest.raises(yosys_to_spice.NetlistError, match="unconnected"):
-        yosys_to_spice.convert(design, kit(), "pair", "VIN", "VSS", "case")
+        convert(design)
 
 
 def test_unknown_cell_fails():
     design = netlist()
     design["modules"]["pair"]["cells"]["$abc$2"]["type"] = "sky130_fd_sc_hd__inv_0"
     with pytest.raises(yosys_to_spice.NetlistError, match="not in the kit"):
-        yosys_to_spice.convert(design, kit(), "pair", "VIN", "VSS", "case")
+        convert(design)
 
 
 def test_constant_on_pin_fails():
     design = netlist()
     design["modules"]["pair"]["cells"]["$abc$1"]["connections"]["B"] = ["1"]
     with pytest.raises(yosys_to_spice.NetlistError, match="tie cell"):
-        yosys_to_spice.convert(design, kit(), "pair", "VIN", "VSS", "case")
+        convert(design)
 
 
 def test_case_folded_names_collide():
     design = netlist()
-    design["modules"]["pair"]["netnames"]["n7"] = {"hide_name": 0, "bits": [9]}
+    design["modules"]["pair"]["netnames"]["nc_4_lo"] = {"hide_name": 0, "bits": [9]}
     with pytest.raises(yosys_to_spice.NetlistError, match="collide"):
-        yosys_to_spice.convert(design, kit(), "pair", "VIN", "VSS", "case")
+        convert(design)
 
 
 def test_empty_module_fails():
     design = copy.deepcopy(netlist())
     design["modules"]["pair"]["cells"] = {}
     with pytest.raises(yosys_to_spice.NetlistError):
-        yosys_to_spice.convert(design, kit(), "pair", "VIN", "VSS", "case")
+        convert(design)
 
 
 def test_missing_netlist_fails(tmp_path):
@@ -120,7 +131,7 @@ def test_garbled_netlist_fails(tmp_path):
 
 def test_wrong_top_fails(tmp_path):
     with pytest.raises(yosys_to_spice.NetlistError):
-        yosys_to_spice.convert(netlist(), kit(), "dilas_ctrl", "VIN", "VSS", "case")
+        yosys_to_spice.convert(netlist(), kit(), "dilas_ctrl", "VIN", "VSS", "case", spef())
 
 
 def test_kit_without_subcircuits_fails(tmp_path):
@@ -134,23 +145,131 @@ def wire_loads(text):
     return {line.split()[1]: line.split()[3] for line in text.splitlines() if line.startswith("cw")}
 
 
-def test_wire_load_grows_with_fanout():
+# routed capacitance
+
+def test_spef_total_capacitance_of_a_known_net():
+    nets = spef()
+    assert nets["clk"] == pytest.approx(12e-15)
+    assert nets["y[0]"] == pytest.approx(3.25e-15)
+    # escaped brackets name a scalar net
+    assert nets["tie[1]"] == pytest.approx(4e-15)
+
+
+def test_spef_unit_scales(tmp_path):
+    text = (CASES / "pair.spef").read_text().replace("*C_UNIT 1 PF", "*C_UNIT 1 FF")
+    (tmp_path / "femto.spef").write_text(text)
+    assert yosys_to_spice.read_spef(tmp_path / "femto.spef")["clk"] == pytest.approx(12e-18)
+
+
+def test_capacitor_on_each_net_from_the_spef():
+    loads = wire_loads(convert(netlist()))
+    assert loads == {"A": "2.5f", "CLK": "12f", "NODE": "0.75f", "TIE1": "4f", "TIE_B": "0.5f",
+                     "Y0": "3.25f", "Y1": "1f"}
+
+
+def test_loaded_net_missing_from_spef_fails():
+    nets = spef()
+    del nets["node"]
+    with pytest.raises(yosys_to_spice.NetlistError, match="no capacitance for NODE"):
+        convert(netlist(), capacitance=nets)
+
+
+def test_spef_net_missing_from_netlist_fails():
+    nets = spef()
+    nets["stray"] = 1e-15
+    with pytest.raises(yosys_to_spice.NetlistError, match="stray"):
+        convert(netlist(), capacitance=nets)
+
+
+def test_missing_spef_fails(tmp_path):
+    output = tmp_path / "pair.spice"
+    result = run(CASES / "netlist.json", output, tmp_path / "absent.spef")
+    assert result.returncode != 0
+    assert not output.exists()
+
+
+def cut_mid_net(text):
+    return text[:text.index("*D_NET *3")] + text[text.index("*D_NET *3"):].split("*CAP", 1)[0]
+
+
+def bad_number(text):
+    return text.replace("*D_NET *2 0.012", "*D_NET *2 0.0l2")
+
+
+def no_unit(text):
+    return text.replace("*C_UNIT 1 PF\n", "")
+
+
+def unmapped_name(text):
+    return text.replace("*D_NET *5 ", "*D_NET *15 ")
+
+
+def not_spef(text):
+    return text.replace('*SPEF "ieee 1481-1999"', "")
+
+
+@pytest.mark.parametrize("garble", [cut_mid_net, bad_number, no_unit, unmapped_name, not_spef])
+def test_garbled_spef_fails(tmp_path, garble):
+    garbled = tmp_path / "garbled.spef"
+    garbled.write_text(garble((CASES / "pair.spef").read_text()))
+    output = tmp_path / "pair.spice"
+    result = run(CASES / "netlist.json", output, garbled)
+    assert result.returncode != 0
+    assert "yosys_to_spice" in result.stderr
+    assert not output.exists()
+
+
+# cells
+
+def test_fill_and_tap_cells_are_left_out():
+    text = convert(netlist())
+    assert "fill_1" not in text and "tapvpwrvgnd" not in text
+    assert sum(line.startswith("x") for line in text.splitlines()) == 5
+
+
+def test_decap_is_kept_and_said():
     design = netlist()
-    design["modules"]["pair"]["cells"]["$abc$1"]["connections"]["B"] = [3]
-    loads = wire_loads(yosys_to_spice.convert(design, kit(), "pair", "VIN", "VSS", "case"))
-    assert loads["A"] == "3f"
-    assert loads["NODE"] == "2f"
-    assert "n7" not in loads
+    design["modules"]["pair"]["cells"]["DECAP_1"] = {"type": "sky130_fd_sc_hd__decap_3", "connections": {}}
+    text = convert(design)
+    assert any(line.endswith("VSS VSS VIN VIN sky130_fd_sc_hd__decap_3") for line in text.splitlines())
+    assert "decap" in next(line for line in text.splitlines() if line.startswith("* kept:"))
 
 
-def test_net_without_cell_input_has_no_wire_load():
-    loads = wire_loads(yosys_to_spice.convert(netlist(), kit(), "pair", "VIN", "VSS", "case"))
-    assert "Y1" not in loads and "n9" not in loads and "nc_4_LO" not in loads
-    assert set(loads) == {"A", "n7", "NODE", "CLK", "Y0", "n8"}
+def test_dummy_load_is_kept_and_said():
+    design = netlist()
+    design["modules"]["pair"]["cells"]["clkload0"] = {
+        "type": "sky130_fd_sc_hd__bufinv_16", "port_directions": {"A": "input", "Y": "output"},
+        "connections": {"A": [2]}}
+    text = convert(design)
+    assert "x8 CLK VSS VSS VIN VIN nc_8_Y sky130_fd_sc_hd__bufinv_16" in text.splitlines()
+    assert "* kept: x8 (sky130_fd_sc_hd__bufinv_16) drives nothing" in text
+
+
+# ports
+
+def test_port_order_from_a_header(tmp_path):
+    order = yosys_to_spice.read_port_order(CASES / "order.v", "pair")
+    assert order == ["a", "y", "clk"]
+    text = convert(netlist(), order=order)
+    assert text.splitlines()[1] == ".subckt pair VIN VSS A Y0 Y1 CLK"
+
+
+def test_port_order_naming_other_ports_fails():
+    with pytest.raises(yosys_to_spice.NetlistError, match="port order"):
+        convert(netlist(), order=["a", "y"])
+    with pytest.raises(yosys_to_spice.NetlistError, match="port order"):
+        convert(netlist(), order=["a", "y", "clock"])
+
+
+def test_missing_header_fails(tmp_path):
+    other = tmp_path / "other.v"
+    other.write_text("module other(a);\nendmodule\n")
+    with pytest.raises(yosys_to_spice.NetlistError, match="no header"):
+        yosys_to_spice.read_port_order(other, "pair")
 
 
 def test_pin_without_direction_fails():
     design = netlist()
     del design["modules"]["pair"]["cells"]["$abc$2"]["port_directions"]["A"]
     with pytest.raises(yosys_to_spice.NetlistError, match="no direction"):
-        yosys_to_spice.convert(design, kit(), "pair", "VIN", "VSS", "case")
+        convert(design)
