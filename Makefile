@@ -161,7 +161,8 @@ comp_delay_limits: $(MODEL)/loop.vvp
 	$(MODEL_RUNS) delay_limits $< $(MODEL)/params/*.params --out $(MODEL)/records
 
 # controller in Icarus: the bench around the loop model, and the reset test on the RTL and on
-# the routed netlist's cells (the kit's functional models)
+# the routed netlist's cells, both with the kit's functional models, as the RTL may instantiate a
+# kit cell such as a clock gate
 IVERILOG ?= iverilog -g2012
 VVP ?= vvp -n
 LOGIC := build/logic
@@ -177,7 +178,7 @@ logic_bench:
 logic_reset:
 	test -f $(CTRL)/dilas_ctrl.v || { echo "logic_reset: no $(CTRL)/dilas_ctrl.v, run make first"; exit 1; }
 	mkdir -p $(LOGIC)
-	$(IVERILOG) -o $(LOGIC)/reset_rtl.vvp benches/dilas_ctrl_reset_tb.sv rtl/dilas_ctrl.sv
+	$(IVERILOG) -o $(LOGIC)/reset_rtl.vvp benches/dilas_ctrl_reset_tb.sv $(CELL_MODELS) rtl/dilas_ctrl.sv
 	$(IVERILOG) -o $(LOGIC)/reset_gates.vvp benches/dilas_ctrl_reset_tb.sv $(CELL_MODELS) $(CTRL)/dilas_ctrl.v
 	$(VVP) $(LOGIC)/reset_rtl.vvp +level=rtl > $(LOGIC)/reset_rtl.log || { cat $(LOGIC)/reset_rtl.log; exit 1; }
 	$(VVP) $(LOGIC)/reset_gates.vvp +level=gates > $(LOGIC)/reset_gates.log || { cat $(LOGIC)/reset_gates.log; exit 1; }
