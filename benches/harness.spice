@@ -20,19 +20,27 @@ xclkbuf clk_in 0 0 clkdd clkdd clk sky130_fd_sc_hd__inv_2
 
 * Without breakpoints ngspice stepped across clock edges, and at ff_cold and 1.98 V the loop fell into
 * a limit cycle of about 96 mV, so these unconnected sources put breakpoints every 0.2 ns through
-* both clock edges.
-* Breakpoints every 0.4 ns, or at the rising edge alone, let array gates switch between clock
-* edges at ff_cold and 1.98 V.
-vguard0 guard0 0 pulse(0 1 99.8n 0.2n 0.2n 99.8n 200n)
-vguard1 guard1 0 pulse(0 1 100.2n 0.2n 0.2n 99.8n 200n)
-vguard2 guard2 0 pulse(0 1 100.6n 0.2n 0.2n 99.8n 200n)
-vguard3 guard3 0 pulse(0 1 101.0n 0.2n 0.2n 99.8n 200n)
-vguard4 guard4 0 pulse(0 1 101.4n 0.2n 0.2n 99.8n 200n)
+* both clock edges at the controller's flops. Breakpoints every 0.4 ns, or at the rising edge alone,
+* let array gates switch between clock edges at ff_cold and 1.98 V.
+* The routed controller has no clock buffer, so its flops switch with the CLK pin, whose rising
+* edge runs (10 to 90 %) from 100.59 ns at ff_cold, 1.98 V to 101.16 ns at ss_cold, 1.62 V. A clock
+* gate in front of a register delays its flops' edge by 0.42 ns at ff_cold, 0.52 ns at tt and
+* 0.81 ns at ss_cold, to 102.78 ns at the 90 % point, so the breakpoints run from 100.4 to 103.0 ns
+* of each period.
+vguard0 guard0 0 pulse(0 1 100.4n 0.2n 0.2n 99.8n 200n)
+vguard1 guard1 0 pulse(0 1 100.8n 0.2n 0.2n 99.8n 200n)
+vguard2 guard2 0 pulse(0 1 101.2n 0.2n 0.2n 99.8n 200n)
+vguard3 guard3 0 pulse(0 1 101.6n 0.2n 0.2n 99.8n 200n)
+vguard4 guard4 0 pulse(0 1 102.0n 0.2n 0.2n 99.8n 200n)
+vguard5 guard5 0 pulse(0 1 102.4n 0.2n 0.2n 99.8n 200n)
+vguard6 guard6 0 pulse(0 1 102.8n 0.2n 0.2n 99.8n 200n)
 rguard0 guard0 0 1meg
 rguard1 guard1 0 1meg
 rguard2 guard2 0 1meg
 rguard3 guard3 0 1meg
 rguard4 guard4 0 1meg
+rguard5 guard5 0 1meg
+rguard6 guard6 0 1meg
 
 * run statistics in the log
 .option acct

@@ -287,7 +287,7 @@ The controller runs from VIN at 5 MHz and was taken through the kit's stock Open
      - 59.795 ns
      - 0.174 ns
 
-The detailed router left no violation. All figures are from logic_flow in CI. The kit has no Liberty above 1.95 V, so the range from 1.95 to 1.98 V is covered for timing by the 5 % derate only, and the slow Liberty at 1.60 V stands for 1.62 V. UP is asynchronous and is sampled on both clock edges, and RST_N is released through a two-flop synchroniser, so neither has a hold check. The controller's own benches are a self-checking testbench around the loop model (11 cases, no failure in CI) and a reset test of the RTL and of the synthesised cells, which found no unknown output after reset in CI.
+The detailed router left no violation. All figures are from logic_flow in CI. The kit has no Liberty above 1.95 V, so the range from 1.95 to 1.98 V is covered for timing by the 5 % derate only, and the slow Liberty at 1.60 V stands for 1.62 V. UP is asynchronous and is sampled on both clock edges, and RST_N is released through a two-flop synchroniser, so neither has a hold check. FORCE_EN and FORCE_CODE must be held static while the clock runs, and have no hold check either. The controller's own benches are a self-checking testbench around the loop model (11 cases, no failure in CI) and a reset test of the RTL and of the synthesised cells, which found no unknown output after reset in CI.
 
 Loop model
 ----------

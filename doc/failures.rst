@@ -147,3 +147,6 @@ Bound on UP read as a violation of 30 ns
 Removal checks on the code register
    The removal check on RESET_B of the code register read -0.56 ns at ff_n40C_1v95 with RST_N at 0 minimum input delay. RST_N is asynchronous and the register's inputs already hold their reset value while it releases, so its hold and removal checks are removed and its recovery check kept. Run: ``sta`` on the flow's synthesised netlist at ff_n40C_1v95.
 
+Routed netlist joined two output ports
+   The first routed netlist without port buffers held ``assign prop_n[1] = prop_n[0]``, and the netlist converter stopped, since a SPICE subcircuit cannot join two of its ports without a device between them. Synthesis had given prop_n[1] a buffer, which the timing-driven global placement removed with every other buffer. A script run before global placement now makes that buffer a buf_1 and marks it dont_touch. Run: ``make`` with DONT_BUFFER_PORTS set.
+

@@ -48,7 +48,7 @@ apt-get install -y make patch && python3 -m pip install pytest
 make && make test && signoff run signoff/dilas_core.toml && signoff run signoff/dilas.toml
 ```
 
-`make` synthesises the controller into build/ctrl/dilas_ctrl.spice and draws dilas_core into build/layout/dilas_core.gds, `make test` runs the unit tests of the project's scripts, and `signoff run` runs every check and every bench at every corner, for the drawn core and for the whole regulator. `bash .ci/run` does all of it as CI does.
+`make` takes the controller once through the OpenROAD flow (build/flow) and writes its routed netlist, with the routed capacitance of every net, as build/ctrl/dilas_ctrl.spice and draws dilas_core into build/layout/dilas_core.gds, `make test` runs the unit tests of the project's scripts, and `signoff run` runs every check and every bench at every corner, for the drawn core and for the whole regulator. `bash .ci/run` does all of it as CI does.
 
 The project needs `signoff`, the sign-off tool installed on the machine, which judges the benches' figures against the specification's limits in signoff/dilas.limits.toml. Only a verdict of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every miss is on the list in signoff/pending.
 
@@ -73,8 +73,8 @@ The project needs `signoff`, the sign-off tool installed on the machine, which j
 | blocks/ | one hand-written SPICE subcircuit for each block, and dilas_top, which the benches include |
 | rtl/dilas_ctrl.sv | the controller |
 | model/ | the real-number model of the loop around the controller's RTL, and its loop testbench |
-| flow/ | the controller's OpenROAD flow: settings, constraints, run script and timing script |
-| scripts/ | Yosys script and netlist writer for the controller, the writer of dilas_cap's units, the model bench and the model's record runs, the reader of the flow's reports, the configurations of the record runs, the layout picture and the datasheet's plots, and the figures that benches derive in Python |
+| flow/ | the controller's OpenROAD flow: settings, constraints, the hooks that leave out the clock tree and keep one buffer, run script and timing script |
+| scripts/ | the writer of the routed controller's SPICE netlist, the writer of dilas_cap's units, the model bench and the model's record runs, the reader of the flow's reports, the configurations of the record runs, the layout picture and the datasheet's plots, and the figures that benches derive in Python |
 | benches/ | ngspice decks for the rows of the specification and for the model's characterisation, their shared test fixture, and the controller's Icarus testbench and reset test |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | layout/dilas_core.py | the klayout.db script that draws dilas_core |
