@@ -129,7 +129,7 @@ MODEL_RUNS = $(PYTHON) scripts/model_runs.py
 
 $(MODEL)/loop.vvp: model/dilas_loop_tb.sv model/dilas_loop.sv rtl/dilas_ctrl.sv
 	mkdir -p $(MODEL)
-	$(IVERILOG) -o $@ $^
+	$(IVERILOG) -o $@ $^ $(CELL_MODELS)
 
 model_sweep: $(MODEL)/loop.vvp
 	$(MODEL_RUNS) sweep $< $(MODEL)/params/*.params --out $(MODEL)/records --jobs $(JOBS)
@@ -138,7 +138,7 @@ model_records: $(MODEL)/loop.vvp
 	$(MODEL_RUNS) records $< $(MODEL)/params/*.params --out $(MODEL)/records --jobs $(JOBS)
 
 model_powerup: $(MODEL)/loop.vvp
-	$(MODEL_RUNS) powerup $< $(MODEL)/params/*_1.98.params --out $(MODEL)/records
+	$(MODEL_RUNS) powerup $< $(MODEL)/params/*.params --out $(MODEL)/records --jobs $(JOBS)
 
 comp_delay_limits: $(MODEL)/loop.vvp
 	$(MODEL_RUNS) delay_limits $< $(MODEL)/params/*.params --out $(MODEL)/records
@@ -152,12 +152,12 @@ CELL_MODELS := -DFUNCTIONAL -DUNIT_DELAY=\#1 $(HD)/verilog/primitives.v $(HD)/ve
 
 logic_bench:
 	mkdir -p $(LOGIC)
-	$(IVERILOG) -o $(LOGIC)/bench.vvp benches/dilas_ctrl_tb.sv model/dilas_loop.sv rtl/dilas_ctrl.sv
+	$(IVERILOG) -o $(LOGIC)/bench.vvp benches/dilas_ctrl_tb.sv model/dilas_loop.sv rtl/dilas_ctrl.sv $(CELL_MODELS)
 	$(VVP) $(LOGIC)/bench.vvp +model_params=tests/cases/model/tt.params
 
 logic_reset: $(CTRL)/dilas_ctrl.json
 	mkdir -p $(LOGIC)
-	$(IVERILOG) -o $(LOGIC)/reset_rtl.vvp benches/dilas_ctrl_reset_tb.sv rtl/dilas_ctrl.sv
+	$(IVERILOG) -o $(LOGIC)/reset_rtl.vvp benches/dilas_ctrl_reset_tb.sv rtl/dilas_ctrl.sv $(CELL_MODELS)
 	$(IVERILOG) -o $(LOGIC)/reset_gates.vvp benches/dilas_ctrl_reset_tb.sv $(CELL_MODELS) $(CTRL)/dilas_ctrl.v
 	$(VVP) $(LOGIC)/reset_rtl.vvp +level=rtl > $(LOGIC)/reset_rtl.log || { cat $(LOGIC)/reset_rtl.log; exit 1; }
 	$(VVP) $(LOGIC)/reset_gates.vvp +level=gates > $(LOGIC)/reset_gates.log || { cat $(LOGIC)/reset_gates.log; exit 1; }

@@ -76,27 +76,65 @@ module dilas_ctrl_tb;
   int expected = 0;
   int last_code = 0;
   int code_moves = 0;
+  bit moved_seen = 0;
+  bit starting_seen = 1;
+  int divider_seen = 0;
+  bit moved_last = 0;
+  int steps_asked = 0;
+  int code_clocks = 0;
+  int soft_clocks = 0;
+  int code_clocks_checked = 0;
   logic released_seen;
 
   assign released_seen = rst_n === 1'b1 && sync_edges >= 2;
 
-  always @(negedge rst_n) begin
+  task automatic clear_reference;
     expected = 0;
     sync_edges = 0;
-  end
+    moved_seen = 0;
+    starting_seen = 1;
+    divider_seen = 0;
+  endtask
+
+  always @(negedge rst_n) clear_reference();
+
+  // soft start climb: 32 clocks to the first unit, 8 to the second, 4 to each later one
+  function automatic bit climb_due(input int code, input int count);
+    int period;
+    period = code >= 2 ? 4 : (code == 1 ? 8 : 32);
+    return count % period == period - 1;
+  endfunction
+
+  // the register's and the divider's gated clocks
+  always @(posedge dut.ctrl.code_clk) code_clocks++;
+  always @(posedge dut.ctrl.soft_clk) if (rst_n === 1'b1) soft_clocks++;
 
   always @(negedge clk) fall_seen = up;
 
   always @(posedge clk) begin
-    if (rst_n !== 1'b1) begin
-      expected = 0;
-      sync_edges = 0;
-    end else begin
+    bit step_up, step_down, advance;
+    advance = 0;
+    if (rst_n !== 1'b1)
+      clear_reference();
+    else begin
+      step_up = fall_seen === 1'b1 && rise_seen === 1'b1;
+      step_down = fall_seen === 1'b0 && rise_seen === 1'b0;
       if (released_seen && force_en === 1'b0) begin
-        if (fall_seen === 1'b1 && rise_seen === 1'b1 && expected < 16) expected++;
-        else if (fall_seen === 1'b0 && rise_seen === 1'b0 && expected > 0) expected--;
-        else if ((fall_seen ^ rise_seen) === 1'bx) flag("unknown comparator sample");
+        if ((fall_seen ^ rise_seen) === 1'bx) flag("unknown comparator sample");
+        else if (!moved_seen && step_up && expected < 16 && (!starting_seen || climb_due(expected, divider_seen))) begin
+          expected++;
+          advance = 1;
+        end else if (!moved_seen && step_down && expected > 0) begin
+          expected--;
+          advance = 1;
+        end
       end
+      if (starting_seen && force_en === 1'b0) begin
+        if (sync_edges >= 1 && step_down) starting_seen = 0;
+        divider_seen = (divider_seen + 1) % 32;
+      end
+      moved_seen = advance;
+      steps_asked += advance;
       if (sync_edges < 2) sync_edges++;
     end
     rise_seen = up;
@@ -107,9 +145,18 @@ module dilas_ctrl_tb;
       if ((^gate_n) === 1'bx) flag($sformatf("gate_n %b unknown", gate_n));
       else if (gate_n !== ~thermometer(code_now())) flag($sformatf("gate_n %b not thermometer", gate_n));
       else if (code_now() != expected) flag($sformatf("code %0d, rule gives %0d", code_now(), expected));
+      if (rst_n === 1'b1) begin
+        if (code_now() != last_code && moved_last) flag("code moved on two edges in a row");
+        if ((code_clocks != code_clocks_checked) != (code_now() != last_code))
+          flag($sformatf("register clocked %0d times for a move from %0d to %0d", code_clocks - code_clocks_checked,
+                         last_code, code_now()));
+      end
+      moved_last = code_now() != last_code;
       if (code_now() != last_code) code_moves++;
       last_code = code_now();
-    end
+    end else
+      moved_last = 0;
+    code_clocks_checked = code_clocks;
   end
 
   // outputs between the edges, twice a model step
@@ -141,14 +188,27 @@ module dilas_ctrl_tb;
     #0.1 checking = 1;
   endtask
 
-  task automatic restart(input real start_v);
+  // reset and release, leaving the soft start to run
+  task automatic release_from(input real start_v, input real load_a);
     reset_now();
-    iload = 0;
+    iload = load_a;
     dut.vout = start_v;
     repeat (2) @(posedge clk);
     #50 rst_n = 1'b1;
+  endtask
+
+  // reset, release with no load and wait for the soft start to end
+  task automatic restart(input real start_v);
+    int waited;
+    release_from(start_v, 0);
     repeat (3) @(posedge clk);
+    waited = 0;
+    while (starting_seen && waited < 20) begin
+      @(posedge clk);
+      waited++;
+    end
     #50;
+    if (starting_seen) flag("soft start still running 20 clocks after a release with no load");
   endtask
 
   task automatic ramp_load(input real to_a, input int steps_ns);
@@ -188,7 +248,7 @@ module dilas_ctrl_tb;
       flag($sformatf("%s mean VOUT %.4f V, VREF %.4f V", when, mean_v, vref));
   endtask
 
-  // longest run of single steps in one direction over the next count edges
+  // longest run of single steps in one direction, one every other edge, over the next count edges
   int steps_run;
 
   task automatic follow_steps(input int direction, input int count);
@@ -197,8 +257,9 @@ module dilas_ctrl_tb;
     run = 0;
     @(posedge clk) #0.5;
     previous = code_now();
-    repeat (count) begin
-      @(posedge clk) #0.5;
+    repeat (count / 2) begin
+      repeat (2) @(posedge clk);
+      #0.5;
       now_code = code_now();
       if (now_code == previous + direction) run++;
       else run = 0;
@@ -264,8 +325,8 @@ module dilas_ctrl_tb;
     begin_case("saturate_16");
     restart(vref);
     iload = full_load;
-    clocks(30);
-    if (code_now() != 16) flag($sformatf("code %0d after 30 clocks at %.0f uA", code_now(), full_load * 1e6));
+    clocks(40);
+    if (code_now() != 16) flag($sformatf("code %0d after 40 clocks at %.0f uA", code_now(), full_load * 1e6));
     moves = code_moves;
     seen_low = 0;
     repeat (20) begin
@@ -284,8 +345,8 @@ module dilas_ctrl_tb;
     if (start_code < 3) flag($sformatf("code %0d at 200 uA, too low to descend", start_code));
     iload = 0;
     dut.vout = 1.5;
-    clocks(20);
-    if (code_now() != 0) flag($sformatf("code %0d after 20 clocks from 1.5 V with no load", code_now()));
+    clocks(40);
+    if (code_now() != 0) flag($sformatf("code %0d after 40 clocks from 1.5 V with no load", code_now()));
     moves = code_moves;
     seen_high = 0;
     repeat (20) begin
@@ -314,17 +375,166 @@ module dilas_ctrl_tb;
     release dut.up;
     end_case();
 
+    // agreeing samples on consecutive edges move the register on every other edge
     begin_case("agree_moves");
     restart(vref);
     drive_up(1, 0, 4);
     drive_up(1, 1, 1);
     start_code = code_now();
     drive_up(1, 1, 4);
-    if (code_now() != start_code + 4) flag($sformatf("code %0d after 4 clocks of up from %0d", code_now(), start_code));
+    if (code_now() != start_code + 2) flag($sformatf("code %0d after 4 clocks of up from %0d", code_now(), start_code));
     drive_up(0, 0, 1);
     start_code = code_now();
     drive_up(0, 0, 3);
-    if (code_now() != start_code - 3) flag($sformatf("code %0d after 3 clocks of down from %0d", code_now(), start_code));
+    if (code_now() != start_code - 2) flag($sformatf("code %0d after 3 clocks of down from %0d", code_now(), start_code));
+    release dut.up;
+    end_case();
+
+    begin_case("held_after_move");
+    restart(vref);
+    drive_up(1, 0, 3);
+    start_code = code_now();
+    drive_up(1, 1, 1);
+    drive_up(1, 1, 1);
+    if (code_now() != start_code + 1) flag($sformatf("code %0d after two agreeing edges from %0d", code_now(), start_code));
+    moves = code_moves;
+    drive_up(1, 1, 12);
+    if (code_moves - moves != 6) flag($sformatf("%0d moves in 12 agreeing edges", code_moves - moves));
+    // a reversal straight after a move is held too
+    drive_up(1, 0, 3);
+    drive_up(1, 1, 1);
+    start_code = code_now();
+    drive_up(1, 0, 1);
+    if (code_now() != start_code + 1) flag($sformatf("code %0d, not one up from %0d", code_now(), start_code));
+    drive_up(0, 0, 1);
+    if (code_now() != start_code + 1) flag($sformatf("code %0d on the edge after a move, from %0d", code_now(), start_code + 1));
+    drive_up(0, 0, 1);
+    if (code_now() != start_code) flag($sformatf("code %0d on the second agreeing edge down, from %0d", code_now(), start_code + 1));
+    release dut.up;
+    end_case();
+
+    // up held high from the release, so that both samples agree at every edge
+    begin_case("soft_climb");
+    override_up(1);
+    release_from(vref, 0);
+    begin
+      int edge_count, last_seen;
+      int climbs [$];
+      last_seen = 0;
+      for (edge_count = 1; edge_count <= 52; edge_count++) begin
+        @(posedge clk) #0.5;
+        if (code_now() != last_seen) climbs.push_back(edge_count);
+        last_seen = code_now();
+      end
+      if (climbs.size() != 5 || climbs[0] != 32 || climbs[1] != 40 || climbs[2] != 44 || climbs[3] != 48 || climbs[4] != 52) begin
+        string listed;
+        listed = "";
+        foreach (climbs[i]) listed = {listed, $sformatf(" %0d", climbs[i])};
+        flag($sformatf("climbs at edges%s after the release, not 32, 40, 44, 48 and 52", listed));
+      end
+    end
+    // disagreeing samples hold the climb past its due edges
+    start_code = code_now();
+    moves = code_moves;
+    drive_up(1, 0, 12);
+    if (code_moves != moves) flag($sformatf("code moved from %0d with disagreeing samples in the soft start", start_code));
+    override_up(1);
+    clocks(6);
+    if (code_now() != start_code + 1) flag($sformatf("code %0d 6 clocks after agreement returned, from %0d", code_now(), start_code));
+    if (!starting_seen) flag("soft start ended with up held high");
+    release dut.up;
+    end_case();
+
+    begin_case("soft_end");
+    override_up(1);
+    release_from(vref, 0);
+    clocks(45);
+    start_code = code_now();
+    if (start_code < 2) flag($sformatf("code %0d 45 clocks into the soft start", start_code));
+    // one pair agreeing on down ends it, and the register then runs at the normal rate
+    drive_up(1, 0, 2);
+    drive_up(0, 0, 1);
+    drive_up(0, 1, 1);
+    if (starting_seen) flag("soft start still running after a pair agreeing on down");
+    if (code_now() != start_code - 1) flag($sformatf("code %0d after the pair agreeing on down, from %0d", code_now(), start_code));
+    start_code = code_now();
+    drive_up(1, 1, 8);
+    if (code_now() != start_code + 4) flag($sformatf("code %0d after 8 agreeing edges up in normal mode, from %0d", code_now(), start_code));
+    release dut.up;
+    end_case();
+
+    begin_case("soft_test_mode");
+    override_up(1);
+    release_from(vref, 0);
+    clocks(34);
+    start_code = code_now();
+    if (start_code != 1) flag($sformatf("code %0d 34 clocks into the soft start, not 1", start_code));
+    force_code = 9;
+    force_en = 1'b1;
+    clocks(20);
+    if (gate_n !== ~thermometer(9)) flag($sformatf("gate_n %b with force_code 9 in the soft start", gate_n));
+    force_en = 1'b0;
+    #0.2;
+    if (code_now() != start_code) flag($sformatf("code %0d on leaving test mode, %0d on entering", code_now(), start_code));
+    // the divider held too, so the next climb comes 6 edges later
+    clocks(5);
+    if (code_now() != start_code) flag($sformatf("code %0d 5 clocks after test mode, from %0d", code_now(), start_code));
+    clocks(1);
+    if (code_now() != start_code + 1) flag($sformatf("code %0d 6 clocks after test mode, from %0d", code_now(), start_code));
+    if (!starting_seen) flag("soft start ended in test mode");
+    release dut.up;
+    end_case();
+
+    begin_case("soft_from_0v");
+    release_from(0.0, 10e-6);
+    begin
+      real peak_v;
+      int waited;
+      peak_v = 0;
+      waited = 0;
+      while (starting_seen && waited < 400) begin
+        clocks(1);
+        waited++;
+        if (vout > peak_v) peak_v = vout;
+      end
+      if (starting_seen) flag("soft start still running 400 clocks after a release from 0 V at 10 uA");
+      repeat (100) begin
+        clocks(1);
+        if (vout > peak_v) peak_v = vout;
+      end
+      if (peak_v > vref + 0.1) flag($sformatf("peak %.3f V after a release from 0 V at 10 uA", peak_v));
+    end
+    check_settled("after the soft start from 0 V");
+    end_case();
+
+    // the register's clock gate against the rule, in normal mode and in the soft start
+    begin_case("gate_random");
+    restart(vref);
+    begin
+      int seed, asked, clocked, moved_before, soft_before;
+      seed = 7;
+      asked = steps_asked;
+      clocked = code_clocks;
+      moved_before = code_moves;
+      soft_before = soft_clocks;
+      repeat (200) drive_up($urandom(seed) % 2, $urandom(seed) % 2, 1);
+      if (steps_asked - asked == 0) flag("no step asked for in 200 random edges");
+      if (code_moves - moved_before != steps_asked - asked || code_clocks - clocked != steps_asked - asked)
+        flag($sformatf("%0d steps asked, %0d moves, %0d register clocks", steps_asked - asked,
+                       code_moves - moved_before, code_clocks - clocked));
+      if (soft_clocks != soft_before) flag($sformatf("divider clocked %0d times after the soft start", soft_clocks - soft_before));
+      release dut.up;
+      override_up(1);
+      release_from(vref, 0);
+      clocks(36);
+      asked = steps_asked;
+      clocked = code_clocks;
+      moved_before = code_moves;
+      repeat (100) drive_up(1, $urandom(seed) % 4 != 0, 1);
+      if (code_moves - moved_before != steps_asked - asked || code_clocks - clocked != steps_asked - asked)
+        flag($sformatf("in the soft start %0d steps asked, %0d moves, %0d register clocks", steps_asked - asked,
+                       code_moves - moved_before, code_clocks - clocked));
+    end
     release dut.up;
     end_case();
 
@@ -371,7 +581,10 @@ module dilas_ctrl_tb;
     @(posedge clk) #1;
     expect_prop({2{~up}}, "two edges after release");
     if (gate_n !== 16'hffff) flag($sformatf("gate_n %b two edges after release", gate_n));
-    clocks(60);
+    clocks(29);
+    if (!starting_seen || code_now() != 0) flag($sformatf("code %0d 31 clocks after release, before the soft start's first unit", code_now()));
+    clocks(219);
+    if (starting_seen) flag("soft start still running 250 clocks after the reset at 100 uA");
     check_settled("after the restart");
     if (mean_code < 1) flag($sformatf("mean code %.2f at 100 uA after the restart", mean_code));
     end_case();

@@ -17,6 +17,14 @@ module dilas_ctrl (
   logic [15:0] forced;
   logic        step_up;
   logic        step_down;
+  logic        moved;
+  logic        starting;
+  logic [4:0]  divider;
+  logic        climb_due;
+  logic        advance;
+  logic        code_clk;
+  logic        soft_enable;
+  logic        soft_clk;
 
   // reset synchroniser
   always_ff @(posedge clk or negedge rst_n)
@@ -38,12 +46,44 @@ module dilas_ctrl (
   assign step_up   =  fall_sample &  rise_sample;
   assign step_down = ~fall_sample & ~rise_sample;
 
+  // soft start climb
+  // The first unit waits 32 clocks and the second 8, which keeps a start at light load
+  // near VREF. Later units come every 4 clocks, for heavy loads.
+  assign climb_due = code[1] ? &divider[1:0] : code[0] ? &divider[2:0] : &divider;
+
+  // A move is followed by at least one held edge.
+  assign advance = released & ~force_en & ~moved
+                 & ((step_up & ~code[15] & (~starting | climb_due)) | (step_down & code[0]));
+
   always_ff @(posedge clk or negedge rst_n)
-    if (!rst_n)
-      code <= '0;
-    else if (released && !force_en) begin
-      if (step_up)        code <= {code[14:0], 1'b1};
-      else if (step_down) code <= {1'b0, code[15:1]};
+    if (!rst_n) moved <= 1'b0;
+    else        moved <= advance;
+
+  // clock gates
+  // Each enable comes from flops that change on the rising edge or from the
+  // falling-edge sample, and from force_en, which is static in use, so it has
+  // settled by the time the gate's latch closes.
+  assign soft_enable = starting & ~force_en;
+
+  sky130_fd_sc_hd__dlclkp_1 code_gate (.CLK(clk), .GATE(advance), .GCLK(code_clk));
+  sky130_fd_sc_hd__dlclkp_1 soft_gate (.CLK(clk), .GATE(soft_enable), .GCLK(soft_clk));
+
+  // The register is clocked only for a step, so its direction is the falling
+  // sample alone.
+  always_ff @(posedge code_clk or negedge rst_n)
+    if (!rst_n)           code <= '0;
+    else if (fall_sample) code <= {code[14:0], 1'b1};
+    else                  code <= {1'b0, code[15:1]};
+
+  // The soft start may end one edge before the register is released, so that a
+  // start from above VREF ends it at the first pair of samples after the release.
+  always_ff @(posedge soft_clk or negedge rst_n)
+    if (!rst_n) begin
+      starting <= 1'b1;
+      divider <= '0;
+    end else begin
+      starting <= ~(reset_sync[0] & step_down);
+      divider <= divider + 5'd1;
     end
 
   // force decoder and mux

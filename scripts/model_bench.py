@@ -28,6 +28,9 @@ UNIT_DECK = "benches/model_unit.sp"
 CAP_DECK = "benches/model_cap.sp"
 LOOP_DECK = "benches/loop.sp"
 MODEL_SOURCES = ["model/dilas_loop_tb.sv", "model/dilas_loop.sv", "rtl/dilas_ctrl.sv"]
+# the kit's functional models, for the controller's clock-gate cells
+CELL_DEFINES = ["-DFUNCTIONAL", "-DUNIT_DELAY=#1"]
+CELL_MODELS = ["verilog/primitives.v", "verilog/sky130_fd_sc_hd.v"]
 
 # the loop bench's point and windows
 LOAD = 100e-6
@@ -247,11 +250,21 @@ def characterise(corner):
     return cap_f, comp, grid, rows
 
 
+def model_build(output, environ=os.environ):
+    """The Icarus command that builds the loop model, with the kit's cell models."""
+    library = Path(environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd"
+    models = [library / model for model in CELL_MODELS]
+    missing = [str(model) for model in models if not model.is_file()]
+    if missing:
+        raise ValueError(f"no kit cell models: {', '.join(missing)}")
+    return (["iverilog", "-g2012", "-o", str(output)] + CELL_DEFINES
+            + [str(ROOT / source) for source in MODEL_SOURCES] + [str(model) for model in models])
+
+
 def run_model(corner, params):
     folder = corner.folder / "model"
     folder.mkdir(parents=True, exist_ok=True)
-    build = subprocess.run(["iverilog", "-g2012", "-o", str(folder / "loop.vvp")]
-                           + [str(ROOT / source) for source in MODEL_SOURCES], capture_output=True, text=True)
+    build = subprocess.run(model_build(folder / "loop.vvp"), capture_output=True, text=True)
     if build.returncode != 0:
         raise ValueError(f"iverilog failed: {build.stderr.strip()}")
     arguments = [f"+model_params={params}", f"+vin={corner.vdd}", f"+iload={LOAD}", f"+load_rise={LOAD_RISE}",

@@ -229,8 +229,7 @@ def test_model_reads_the_parameters(tmp_path):
     rows = [(vin, [unit_current(vin, vout) for vout in grid]) for vin in (1.62, 1.8, 1.98)]
     params = tmp_path / "model.params"
     params.write_text(model_bench.params_text(205e-12, comp, grid, rows))
-    sources = [str(ROOT / source) for source in model_bench.MODEL_SOURCES]
-    subprocess.run(["iverilog", "-g2012", "-o", str(tmp_path / "loop.vvp")] + sources, check=True)
+    subprocess.run(model_bench.model_build(tmp_path / "loop.vvp"), check=True)
     done = subprocess.run(["vvp", "-n", str(tmp_path / "loop.vvp"), f"+model_params={params}", "+vin=1.8",
                            "+iload=100e-6", "+t_from=1e-6", "+t_to=2e-6"], capture_output=True, text=True)
     assert done.returncode == 0, done.stdout + done.stderr
