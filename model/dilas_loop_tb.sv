@@ -1,9 +1,9 @@
 `timescale 1ns / 1ps
 
 // Runs the loop model as the loop bench runs the transistors, and prints the mean and ripple
-// of VOUT over the window. Plus-arguments (SI units): vin, iload, vout_start, load_rise,
-// rst_release, t_from, t_to, delay_scale, and wave=FILE for VOUT, the comparator and the
-// units on.
+// of VOUT over the window, and when the soft start ended. Plus-arguments (SI units): vin,
+// iload, vout_start, load_start, load_rise, rst_release, t_from, t_to, delay_scale, and
+// wave=FILE for VOUT, the comparator and the units on.
 module dilas_loop_tb;
 
   logic clk = 1'b1;
@@ -14,6 +14,7 @@ module dilas_loop_tb;
   real iload_final = 100e-6;
   real iload = 0;
   real vout_start = 1.2;
+  real load_start = 0;
   real load_rise = 4e-6;
   real rst_release = 300e-9;
   real t_from = 4e-6;
@@ -40,16 +41,22 @@ module dilas_loop_tb;
   int code_low = 99;
   int code_high = -1;
   real now_s;
+  real start_end_s = -1;
+
+  // the soft start's end, read inside the controller
+  always @(negedge dut.ctrl.starting)
+    if (rst_n === 1'b1) start_end_s = $realtime * 1e-9;
 
   initial begin
     void'($value$plusargs("vin=%f", vin));
     void'($value$plusargs("iload=%f", iload_final));
     void'($value$plusargs("vout_start=%f", vout_start));
+    void'($value$plusargs("load_start=%f", load_start));
     void'($value$plusargs("load_rise=%f", load_rise));
     void'($value$plusargs("rst_release=%f", rst_release));
     void'($value$plusargs("t_from=%f", t_from));
     void'($value$plusargs("t_to=%f", t_to));
-    if (t_to <= t_from || load_rise <= 0) $fatal(1, "dilas_loop_tb: bad window or load rise");
+    if (t_to <= t_from || load_rise <= 0 || load_start < 0) $fatal(1, "dilas_loop_tb: bad window or load ramp");
     if ($value$plusargs("wave=%s", wave_path)) begin
       wave = $fopen(wave_path, "w");
       if (wave == 0) $fatal(1, "dilas_loop_tb: cannot write %s", wave_path);
@@ -61,7 +68,8 @@ module dilas_loop_tb;
   // load ramp and window statistics on the model's own step
   always #1 begin
     now_s = $realtime * 1e-9;
-    iload = iload_final * ((now_s < load_rise) ? now_s / load_rise : 1.0);
+    iload = iload_final * ((now_s < load_start) ? 0.0
+                           : (now_s < load_start + load_rise) ? (now_s - load_start) / load_rise : 1.0);
     if (now_s >= t_from && now_s <= t_to) begin
       sum += vout;
       count++;
@@ -79,6 +87,7 @@ module dilas_loop_tb;
       $display("model_ripple_mv = %.4f", (high - low) * 1e3);
       $display("model_code_low = %0d", code_low);
       $display("model_code_high = %0d", code_high);
+      $display("model_start_end_us = %.3f", (start_end_s < 0) ? -1.0 : start_end_s * 1e6);
       if (wave != 0) $fclose(wave);
       $finish;
     end

@@ -14,12 +14,20 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from bench_figures import read_values, settling  # noqa: E402
 
-FIGURES = ["model_mean_v", "model_ripple_mv", "model_code_low", "model_code_high"]
+FIGURES = ["model_mean_v", "model_ripple_mv", "model_code_low", "model_code_high", "model_start_end_us"]
 MEAN_BAND = 0.06
 TARGET = 1.2
 RIPPLE_LIMIT_MV = 120
 # ramps of the comp_offset bench's delay, V/s
 OFFSET_BENCH_RATES = {"fall": 3e4, "rise": 1e5}
+POWERUP_LOADS = (10, 100, 200)
+RESET_RELEASE = 300e-9
+# The steady runs ramp their load in only after the soft start has ended, which it does within
+# 1 us at no load from VREF. A start from above VREF ends it at the second rising edge after the
+# release, the first at which the synchroniser has passed the release on.
+LOAD_START = 2e-6
+FIRST_PAIR_END_US = 0.6
+POWERUP_END = 80e-6
 NAME = re.compile(r"^(?P<corner>[a-z_]+)_(?P<vdd>\d\.\d+)\.params$")
 
 
@@ -38,6 +46,14 @@ def run_model(vvp, params, **plusargs):
     if done.returncode != 0 or "FATAL" in done.stdout + done.stderr:
         raise RuntimeError(f"model run failed: {' '.join(command)}\n{done.stdout}{done.stderr}")
     return read_values(done.stdout, FIGURES)
+
+
+def check_start_end(figures, latest_us, what):
+    """The soft start must have ended, and by latest_us, or the run is not of the normal loop."""
+    end = figures["model_start_end_us"]
+    if end < 0 or end > latest_us + 1e-3:
+        raise RuntimeError(f"{what}: the soft start ended at {end:.3f} us, not by {latest_us:.3f} us")
+    return end
 
 
 def worst(rows):
@@ -108,12 +124,15 @@ def write_csv(path, rows):
 # the runs
 
 def sweep(vvp, params, out, jobs):
-    """Every load from 10 to 200 uA in 1 uA steps, 8 us ramp-in and a 16 us window."""
+    """Every load from 10 to 200 uA in 1 uA steps, ramped in over 4 us once the soft start has ended,
+    and a 16 us window from 8 us after the ramp began."""
     corner, vdd = params_point(params)
     loads = range(10, 201)
 
     def one(load):
-        figures = run_model(vvp, params, vin=vdd, iload=f"{load}e-6", t_from="8e-6", t_to="24e-6")
+        figures = run_model(vvp, params, vin=vdd, iload=f"{load}e-6", load_start=LOAD_START,
+                            t_from=f"{LOAD_START + 8e-6}", t_to=f"{LOAD_START + 24e-6}")
+        check_start_end(figures, LOAD_START * 1e6, f"sweep {corner} {vdd} V {load} uA")
         return {"iload_ua": load, **figures}
 
     with ThreadPoolExecutor(jobs) as pool:
@@ -127,14 +146,17 @@ def sweep(vvp, params, out, jobs):
 
 
 def records(vvp, params, out, jobs):
-    """1 ms at 10, 100 and 200 uA against the loop bench's 4 to 8 us window."""
+    """1 ms at 10, 100 and 200 uA against the loop bench's 4 to 8 us window, both counted from the
+    start of the load ramp."""
     corner, vdd = params_point(params)
     cases = [(load, window) for load in (10, 100, 200) for window in ("short", "long")]
 
     def one(case):
         load, window = case
-        span = {"short": ("4e-6", "8e-6"), "long": ("100e-6", "1e-3")}[window]
-        figures = run_model(vvp, params, vin=vdd, iload=f"{load}e-6", t_from=span[0], t_to=span[1])
+        span = {"short": (4e-6, 8e-6), "long": (100e-6, 1e-3)}[window]
+        figures = run_model(vvp, params, vin=vdd, iload=f"{load}e-6", load_start=LOAD_START,
+                            t_from=f"{LOAD_START + span[0]}", t_to=f"{LOAD_START + span[1]}")
+        check_start_end(figures, LOAD_START * 1e6, f"record {corner} {vdd} V {load} uA")
         return {"iload_ua": load, "window": window, **figures}
 
     with ThreadPoolExecutor(jobs) as pool:
@@ -150,22 +172,45 @@ def records(vvp, params, out, jobs):
     return rows
 
 
-def powerup(vvp, params, out, jobs):
-    """From VOUT at 0 V at 10 uA, with VIN up and the reset released at 300 ns."""
-    corner, vdd = params_point(params)
-    wave = out / f"powerup_{corner}_{vdd}.txt"
-    out.mkdir(parents=True, exist_ok=True)
-    run_model(vvp, params, vin=vdd, iload="10e-6", vout_start=0, load_rise="50e-9",
-              t_from="30e-6", t_to="40e-6", wave=wave)
+def read_wave(path):
+    """Times and VOUT from the loop testbench's wave file."""
     times, volts = [], []
-    for line in wave.read_text().splitlines():
+    for number, line in enumerate(Path(path).read_text().splitlines(), 1):
         words = line.split()
-        times.append(float(words[0]))
-        volts.append(float(words[1]))
-    result = settling(times, volts, 300e-9)
-    print(f"power-up {corner} {vdd} V 10 uA: peak {TARGET + result['overshoot_mv'] / 1e3:.3f} V, "
-          f"within 60 mV after {result['settle_us']:.2f} us" + ("" if result["settled"] else " (not settled)"))
-    return result
+        try:
+            if len(words) != 4:
+                raise ValueError
+            times.append(float(words[0]))
+            volts.append(float(words[1]))
+        except ValueError:
+            raise ValueError(f"{path}:{number}: not a line of time, VOUT, up and units") from None
+    if len(times) < 2 or any(later <= earlier for earlier, later in zip(times, times[1:])):
+        raise ValueError(f"{path}: too few points, or time does not increase")
+    return times, volts
+
+
+def powerup(vvp, params, out, jobs):
+    """From VOUT at 0 V at 10, 100 and 200 uA, with VIN up and the reset released at 300 ns."""
+    corner, vdd = params_point(params)
+    out.mkdir(parents=True, exist_ok=True)
+
+    def one(load):
+        wave = out / f"powerup_{corner}_{vdd}_{load}u.txt"
+        figures = run_model(vvp, params, vin=vdd, iload=f"{load}e-6", vout_start=0, load_rise="50e-9",
+                            rst_release=f"{RESET_RELEASE}", t_from="70e-6", t_to=f"{POWERUP_END}", wave=wave)
+        result = settling(*read_wave(wave), RESET_RELEASE)
+        return {"iload_ua": load, "peak_v": TARGET + result["overshoot_mv"] / 1e3, **result,
+                "start_end_us": figures["model_start_end_us"]}
+
+    with ThreadPoolExecutor(jobs) as pool:
+        rows = list(pool.map(one, POWERUP_LOADS))
+    write_csv(out / f"powerup_{corner}_{vdd}.csv", rows)
+    for row in rows:
+        print(f"power-up {corner} {vdd} V {row['iload_ua']} uA: peak {row['peak_v']:.3f} V, "
+              f"within 60 mV {row['settle_us']:.2f} us after the reset release"
+              + ("" if row["settled"] else " (not settled)")
+              + f", soft start ended at {row['start_end_us']:.2f} us")
+    return rows
 
 
 def delay_limits(vvp, params, out, jobs):
@@ -176,6 +221,7 @@ def delay_limits(vvp, params, out, jobs):
     def passes(scale):
         figures = run_model(vvp, params, vin=vdd, iload="100e-6", vout_start=1.5, load_rise="50e-9",
                             t_from="10e-6", t_to="14e-6", delay_scale=f"{scale:.4f}")
+        check_start_end(figures, FIRST_PAIR_END_US, f"delay limit {corner} {vdd} V at {scale:.2f}")
         return figures["model_ripple_mv"] <= RIPPLE_LIMIT_MV
 
     scale = largest_passing(passes, 0.1, 4.0, 0.01)
