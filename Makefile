@@ -153,7 +153,7 @@ MODEL_RUNS = $(PYTHON) scripts/model_runs.py
 
 $(MODEL)/loop.vvp: model/dilas_loop_tb.sv model/dilas_loop.sv rtl/dilas_ctrl.sv
 	mkdir -p $(MODEL)
-	$(IVERILOG) -o $@ $^
+	$(IVERILOG) -o $@ $^ $(CELL_MODELS)
 
 model_sweep: $(MODEL)/loop.vvp
 	$(MODEL_RUNS) sweep $< $(MODEL)/params/*.params --out $(MODEL)/records --jobs $(JOBS)
@@ -162,7 +162,7 @@ model_records: $(MODEL)/loop.vvp
 	$(MODEL_RUNS) records $< $(MODEL)/params/*.params --out $(MODEL)/records --jobs $(JOBS)
 
 model_powerup: $(MODEL)/loop.vvp
-	$(MODEL_RUNS) powerup $< $(MODEL)/params/*_1.98.params --out $(MODEL)/records
+	$(MODEL_RUNS) powerup $< $(MODEL)/params/*.params --out $(MODEL)/records --jobs $(JOBS)
 
 comp_delay_limits: $(MODEL)/loop.vvp
 	$(MODEL_RUNS) delay_limits $< $(MODEL)/params/*.params --out $(MODEL)/records
@@ -177,7 +177,7 @@ CELL_MODELS := -DFUNCTIONAL -DUNIT_DELAY=\#1 $(HD)/verilog/primitives.v $(HD)/ve
 
 logic_bench:
 	mkdir -p $(LOGIC)
-	$(IVERILOG) -o $(LOGIC)/bench.vvp benches/dilas_ctrl_tb.sv model/dilas_loop.sv rtl/dilas_ctrl.sv
+	$(IVERILOG) -o $(LOGIC)/bench.vvp benches/dilas_ctrl_tb.sv model/dilas_loop.sv rtl/dilas_ctrl.sv $(CELL_MODELS)
 	$(VVP) $(LOGIC)/bench.vvp +model_params=tests/cases/model/tt.params
 
 # The gate-level run takes the routed netlist that make wrote, and never starts the flow, which
