@@ -26,7 +26,7 @@ xcore vin_core 0 vref vout up dilas_core
 .include benches/up_load.spice
 
 * tail replica
-* The extracted core has no device names to read a current from, so six units like the tail
+* The extracted core has no device names to read a current from, so four units like the tail
 * copy it from the core's bias line, reached by its inner name, which the schematic and the
 * extracted netlist share. A misspelt name makes a new node silently, and the row then fails on
 * a tail near zero. The drain sits at the tail's voltage at tt.
@@ -36,8 +36,6 @@ xrt1 tail_replica xcore.nbias 0 0 sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 a
 xrt2 tail_replica xcore.nbias 0 0 sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xrt3 tail_replica xcore.nbias 0 0 sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xrt4 tail_replica xcore.nbias 0 0 sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xrt5 tail_replica xcore.nbias 0 0 sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xrt6 tail_replica xcore.nbias 0 0 sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 .save v(vin) v(up) v(xcore.nbias) i(vcore) i(vtail_meter)
 .tran 10n {settle+5u} 0 50n

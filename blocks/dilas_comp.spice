@@ -1,15 +1,14 @@
 * dilas_comp
 .subckt dilas_comp VIN VSS INP INN NBIAS OUT
 
-* tail, six units of the bias diode
-* Four units left the falling delay at 140 ns at ss_cold on the drawn core, and the loop locked into
-* a 0 to 4 cycle after a fall from 1.5 V at 1.98 V. Five still locked, six did not.
+* tail, four units of the bias diode
+* Six units had cleared a limit cycle of the loop after a fall from 1.5 V at ss_cold, 1.98 V, but
+* drew 14.7 uA of input current at tt. Four draw about 11.6 uA and rely on the controller's rule
+* that tolerates twice the comparator's delay. Five would still need the 3.3 um level shift.
 xmt1 TAIL NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ bias diode unit, same l
 xmt2 TAIL NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ bias diode unit, same l
 xmt3 TAIL NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ bias diode unit, same l
 xmt4 TAIL NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ bias diode unit, same l
-xmt5 TAIL NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ bias diode unit, same l
-xmt6 TAIL NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ bias diode unit, same l
 
 * input pair
 xm1 D1 INP TAIL VSS sky130_fd_pr__nfet_01v8 w=16 l=1 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ weak inversion for gm, 16 um2 for matching
@@ -28,7 +27,7 @@ xm6 A B SHIFT VSS sky130_fd_pr__nfet_01v8 w=0.47 l=1.5 nf=1 ad=0.14 as=0.14 pd=1
 xm7 B A SHIFT VSS sky130_fd_pr__nfet_01v8 w=0.47 l=1.5 nf=1 ad=0.14 as=0.14 pd=1.52 ps=1.52 $ matches xm6
 
 * level shift
-xm17 SHIFT VIN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=3.3 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ triode level shift, 3.3 not 5 so that the six-unit tail keeps the hysteresis at ss_hot
+xm17 SHIFT VIN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ triode level shift, 4 for the fastest four-unit core, 6 loses the hysteresis at ff, 85 C, 1.62 V
 
 * self-biased buffer
 * it draws current only while OUT is low, because xm9 is then the conducting side

@@ -528,7 +528,7 @@ def core_groups():
 
         # tail units, bias diode, start-up sense and the bias pair, all w=1 l=4 on NBIAS
         Group(NFET, [
-            island(1.0, 4.0, "VSS NBIAS TAIL NBIAS VSS NBIAS TAIL NBIAS VSS NBIAS TAIL NBIAS VSS"),
+            island(1.0, 4.0, "VSS NBIAS TAIL NBIAS VSS NBIAS TAIL NBIAS VSS"),
             island(1.0, 4.0, "START NBIAS VSS NBIAS NBIAS"),
             island(1.0, 4.0, "PBIAS NBIAS SOURCE NBIAS PBIAS NBIAS SOURCE NBIAS PBIAS"),
         ]),
@@ -557,7 +557,7 @@ def core_groups():
             island(0.42, 0.5, "T B^ G"),
             island(0.42, 0.5, "T A^ Y"),
             island(0.50, 0.15, "VSS Y UP"),
-            island(0.42, 4.0, "SHIFT VIN@3.3 VSS G T"),
+            island(0.42, 4.0, "SHIFT VIN@4 VSS G T"),
             island(0.42, 1.0, "PBIAS START VSS"),
         ], flipped=True),
 
