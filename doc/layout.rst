@@ -31,9 +31,10 @@ The groups are ordered so that the nets which set the comparator delay run betwe
 adjacent groups. The decision row is drawn upside down, and the gates on the decision nodes
 (A, B) are contacted on the drain side of the diffusion, so that every pin of A and of B
 lies in the one channel that the decision row shares with the PMOS loads, and neither net
-needs a trunk. On the drawing with four tail units the decision nodes still carried about 7 to 9 fF of
-wiring each, against the 2 fF that the schematic once estimated, and they set most of the
-comparator delay. Six tail units in place of four bought back part of it (doc/records.rst).
+needs a trunk. The decision nodes still carry about 7 to 9 fF of wiring each, against the
+2 fF that the schematic once estimated, and they set most of the comparator delay. A tail of
+six units bought back part of that delay, at 3.2 uA more of input current at tt, and gave
+way to four units again (doc/records.rst).
 
 .. list-table::
    :header-rows: 1
@@ -45,8 +46,8 @@ comparator delay. Six tail units in place of four bought back part of it (doc/re
      - xr1 to xr4
      - four res_high_po strips (0.35 um by 25 um) side by side, joined head to head, with a dummy strip tied to VSS at each end
    * - NMOS bias
-     - xmt1 to xmt6, xmd, xmn1, xmn2a to xmn2d
-     - w=1 l=4 fingers on NBIAS, the six tail units sharing their VSS sources
+     - xmt1 to xmt4, xmd, xmn1, xmn2a to xmn2d
+     - w=1 l=4 fingers on NBIAS, the four tail units sharing their VSS sources
    * - Input pair, row 1
      - xm1, xm2
      - ABBA, each unit two 2 um fingers around its drain, a dummy at each end
@@ -96,9 +97,9 @@ blocks/dilas_core.spice.
 Figures
 -------
 
-The figures below come from the extracted layout of this script, with six tail units, in
-CI's whole run of 2026-12-26, which runs ``signoff run signoff/dilas_core.toml`` (offset, DRC,
-LVS, area and wiring), and in
+The figures below come from the extracted layout of this script, with four tail units and
+a level-shift device (xm17) of 4 um, in ``signoff run signoff/dilas_core.toml`` of 2026-12-26
+(offset, DRC, LVS, area and wiring), and in
 ``signoff sim signoff/dilas_core.toml comp_offset --corner CORNER --samples 0`` (delay,
 hysteresis and buffer current), with the schematic of blocks/dilas_core.spice, which has no
 wire loads, for comparison (the same command with ``--schematic``).
@@ -113,30 +114,31 @@ wire loads, for comparison (the same command with ``--schematic``).
      - 0
      -
    * - LVS
-     - 40 devices and 5 ports match
+     - 38 devices and 5 ports match
      -
    * - Cell area
      - 6720.0 um2
      -
    * - Wiring capacitance
-     - 297.5 fF
+     - 294.1 fF
      -
    * - Offset, mean +- 3 sigma of 30 samples, tt
-     - -12.46 to +10.63 mV
+     - -11.94 to +10.33 mV
      -
    * - Delay, slower edge, tt / ss_hot / ss_cold / ff_cold
-     - 102.9 / 127.3 / 120.4 / 94.4 ns
-     - 63.3 / 77.8 / 70.3 / 58.0 ns
+     - 122.1 / 137.5 / 137.0 / 111.7 ns
+     - 76.4 / 86.0 / 81.9 / 69.3 ns
    * - Hysteresis, tt
-     - 5.30 mV
-     - 4.70 mV
+     - 4.80 mV
+     - 4.29 mV
    * - Buffer current, tt
-     - 1.81 uA
-     - 1.82 uA
+     - 1.65 uA
+     - 1.65 uA
 
-Earlier versions of this script with four tail units read -13.10 to +11.94 mV with the
-final wiring, and -11.51 to +13.49 mV and -15.67 to +14.74 mV with other wiring, in the
-same command. Their offset without mismatch is under
+Earlier versions of this script read -12.46 to +10.63 mV with six tail units, and with
+four tail units and a level-shift device of 5 um -13.10 to +11.94 mV with the present
+wiring, and -11.51 to +13.49 mV and -15.67 to +14.74 mV with other wiring, in the same
+command. Their offset without mismatch is under
 0.01 mV, so the differences lie in the mismatch draws, which follow the fingers of the
 extracted netlist in their order. With 30 samples the sigma estimate has about 13 % error.
 

@@ -1,7 +1,7 @@
 Records
 =======
 
-Runs kept beside the results because the design review asks for them. A run named ``signoff sim ... BENCH --corner C`` is ``signoff sim signoff/dilas.toml BENCH --corner C`` from the project's root, of 2026-12-26, with the benches as committed and on the final design, whose comparator tail has six bias units, unless it says otherwise. "CI's first run of the final design" is ``bash .ci/run`` on a clean clone of 2026-12-26 with three record runs sharing the machine, and "CI's second run of the final design" the next, with nothing else running. In those runs dilas_core is its layout, extracted with capacitance only in the same run, the controller's kit cells are the kit's layouts extracted the same way, and dilas_pass and dilas_cap are schematics. A figure from an earlier state of the design says so.
+Runs kept beside the results because the design review asks for them. A run named ``signoff sim ... BENCH --corner C`` is ``signoff sim signoff/dilas.toml BENCH --corner C`` from the project's root, of 2026-12-26, with the benches as committed and on the final design of those runs, whose comparator tail had six bias units, unless it says otherwise. The tail has since gone back to four units, with a level-shift device of 4 um, and only "The drawn core" and "Comparator tail chosen again" give figures of that design. "CI's first run of the final design" is ``bash .ci/run`` on a clean clone of 2026-12-26 with three record runs sharing the machine, and "CI's second run of the final design" the next, with nothing else running. In those runs dilas_core is its layout, extracted with capacitance only in the same run, the controller's kit cells are the kit's layouts extracted the same way, and dilas_pass and dilas_cap are schematics. A figure from an earlier state of the design says so.
 
 Solver settings of the loop (RV-1)
 ----------------------------------
@@ -52,19 +52,62 @@ CI's wall time
 The drawn core
 --------------
 
-``signoff run signoff/dilas_core.toml`` draws nothing itself. It reads build/layout/dilas_core.gds, which ``make`` writes with layout/dilas_core.py, and finds no DRC error in KLayout's deck or in Magic's full rules, an LVS match of 40 devices and 5 ports against blocks/dilas_core.spice, 6720 um2 of area and 297.5 fF of wiring capacitance. Its offset row, 30 samples at tt on the extracted netlist, reads -12.46 to +10.63 mV. The delays below come from ``signoff sim signoff/dilas_core.toml comp_offset --samples 0`` at each corner (extracted) and the same with ``--schematic`` (schematic, which carries no wire loads now that the core is drawn), on the final design with the tail of six units.
+``signoff run signoff/dilas_core.toml`` draws nothing itself. It reads build/layout/dilas_core.gds, which ``make`` writes with layout/dilas_core.py, and finds no DRC error in KLayout's deck or in Magic's full rules, an LVS match of 38 devices and 5 ports against blocks/dilas_core.spice, 6720 um2 of area and 294.1 fF of wiring capacitance. Its offset row, 30 samples at tt on the extracted netlist, reads -11.94 to +10.33 mV. The delays below come from ``signoff sim signoff/dilas_core.toml comp_offset --samples 0`` at each corner (extracted) and the same with ``--schematic`` (schematic, which carries no wire loads now that the core is drawn), with the tail of four units and the level-shift device of 4 um, all of 2026-12-26.
 
 ======= ======================= ======================= ========== =======
 Corner  delay, falling / rising delay, falling / rising hysteresis buffer
         extracted               schematic               extracted  current
 ======= ======================= ======================= ========== =======
-tt      102.9 / 74.2 ns         63.3 / 46.9 ns          5.30 mV    1.81 uA
-ss_hot  127.3 / 90.2 ns         77.8 / 56.6 ns          4.64 mV    1.15 uA
-ss_cold 120.4 / 91.8 ns         70.3 / 53.6 ns          5.42 mV    0.69 uA
-ff_cold 94.4 / 66.5 ns          58.0 / 42.1 ns          4.15 mV    2.98 uA
+tt      122.1 / 86.4 ns         76.4 / 56.0 ns          4.80 mV    1.65 uA
+ss_hot  137.5 / 98.5 ns         86.0 / 63.3 ns          6.19 mV    1.03 uA
+ss_cold 137.0 / 102.1 ns        81.9 / 61.8 ns          4.65 mV    0.66 uA
+ff_cold 111.7 / 77.9 ns         69.3 / 50.4 ns          3.65 mV    2.56 uA
 ======= ======================= ======================= ========== =======
 
-The wiring of the drawing adds 58 to 71 % to every delay. With the four-unit tail the same runs gave 124.7, 140.7, 140.3 and 115.1 ns of falling delay, and the loop locked into a cycle of 0 to 4 after a fall from 1.5 V at ss_cold, 1.98 V (doc/failures.rst). On the four-unit drawing the decision nodes A and B carried 9.2 and 7.1 fF of wiring, the mirror gates D1 and D2 28.1 and 25.8 fF, and the buffer nodes G and Y 13.5 and 10.4 fF. The six-unit drawing was not broken down by net. The core draws 12.43 uA at tt with UP low, against 9.33 uA with four tail units, because the tail and the decision stage that mirrors it carry half as much again.
+The wiring of the drawing adds 54 to 67 % to every delay. The decision nodes A and B carry 9.2 and 6.6 fF of wiring, the mirror gates D1 and D2 28.1 and 25.8 fF, and the buffer nodes G and Y 13.3 and 8.1 fF. The tail of six units, with a level-shift device of 3.3 um, gave 102.9, 127.3, 120.4 and 94.4 ns of falling delay in the same commands, and 297.5 fF of wiring and an LVS match of 40 devices in CI's runs of the final design. Its core drew 12.43 uA at tt with UP low, against 9.26 uA now, because the tail and the decision stage that mirrors it carried half as much again. The first four-unit tail, with a level-shift device of 5 um, gave 124.7, 140.7, 140.3 and 115.1 ns, and the loop locked into a cycle of 0 to 4 after a fall from 1.5 V at ss_cold, 1.98 V (doc/failures.rst).
+
+Comparator tail chosen again
+----------------------------
+
+The tail of six bias units put the input current at tt at 14.71 uA, close to the 15 uA limit and over the 13.5 uA that the architecture asks for at tt (DILAS architecture, Beyond the specification). The variants below were compared for a controller whose rule tolerates at least twice the comparator's delay. Each is a copy of blocks/dilas_comp.spice and layout/dilas_core.py under build/ that differs only in the tail's unit count and in the lengths of the level-shift device xm17 and the buffer tail xm13, drawn by the copied script. A scratch configuration for each points the library of signoff/dilas_core.toml at the copy and adds the crossing ff, 85 C, 1.62 V with low resistors and capacitors (ff_hot_1v62 of "Crossings"). Runs, of 2026-12-26: ``signoff sim CONFIG comp_offset --corner tt,ss_hot,ss_cold,ff_cold --at vdd=1.62,1.8,1.98 --samples 0`` and ``signoff sim CONFIG comp_offset --corner ff_hot_1v62 --samples 0`` on each variant, 13 runs apiece. Every figure comes from the extracted core with nominal devices, and the core and buffer currents are read with UP low. The six-unit row gives the same figures as "The drawn core" gave for that design. The nominal offset lies within 0.04 mV of zero at every point of every variant, so the trip points sit at half the hysteresis either side of VREF.
+
+===== ===== ===== ============= =============== =============== =============== ====================== =========================
+Tail  xm17  xm13  core / buffer delay at tt,    slowest falling slowest falling least hysteresis       ff, 85 C, 1.62 V:
+units l, um l, um at tt, uA     fall / rise, ns at 1.62 V, ns   at 1.98 V, ns   at the corners, mV     hysteresis, falling delay
+===== ===== ===== ============= =============== =============== =============== ====================== =========================
+6     3.3   4     12.43 / 1.81  102.9 / 74.2    127.3 (ss_hot)  109.0 (ss_hot)  3.80 (ff_cold, 1.62 V) 0.99 mV, 103.4 ns
+5     3.3   4     10.85 / 1.72  113.7 / 81.7    129.2 (ss_hot)  119.5 (ss_hot)  3.73 (ff_cold, 1.62 V) 3.38 mV, 110.1 ns
+5     5     4     10.94 / 1.83  110.8 / 80.1    135.6 (ss_hot)  117.3 (ss_hot)  2.17 (ss_hot, 1.62 V)  0.27 mV, 92.8 ns
+4     3.3   4     9.20 / 1.58   127.3 / 90.5    142.7 (ss_cold) 134.9 (ss_hot)  3.48 (ff_cold, 1.62 V) 4.04 mV, 120.1 ns
+4     4     4     9.26 / 1.65   122.1 / 86.4    137.5 (ss_hot)  130.0 (ss_hot)  3.48 (ff_cold, 1.62 V) 3.81 mV, 116.2 ns
+4     5     4     9.33 / 1.72   124.4 / 88.7    140.5 (ss_hot)  132.3 (ss_hot)  3.46 (ff_cold, 1.62 V) 3.14 mV, 119.8 ns
+4     6     4     9.39 / 1.78   123.5 / 88.0    143.1 (ss_hot)  131.2 (ss_hot)  3.38 (ff_cold, 1.62 V) 1.66 mV, 121.5 ns
+4     7     4     9.43 / 1.82   122.0 / 85.2    144.9 (ss_hot)  129.4 (ss_hot)  1.62 (ss_hot, 1.62 V)  0.24 mV, 97.1 ns
+4     4     6     8.92 / 1.30   128.3 / 92.5    146.1 (ss_cold) 136.4 (ss_hot)  3.48 (ff_cold, 1.62 V) 3.80 mV, 121.6 ns
+4     5     6     8.97 / 1.36   125.5 / 88.9    143.4 (ss_cold) 133.7 (ss_hot)  3.42 (ff_cold, 1.62 V) 3.12 mV, 120.9 ns
+===== ===== ===== ============= =============== =============== =============== ====================== =========================
+
+The kept variant has four tail units, xm17 of 4 um and xm13 of 4 um as before. Of the four-unit variants it has the shortest falling delay at both supply ends. Its hysteresis stays at 3.48 mV or more at every corner and reads 3.81 mV at ff, 85 C, 1.62 V, where the six-unit tail gives 0.99 mV. A longer level-shift device loses the hysteresis at that crossing first and then at ss_hot, 1.62 V, and so does the five-unit tail with 5 um, which would therefore keep the 3.3 um device. The delay does not follow the level shift's length steadily (127.3, 122.1 and 124.4 ns at tt with 3.3, 4 and 5 um). A buffer tail of 6 um saves 0.35 uA at tt but adds 6.2 ns there and 9.1 ns at ss_cold, 1.62 V, and was not taken, because the four-unit tail alone already brings the input current 2 uA below 13.5 uA. The kept variant at every point:
+
+================ ================ ============== ====== ========== ===== ======
+Point            delay, falling / trip points,   offset hysteresis core  buffer
+                 rising, ns       low / high, mV mV     mV         uA    uA
+================ ================ ============== ====== ========== ===== ======
+tt, 1.62 V       125.0 / 89.7     -2.35 / +2.33  -0.009 4.69       8.58  1.13
+tt, 1.8 V        122.1 / 86.4     -2.41 / +2.39  -0.008 4.80       9.26  1.65
+tt, 1.98 V       120.6 / 85.0     -2.44 / +2.41  -0.012 4.85       9.89  2.11
+ss_hot, 1.62 V   137.5 / 98.5     -3.09 / +3.10  +0.002 6.19       8.37  1.03
+ss_hot, 1.98 V   130.0 / 92.2     -3.32 / +3.28  -0.016 6.60       9.62  1.91
+ss_cold, 1.62 V  137.0 / 102.1    -2.32 / +2.32  0.000  4.65       6.85  0.66
+ss_cold, 1.98 V  129.2 / 93.5     -2.37 / +2.36  -0.004 4.73       8.05  1.53
+ff_cold, 1.62 V  115.7 / 81.1     -1.73 / +1.75  +0.008 3.48       9.70  1.44
+ff_cold, 1.98 V  111.7 / 77.9     -1.84 / +1.81  -0.013 3.65       11.16 2.56
+ff, 85 C, 1.62 V 116.2 / 79.6     -1.91 / +1.89  -0.010 3.81       11.96 2.20
+================ ================ ============== ====== ========== ===== ======
+
+With the kept variant, ``signoff sim ... quiescent --corner tt`` reads 11.469 uA of input current, against 14.712 uA with six units, and ``signoff sim ... bias_start --corner tt`` reads 3.042 uA of tail from all three starts, against 4.563 uA, with the bench's copy of the tail cut to four units to match. ``signoff run signoff/dilas_core.toml`` gives SIGNOFF PASS with the figures of "The drawn core", and its planted fault core_tail_open is caught by LVS (17 nfet_01v8 in the layout against 16 in the schematic, parallel ones counted once). The planted fault comp_pair_width of signoff/dilas.toml ran in a scratch configuration under build/ with the library and offset row of signoff/dilas_core.toml and that fault alone (``signoff run CONFIG --only faults``): its patch and ``make layout`` gave an offset of +31.0 to +57.3 mV, and the row rejected it.
+
+The slowest falling delay at 1.98 V is now 130.0 ns (ss_hot), over the 128 ns of comp_delay_high_supply, and at 1.62 V 137.5 ns, inside the 189 ns of comp_delay_low_supply. Both rows come from the loop model's limits under the controller's earlier rule and were left as they are. The loop benches, the crossings, the mismatch runs and the whole of signoff/dilas.toml were not run with the kept variant.
 
 A power-up at 10 uA and 1.98 V (DR-1)
 -------------------------------------
