@@ -8,7 +8,7 @@ HD := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
 CTRL := build/ctrl
 
 .PHONY: all ctrl layout picture test flow records capacitance bias_start crossings mismatch clean \
-	model_sweep model_records model_powerup comp_delay_limits logic_bench logic_reset plots
+	model_sweep model_records model_powerup comp_delay_limits logic_bench logic_reset plots comp_variants
 .DELETE_ON_ERROR:
 
 all: ctrl layout
@@ -63,6 +63,22 @@ capacitance: all
 bias_start: all
 	$(SIM) bias_start --corner tt,ss_hot,ss_cold,ff_cold -j $(JOBS) --out $(RECORDS)/bias_start
 	$(SIM) bias_start --corner tt,ss_hot,ss_cold,ff_cold --at held=1 --at ramp=1u -j $(JOBS) --out $(RECORDS)/bias_held
+
+# comparator variants of the records, each drawn and run through comp_offset with nominal devices
+VARIANTS := build/variants
+
+comp_variants:
+	$(PYTHON) scripts/comp_variants.py write $(VARIANTS)
+	for name in $$($(PYTHON) scripts/comp_variants.py names); do \
+		$(PYTHON_EXE) $(VARIANTS)/$$name/dilas_core.py $(VARIANTS)/$$name/dilas_core.gds && \
+		signoff sim $(VARIANTS)/$$name/core.toml comp_offset --corner tt,ss_hot,ss_cold,ff_cold \
+			--at vdd=1.62,1.8,1.98 --samples 0 -j $(JOBS) --out $(VARIANTS)/$$name/corners \
+			> $(VARIANTS)/$$name/corners.log && \
+		signoff sim $(VARIANTS)/$$name/core.toml comp_offset --corner ff_hot_1v62 --samples 0 \
+			--out $(VARIANTS)/$$name/crossing > $(VARIANTS)/$$name/crossing.log || exit 1; \
+	done
+	$(PYTHON) scripts/comp_variants.py summary $(VARIANTS)
+	$(PYTHON) scripts/comp_variants.py points $(VARIANTS)/tail4_shift4_buffer4
 
 # the crossings of the specification's ranges beyond the locked corners
 CROSSINGS := build/crossings

@@ -69,7 +69,7 @@ The wiring of the drawing adds 54 to 67 % to every delay. The decision nodes A a
 Comparator tail chosen again
 ----------------------------
 
-The tail of six bias units put the input current at tt at 14.71 uA, close to the 15 uA limit and over the 13.5 uA that the architecture asks for at tt (DILAS architecture, Beyond the specification). The variants below were compared for a controller whose rule tolerates at least twice the comparator's delay. Each is a copy of blocks/dilas_comp.spice and layout/dilas_core.py under build/ that differs only in the tail's unit count and in the lengths of the level-shift device xm17 and the buffer tail xm13, drawn by the copied script. A scratch configuration for each points the library of signoff/dilas_core.toml at the copy and adds the crossing ff, 85 C, 1.62 V with low resistors and capacitors (ff_hot_1v62 of "Crossings"). Runs, of 2026-12-26: ``signoff sim CONFIG comp_offset --corner tt,ss_hot,ss_cold,ff_cold --at vdd=1.62,1.8,1.98 --samples 0`` and ``signoff sim CONFIG comp_offset --corner ff_hot_1v62 --samples 0`` on each variant, 13 runs apiece. Every figure comes from the extracted core with nominal devices, and the core and buffer currents are read with UP low. The six-unit row gives the same figures as "The drawn core" gave for that design. The nominal offset lies within 0.04 mV of zero at every point of every variant, so the trip points sit at half the hysteresis either side of VREF.
+The tail of six bias units put the input current at tt at 14.71 uA, close to the 15 uA limit and over the 13.5 uA that the architecture asks for at tt (DILAS architecture, Beyond the specification). The variants below were compared for a controller whose rule tolerates at least twice the comparator's delay. Run: ``make comp_variants``, of 2026-12-26. scripts/comp_variants.py writes each variant under build/variants as a copy of blocks/dilas_comp.spice and layout/dilas_core.py that differs only in the tail's unit count and in the lengths of the level-shift device xm17 and the buffer tail xm13, with a configuration that points the library of signoff/dilas_core.toml at the copy and adds the crossing ff, 85 C, 1.62 V with low resistors and capacitors (ff_hot_1v62 of "Crossings"). The target draws each copy and runs comp_offset with nominal devices at the four corners at 1.62, 1.8 and 1.98 V and at the crossing, 13 runs a variant, and the script prints both tables below from the runs. Every figure comes from the extracted core with nominal devices, and the core and buffer currents are read with UP low. The six-unit row gives the same figures as "The drawn core" gave for that design. The nominal offset lies within 0.04 mV of zero at every point of every variant, so the trip points sit at half the hysteresis either side of VREF.
 
 ===== ===== ===== ============= =============== =============== =============== ====================== =========================
 Tail  xm17  xm13  core / buffer delay at tt,    slowest falling slowest falling least hysteresis       ff, 85 C, 1.62 V:
@@ -107,7 +107,7 @@ ff, 85 C, 1.62 V 116.2 / 79.6     -1.91 / +1.89  -0.010 3.81       11.96 2.20
 
 With the kept variant, ``signoff sim ... quiescent --corner tt`` reads 11.469 uA of input current, against 14.712 uA with six units, and ``signoff sim ... bias_start --corner tt`` reads 3.042 uA of tail from all three starts, against 4.563 uA, with the bench's copy of the tail cut to four units to match. ``signoff run signoff/dilas_core.toml`` gives SIGNOFF PASS with the figures of "The drawn core", and its planted fault core_tail_open is caught by LVS (17 nfet_01v8 in the layout against 16 in the schematic, parallel ones counted once). The planted fault comp_pair_width of signoff/dilas.toml ran in a scratch configuration under build/ with the library and offset row of signoff/dilas_core.toml and that fault alone (``signoff run CONFIG --only faults``): its patch and ``make layout`` gave an offset of +31.0 to +57.3 mV, and the row rejected it.
 
-The slowest falling delay at 1.98 V is now 130.0 ns (ss_hot), over the 128 ns of comp_delay_high_supply, and at 1.62 V 137.5 ns, inside the 189 ns of comp_delay_low_supply. Both rows come from the loop model's limits under the controller's earlier rule and were left as they are. The loop benches, the crossings, the mismatch runs and the whole of signoff/dilas.toml were not run with the kept variant.
+The slowest falling delay at 1.98 V is now 130.0 ns (ss_hot), over the 128 ns of comp_delay_high_supply, and at 1.62 V 137.5 ns, inside the 189 ns of comp_delay_low_supply. Both rows come from the loop model's limits under the controller's earlier rule and were left as they are. Under that rule the loop with the kept variant locks into a cycle again after the fall from 1.5 V, and ``signoff sim ... loop --corner ss_cold --at iload=100u --at vdd=1.98 --at vout_start=1.5 --at load_rise=50n --at t_from=10u --at t_to=14u`` reads 131.6 mV of ripple against the 120 mV of ripple_recovery (doc/failures.rst). No other loop bench, nor the crossings, the mismatch runs or the whole of signoff/dilas.toml, was run with the kept variant.
 
 A power-up at 10 uA and 1.98 V (DR-1)
 -------------------------------------
