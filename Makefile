@@ -24,8 +24,10 @@ ctrl: $(CTRL)/dilas_ctrl.spice $(CTRL)/dilas_ctrl.v
 
 flow: $(ROUTED)/6_final.v
 
+# The flow's own make runs alone: under make -j8 it inherited the job server and stopped on a
+# missing rule for 2_1_floorplan.sdc, so its make flags are cleared.
 $(ROUTED)/6_final.v: $(FLOW_INPUTS)
-	FLOW_HOME=$(FLOW_HOME) PDK_ROOT=$(PDK_ROOT) $(PYTHON) flow/run_flow.py --work $(FLOW)
+	env -u MAKEFLAGS -u MFLAGS -u MAKELEVEL FLOW_HOME=$(FLOW_HOME) PDK_ROOT=$(PDK_ROOT) $(PYTHON) flow/run_flow.py --work $(FLOW)
 
 $(CTRL)/dilas_ctrl.v: $(ROUTED)/6_final.v
 	mkdir -p $(CTRL)
@@ -61,14 +63,16 @@ SIM := signoff sim signoff/dilas.toml
 RECORDS := build/records
 
 records: all
-	$(SIM) loop --corner ss_hot --at iload=100u --at vdd=1.62 --at t_from=8u --at t_to=16u --out $(RECORDS)/loop_double_ss_hot
-	$(SIM) loop --corner ff_cold --at iload=10u --at vdd=1.98 --at t_from=8u --at t_to=16u --out $(RECORDS)/loop_double_ff_cold
-	$(SIM) loop --corner tt --at iload=100u --at vdd=1.98 --at t_from=8u --at t_to=16u --out $(RECORDS)/loop_double_tt
+	$(SIM) loop --corner ss_hot --at iload=200u --at vdd=1.62 --at t_from=16u --at t_to=24u --out $(RECORDS)/loop_double_ss_hot
+	$(SIM) loop --corner ss_cold --at iload=100u --at vdd=1.62 --at t_from=13u --at t_to=21u --out $(RECORDS)/loop_double_ss_cold
+	$(SIM) loop --corner ff_cold --at iload=10u --at vdd=1.98 --at t_from=10u --at t_to=18u --out $(RECORDS)/loop_double_ff_cold
+	$(SIM) loop --corner tt --at iload=100u --at vdd=1.98 --at t_from=10u --at t_to=18u --out $(RECORDS)/loop_double_tt
 	$(SIM) loop --corner ss_cold --at iload=100u --at vdd=1.98 --at vout_start=1.5 --at load_rise=50n --at t_from=20u --at t_to=28u --out $(RECORDS)/recovery_double_ss_cold_198
 	$(SIM) loop --corner ss_cold --at iload=100u --at vdd=1.62 --at vout_start=1.5 --at load_rise=50n --at t_from=20u --at t_to=28u --out $(RECORDS)/recovery_double_ss_cold_162
 	$(SIM) load_step --corner ss_cold --at t_step=12u --at t_to=18u --out $(RECORDS)/load_step_long
 	$(SIM) quiescent --corner tt --at t_from=4u --at t_to=14u --out $(RECORDS)/quiescent_long
 	$(SIM) startup --corner tt --at iload=10u --at vdd=1.98 --out $(RECORDS)/startup_10u
+	$(SIM) startup --corner tt,ss_hot,ss_cold,ff_cold --at iload=200u -j $(JOBS) --out $(RECORDS)/startup_200u
 	$(SIM) comp_offset --corner ss_cold --samples 0 --out $(RECORDS)/comp_offset_ss_cold
 	$(SIM) force_exit --corner tt --out $(RECORDS)/force_exit
 

@@ -5,9 +5,11 @@ DILAS leaving test mode at 100 uA
 .param force_level={vdd} code_level={vdd} force_from=8u force_to=10u t_to=20u
 
 * full code forced for 2 us out of a settled loop, then the loop resumes
-bload vout 0 i={iload}*min(time/4u, 1)*min(max(v(vout), 0)/0.2, 1)
+* VOUT starts 50 mV above VREF with no load, so that the soft start ends at the first pair of
+* samples after reset, and the load ramps in from 1 us with the register in its normal mode
+bload vout 0 i={iload}*min(max((time-1u)/4u, 0), 1)*min(max(v(vout), 0)/0.2, 1)
 
-.ic v(vout)=1.2
+.ic v(vout)=1.25
 .save v(vout) v(cmp_out)
 * the fixture's solver guards
 .tran 1n {t_to} 0 {max_step}

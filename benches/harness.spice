@@ -45,6 +45,11 @@ rguard6 guard6 0 1meg
 * run statistics in the log
 .option acct
 
+* KLU gave the same figures and iteration counts as the default sparse solver at the four points
+* P1 to P4 of the solver records, in less analysis time (doc/records.rst, CPU time). Every deck
+* that includes this fixture is a transient one; KLU breaks .noise.
+.option klu
+
 * reference through 10 kohm
 vref vref_drive 0 1.2
 rref vref_drive vref 10k

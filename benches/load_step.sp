@@ -1,13 +1,15 @@
 DILAS load step from 20 to 60 uA
 .include blocks/dilas_top.spice
 .include benches/harness.spice
-.param i_low=20u i_high=60u load_rise=4u t_step=8u t_to=10u
+.param i_low=20u i_high=60u load_start=1u load_rise=2u t_step=8u t_to=10u
 
-* 20 uA ramped in, then the step with 50 ns edges
-bload vout 0 i={i_low}*min(time/{load_rise}, 1)*min(max(v(vout), 0)/0.2, 1)
+* VOUT starts 50 mV above VREF with no load, so that the soft start ends at the first pair of
+* samples after reset, as in the loop bench; 20 uA then ramps in from load_start, and the step
+* with 50 ns edges comes out of the register's normal mode
+bload vout 0 i={i_low}*min(max((time-{load_start})/{load_rise}, 0), 1)*min(max(v(vout), 0)/0.2, 1)
 bstep vout 0 i={i_high-i_low}*min(max((time-{t_step})/50n, 0), 1)*min(max(v(vout), 0)/0.2, 1)
 
-.ic v(vout)=1.2
+.ic v(vout)=1.25
 .save v(vout)
 * the fixture's solver guards; max_step also resolves the 50 ns load edge, which sets no
 * breakpoint

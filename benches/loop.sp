@@ -2,14 +2,24 @@ DILAS loop at a steady load
 .include blocks/dilas_top.spice
 .include benches/harness.spice
 .param iload=100u
-.param t_from=4u t_to=8u
-.param vout_start=1.2 load_rise=4u
+* Reset releases the register into the soft start. VOUT starts 50 mV above VREF with no load, so the
+* first pair of samples agrees on down and ends the soft start (the row soft_start_end holds it
+* within 1 us), and the load ramps in from load_start with the register in its normal mode.
+* The window starts where the register has caught up with the ramp. It climbs one unit every other
+* clock at most, which at 1.62 V on the slow corners trails a ramp of 200 uA in 4 us: in the loop
+* model at ss_hot, 1.62 V, 200 uA the 4 us window from 5 us reads a mean of 1.162 V and 165 mV of
+* ripple, against 1.199 V and 24 mV from 8 us on, and at ss_cold, 1.62 V, 100 uA it reads 35.8 mV
+* from 5 us and 26.2 mV from 6 us on. At 1.62 V the window therefore starts 15 ns per uA of load
+* after 5 us, at 8 us for 200 uA; at 1.98 V the stronger units keep up from 5 us.
+.param vout_start=1.25 load_start=1u load_rise=4u
+.param t_from='vdd < 1.8 ? 5u + 15m*iload : 5u'
+.param t_to='t_from + 4u'
 
 * load ramps in, and falls away below 0.2 V
-bload vout 0 i={iload}*min(time/{load_rise}, 1)*min(max(v(vout), 0)/0.2, 1)
+bload vout 0 i={iload}*min(max((time-{load_start})/{load_rise}, 0), 1)*min(max(v(vout), 0)/0.2, 1)
 
 .ic v(vout)={vout_start}
-.save v(vout) v(clk) v(xdut.gate_n0) v(xdut.gate_n1) v(xdut.gate_n2) v(xdut.gate_n3) v(xdut.gate_n4) v(xdut.gate_n5) v(xdut.gate_n6) v(xdut.gate_n7) v(xdut.gate_n8) v(xdut.gate_n9) v(xdut.gate_n10) v(xdut.gate_n11) v(xdut.gate_n12) v(xdut.gate_n13) v(xdut.gate_n14) v(xdut.gate_n15)
+.save v(vout) v(xdut.xctrl.starting) v(clk) v(xdut.gate_n0) v(xdut.gate_n1) v(xdut.gate_n2) v(xdut.gate_n3) v(xdut.gate_n4) v(xdut.gate_n5) v(xdut.gate_n6) v(xdut.gate_n7) v(xdut.gate_n8) v(xdut.gate_n9) v(xdut.gate_n10) v(xdut.gate_n11) v(xdut.gate_n12) v(xdut.gate_n13) v(xdut.gate_n14) v(xdut.gate_n15)
 * the fixture's solver guards; a flop that still flips shows as a gate change with no clock
 * edge, which the post script counts in the rows unclocked_steps and unclocked_steps_recovery
 .tran 1n {t_to} 0 {max_step}
@@ -19,6 +29,10 @@ bload vout 0 i={iload}*min(time/{load_rise}, 1)*min(max(v(vout), 0)/0.2, 1)
 .meas tran ripple_pp_mv param='vout_pp*1000'
 .meas tran vout_low min v(vout) from={t_from} to={t_to}
 .meas tran vout_high max v(vout) from={t_from} to={t_to}
+* the soft start's end, when the controller's STARTING flop falls; the rows that hold it before
+* load_start show that the window sees the register's normal mode
+.meas tran start_end_s when v(xdut.xctrl.starting)={vdd/2} fall=1
+.meas tran start_end_us param='start_end_s*1e6'
 
 * the clock and the array gates, for the count of register steps that no clock edge caused;
 * quit, as batch mode otherwise ran the transient a second time after this section, and print

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed once before any design work. The reviewers worked concrete cases through the plan by hand arithmetic and discrete-time behavioural estimates, not transistor runs. The table keeps each finding with its severity, the fix taken into the design, and the run or test that covers it. A later review of the plan added the cases R2-1 and R2-2, and the review after the first landing, made block by block with trial runs on a copy, added RV-1 to RV-9.
+The plan was reviewed once before any design work. The reviewers worked concrete cases through the plan by hand arithmetic and discrete-time behavioural estimates, not transistor runs. The table keeps each finding with its severity, the fix taken into the design, and the run or test that covers it. A later review of the plan added the cases R2-1 and R2-2, and the review after the first landing, made block by block with trial runs on a copy, added RV-1 to RV-9. The review after the specification was built added RV-10 to RV-19; the table holds those that the design has taken in so far. RV-14 (the hysteresis against the comparator's noise) and RV-19 (the nets that a drawn top level must label) are not taken in yet, and the delay row under mismatch of RV-15 neither.
 
 .. list-table::
    :header-rows: 1
@@ -117,3 +117,43 @@ The plan was reviewed once before any design work. The reviewers worked concrete
      - minor
      - The model bench characterises one unit against VOUT from 0 to 2.0 V at 1.62 V, at the corner's supply and at 1.98 V, and the model interpolates I_unit(VIN, VOUT) between those rows.
      - model_agreement at every corner; tests/test_model_bench.py
+   * - RV-10
+     - The controller that every run simulated was a separate Yosys synthesis, while the flow laid out another netlist with three clkbuf_8, a bufinv_16 dummy clock load and 27 hold buffers, which read 17.13 uA at tt in the quiescent bench against 15 uA.
+     - serious
+     - ``make`` takes the RTL once through the OpenROAD flow and writes build/ctrl/dilas_ctrl.spice from its routed netlist, ports in the RTL's order, fill and tap cells left out, and each net's routed capacitance from the flow's SPEF as a capacitor to VSS. The separate synthesis script is gone. The flow builds no clock tree and buffers no ports, the test inputs FORCE_EN and FORCE_CODE are false paths for hold (the datasheet says they are static), and hold repair is left to the live inputs. logic_flow reads the reports of the same run, and the reset test runs on the routed netlist's cells.
+     - every transistor run of signoff/dilas.toml; input_current and input_current_room; logic_flow and logic_reset; tests/test_kit_cells.py compares the listed kit cells with the routed netlist; tests/test_yosys_to_spice.py
+   * - RV-11
+     - 14.71 uA of input current at tt left 0.29 uA below the 15 uA limit, too little for a soft start's flops, and the bias start-up branch is no lever.
+     - serious
+     - The comparator's tail is back at four bias units with a level-shift device of 4 um; the register is clocked through a kit clock-gate cell (dlclkp_1) only at the edges where it moves, the soft start's divider through another only while the soft start runs; no clock tree and no dummy load.
+     - the project's own row input_current_room (at most 13.5 uA at tt) beside the specification's input_current
+   * - RV-12
+     - A power-up at 10 uA and 1.98 V peaked at 1.805 V at tt on the transistors, because the register climbed one unit a clock from code 0.
+     - serious
+     - A soft start: after reset the register climbs its first unit after 32 clocks, the second after 8 more and the rest every 4 clocks, until the first pair of samples agrees on down; then the normal rule runs. The climb was chosen on the model's power-up records at every corner, both supply ends and 10, 100 and 200 uA, against a uniform climb of one unit every 4 or every 8 clocks (doc/records.rst).
+     - the project's own row powerup_peak (startup at 10 uA, 1.98 V, at most 1.30 V at ss_cold and ss_hot); startup; the logic_bench cases soft_climb, soft_end, soft_test_mode, soft_from_0v and reset_mid_run
+   * - RV-13
+     - With a soft start after every reset, a loop deck that ramps its load in from the release tests the slow climb, not the normal mode: VOUT would sag through the window at 200 uA.
+     - serious
+     - Every loop, load_step and force_exit deck starts VOUT 50 mV above VREF with no load, so that the first pair of samples after reset ends the soft start, and ramps the load in from 1 us; quiescent starts the same way. The loop deck measures when the soft start ended. The recovery from 1.5 V starts in normal mode too. The windows were checked against runs twice as long at the points of least margin (doc/records.rst), and the datasheet gives the longer recovery from a reset at 200 uA.
+     - the project's own rows soft_start_end and soft_start_end_recovery (at most 1 us, before the load starts) at every loop point; every loop row
+   * - RV-15
+     - The loop tolerated only 1.30 times the comparator's characterised delay at ss_cold, 1.98 V, and with the kit's mismatch one of eight samples locked into the 0-4-0 cycle after the fall from 1.5 V (131.8 mV).
+     - serious
+     - The register holds for at least one clock edge after each move. ``make comp_delay_limits`` finds a delay scale of 2.96 or more at every corner and both supply ends, against 1.30 before, and ``make model_sweep`` keeps the mean within 1.1911 to 1.2214 V and the ripple within 84.7 mV from 10 to 200 uA. The comparator delay rows were derived again from the new limits, and the comparator's tail chosen again (RV-11).
+     - comp_delay_high_supply and comp_delay_low_supply; the project's own rows recovery_low and recovery_high; ``make recovery_mismatch`` (30 samples, doc/records.rst); the logic_bench cases held_after_move and hold_alternate; the planted fault ctrl_hold_rule
+   * - RV-16
+     - CI took 28 of its 30 minutes and 186 CPU-minutes against the plan's 150, and a power-up row and the routed controller would add to it.
+     - serious
+     - KLU in every deck that includes the fixture, after it gave the same figures and iteration counts at the points P1 to P4; powerup_peak at the two corners where the model peaks highest and in a run of 20 us. Each addition is timed in the CPU records.
+     - the CPU records and CI's wall time (doc/records.rst); signoff_cpu in signoff/pending while the plan's 150 CPU-minutes are not met
+   * - RV-17
+     - Clock buffers and clock gates move the flops' clock edges out of the fixture's breakpoints, into the 5 ns steps where flops flipped before, and a double shift within 5 ns of a clock edge counted as clocked.
+     - serious
+     - The routed controller has no clock buffer; the breakpoints run from 100.4 to 103.0 ns of each period, over the clock arrival measured at the routed flops and behind a clock gate at every corner. The loop bench and the model bench count the clock edges after which more than one array gate changes.
+     - the project's own rows double_steps, double_steps_recovery and model_double_steps beside the unclocked-step rows; tests/test_bench_figures.py; the points P1 to P4 rerun (doc/records.rst)
+   * - RV-18
+     - The loop window at 1.62 V on the slow corners started before the register had caught up with the load ramp, so the ripple read was not the steady one.
+     - minor
+     - At 1.62 V the window starts 15 ns per uA of load after 5 us (8 us at 200 uA), where the loop model has caught up at ss_hot and ss_cold; at 1.98 V it starts at 5 us.
+     - every loop row at 1.62 V; the runs twice as long at ss_hot, 200 uA and ss_cold, 100 uA (doc/records.rst)

@@ -32,11 +32,19 @@ MODEL_SOURCES = ["model/dilas_loop_tb.sv", "model/dilas_loop.sv", "rtl/dilas_ctr
 CELL_DEFINES = ["-DFUNCTIONAL", "-DUNIT_DELAY=#1"]
 CELL_MODELS = ["verilog/primitives.v", "verilog/sky130_fd_sc_hd.v"]
 
-# the loop bench's point and windows
+# the loop bench's point and window at 100 uA: VOUT starts 50 mV above VREF, so that the soft start
+# ends after reset, and the load ramps in from 1 us
 LOAD = 100e-6
+VOUT_START = 1.25
+LOAD_START = 1e-6
 LOAD_RISE = 4e-6
 RESET_RELEASE = 300e-9
-WINDOW = (4e-6, 8e-6)
+
+
+def window(vdd, load=LOAD):
+    """The loop deck's window: 4 us from 5 us, and below 1.8 V from 15 ns per uA of load later."""
+    start = 5e-6 + (15e-3 * load if vdd < 1.8 else 0.0)
+    return start, start + 4e-6
 
 
 # comparator
@@ -267,8 +275,10 @@ def run_model(corner, params):
     build = subprocess.run(model_build(folder / "loop.vvp"), capture_output=True, text=True)
     if build.returncode != 0:
         raise ValueError(f"iverilog failed: {build.stderr.strip()}")
-    arguments = [f"+model_params={params}", f"+vin={corner.vdd}", f"+iload={LOAD}", f"+load_rise={LOAD_RISE}",
-                 f"+rst_release={RESET_RELEASE}", f"+t_from={WINDOW[0]}", f"+t_to={WINDOW[1]}",
+    arguments = [f"+model_params={params}", f"+vin={corner.vdd}", f"+iload={LOAD}", f"+vout_start={VOUT_START}",
+                 f"+load_start={LOAD_START}", f"+load_rise={LOAD_RISE}",
+                 f"+rst_release={RESET_RELEASE}", f"+t_from={window(corner.vdd)[0]:.4g}",
+                 f"+t_to={window(corner.vdd)[1]:.4g}",
                  "+wave=wave.txt"]
     done = subprocess.run(["vvp", "-n", str(folder / "loop.vvp")] + arguments, cwd=folder, capture_output=True, text=True)
     (folder / "run.log").write_text(done.stdout + done.stderr)
