@@ -3,7 +3,7 @@ DILAS capless digital LDO
 
 DILAS regulates a 1.2 V output for the always-on domain of an optical-link transceiver, where the loss-of-signal and wake logic stay powered while the lanes sleep. It supplies 10 to 200 uA from a 1.62 to 1.98 V input over 0 to 85 C, needs no external capacitor, and is built on SKY130.
 
-A continuous-time comparator compares VOUT with the 1.2 V reference. A controller clocked at 5 MHz moves a 16-unit thermometer-coded PMOS pass array by one unit per clock, and 205 pF of MIM capacitance holds VOUT between clocks. Two more pass units follow the comparator directly, with no clock, and give the integrating register a proportional term. The register moves only when the comparator samples taken on the falling clock edge and on the previous rising edge agree, so the code holds while the proportional pair alone can carry the load.
+A continuous-time comparator compares VOUT with the 1.2 V reference. A controller clocked at 5 MHz moves a 16-unit thermometer-coded PMOS pass array by one unit at a time, and 205 pF of MIM capacitance holds VOUT between clocks. Two more pass units follow the comparator directly, with no clock, and give the integrating register a proportional term. The register moves only when the comparator samples taken on the falling clock edge and on the previous rising edge agree, so the code holds while the proportional pair alone can carry the load, and after each move it holds for at least one clock edge, so that the loop tolerates about three times the comparator's delay. After every reset a soft start climbs the register slowly from code 0 until VOUT first comes above VREF.
 
 Block diagram
 -------------
@@ -12,8 +12,8 @@ Block diagram
 
    VREF --->+-------------------------+ UP   +------------------------+ GATE_N[15:0] +--------------------+
    VOUT --->| dilas_core              |----->| dilas_ctrl             |------------->| dilas_pass         |
-            |  comparator, bias       |      |  edge samples, hold    | PROP_N[1:0]  |  16 array units    |---> VOUT
-            +-------------------------+      |  shift register        |------------->|  2 proportional    |
+            |  comparator, bias       |      |  samples, hold rule    | PROP_N[1:0]  |  16 array units    |---> VOUT
+            +-------------------------+      |  register, soft start  |------------->|  2 proportional    |
    CLK, RST_N, FORCE_EN, FORCE_CODE[4:0] --->|  force mux, prop gate  |---> CMP_OUT  +--------------------+
                                              +------------------------+                  dilas_cap 205 pF
 
@@ -23,9 +23,11 @@ Block                 Contents
 dilas_core            comparator (NMOS pair, lvt diode loads mirrored into a cross-coupled decision stage with a few
                       millivolts of hysteresis, level shift, self-biased buffer) and its beta-multiplier bias with a
                       start-up branch; drawn by layout/dilas_core.py
-dilas_ctrl            rising- and falling-edge samples of UP, 16-bit thermometer shift register with the hold rule,
-                      two-flop reset synchroniser, force decoder and mux, proportional gate; rtl/dilas_ctrl.sv,
-                      synthesised into sky130_fd_sc_hd cells supplied from VIN
+dilas_ctrl            rising- and falling-edge samples of UP, 16-bit thermometer shift register with the hold rule
+                      and a held edge after each move, soft start with a 5-bit divider, two kit clock-gate cells
+                      (register, divider), two-flop reset synchroniser, force decoder and mux, proportional gate;
+                      rtl/dilas_ctrl.sv, placed and routed in sky130_fd_sc_hd cells supplied from VIN by the
+                      OpenROAD flow, whose routed netlist every simulation includes
 dilas_pass            16 array units and 2 proportional units, each a pfet_01v8_lvt of 0.76 um by 1 um, gate at
                       0 V when on
 dilas_cap             113 units of cap_mim_m3_1, 30 um by 30 um each
@@ -42,10 +44,12 @@ VSS               supply    ground
 VOUT              output    1.2 V, 10 to 200 uA, with the on-chip capacitor
 VREF              input     1.2 V reference
 CLK               input     5 MHz clock at VIN levels
-RST_N             input     asynchronous active-low reset, released synchronously inside
-FORCE_EN          input     test mode: the array follows FORCE_CODE, the register holds, the proportional units are
-                            off and CMP_OUT is enabled
-FORCE_CODE[4:0]   input     number of array units on in test mode, 0 to 16 (larger values give 16)
+RST_N             input     asynchronous active-low reset, released synchronously inside; each release starts the
+                            soft start
+FORCE_EN          input     test mode: the array follows FORCE_CODE, the register and the soft start hold, the
+                            proportional units are off and CMP_OUT is enabled; static while the clock runs
+FORCE_CODE[4:0]   input     number of array units on in test mode, 0 to 16 (larger values give 16); static while the
+                            clock runs
 CMP_OUT           output    comparator output in test mode (1 while VOUT is below VREF), 0 otherwise
 ================= ========= ==========================================================================================
 
@@ -62,7 +66,7 @@ VREF                                              1.2 V
 CLK frequency                                     5 MHz
 ==================================== ============ ============ ============
 
-The benches feed VREF through 10 kohm, CLK through a kit inverter with real edges, and the test pins through 1 kohm. The load's own devices are rated for 1.98 V, which the power-up overshoot stays below.
+The benches feed VREF through 10 kohm, CLK through a kit inverter with real edges, and the test pins through 1 kohm. The load's own devices are rated for 1.98 V; with the soft start a power-up peaks below 1.30 V.
 
 Electrical characteristics
 --------------------------
@@ -229,12 +233,12 @@ The comparator's input offset is untrimmed. Its systematic part is below 0.02 mV
      - 14.99 uA
      - comp_offset --samples 0, extracted
 
-The delay shortens at faster ramps, to 36 to 52 ns at 1 mV/ns (the model bench's characterisation in ``make model_params``). The loop tolerates more: the loop model still settles after a fall from 1.5 V with every delay 1.30 times its characterised value at ss_cold, 1.98 V, and 1.43 to 2.56 times elsewhere. Outside the locked corners the hysteresis ranges from 0.99 mV (ff, 85 C, 1.62 V) to 8.38 mV (ss, 0 C, 1.62 V, low resistors), and mismatch spreads it from 0.4 to 18 mV (``make crossings`` and ``make mismatch``).
+The delay shortens at faster ramps, to 36 to 52 ns at 1 mV/ns (the model bench's characterisation in ``make model_params``). The loop tolerates more: the loop model still settles after a fall from 1.5 V with every delay 2.96 times its characterised value at ss_cold, 1.98 V, and 3.00 to 3.85 times elsewhere (``make comp_delay_limits``, model). Outside the locked corners the hysteresis ranges from 0.99 mV (ff, 85 C, 1.62 V) to 8.38 mV (ss, 0 C, 1.62 V, low resistors), and mismatch spreads it from 0.4 to 18 mV (``make crossings`` and ``make mismatch``).
 
 Power-up
 --------
 
-A power-up from 0 V at light load overshoots, because the register climbs one unit a clock from code 0 until VOUT first crosses VREF and needs as many clocks to come back down. The peak stays below the 1.98 V rating of the load's 1.8 V devices. A soft start is the first mode to add.
+After every reset the register starts at code 0 and a soft start climbs it: the first unit after 32 clocks, the second after 8 more and then one unit every 4 clocks, until the first pair of samples agrees that VOUT is above VREF. From then on the register runs by its normal rule. The slow first units keep the peak at light load near VREF; the later ones come faster for heavy loads. Without the soft start the register climbed one unit a clock from code 0, and a power-up at 10 uA and 1.98 V peaked at 1.805 V at tt. The price is a longer power-up at heavy load: the model puts VOUT within 60 mV of 1.2 V 9.6 to 15.8 us after the release at 200 uA, against 3.2 to 9.4 us for a climb of one unit every 4 clocks from the start, and a reset at 200 uA takes as long to recover.
 
 .. list-table::
    :header-rows: 1
@@ -242,19 +246,30 @@ A power-up from 0 V at light load overshoots, because the register climbs one un
    * - Conditions
      - Peak VOUT
      - Back within 60 mV after release
+     - Limit
      - Run
-   * - tt, 10 uA, VIN from 0 V in 10 us to 1.98 V, reset at 9 us
-     - 1.805 V
-     - 14.1 us
-     - startup in ``make records``, extracted core
-   * - tt / ss_hot / ss_cold / ff_cold, 10 uA, VIN at 1.98 V, VOUT from 0 V
-     - 1.745 / 1.752 / 1.807 / 1.762 V
-     - 12.7 / 14.6 / 15.9 / 11.4 us
-     - ``make model_powerup``, model
-   * - tt / ss_hot / ss_cold / ff_cold, 100 uA, VIN from 0 V in 10 us, reset at 9 us
-     - plot below
-     - 4.82 / 6.21 / 7.47 / 3.08 us
+   * - 10 uA, VIN from 0 V in 10 us to 1.98 V, reset at 9 us, ss_cold / ss_hot
+     - @@PEAK10@@
+     -
+     - 1.30 V (own row powerup_peak)
      - startup, CI, extracted core
+   * - 100 uA, VIN from 0 V in 10 us, reset at 9 us, tt / ss_hot / ss_cold / ff_cold
+     - 1.247 / 1.252 / 1.247 / 1.219 V
+     - 9.68 / 12.30 / 12.07 / 6.53 us
+     - 20 us (startup)
+     - startup, CI, extracted core
+   * - 200 uA, VIN from 0 V in 10 us, reset at 9 us, tt / ss_hot / ss_cold / ff_cold
+     - @@PEAK200@@
+     - @@SETTLE200@@
+     -
+     - startup in ``make records``, extracted core
+   * - 10, 100 and 200 uA, VIN at 1.62 and 1.98 V, VOUT from 0 V, every corner
+     - 1.210 to 1.296 V
+     - 2.0 to 15.8 us (see below)
+     -
+     - ``make model_powerup``, model
+
+In the model the peak is highest at ss_cold, 1.98 V (1.296 V at 200 uA, 1.261 V at 10 uA). There, at 10 and 100 uA, VOUT does not stay within 60 mV until 67 to 80 us after the release, because the loop settles into a cycle of codes 0 to 3 whose low point lies 63 mV below 1.2 V, whatever its start (Loop model, below).
 
 Test modes
 ----------
@@ -294,7 +309,7 @@ Loop model
 
 model/dilas_loop.sv is a real-number SystemVerilog model of the loop around the controller's own RTL, for runs too long for the transistors. VOUT integrates C dVOUT/dt = (N_on + P_on) I_unit(VIN, VOUT) - I_load in steps of 1 ns, and the comparator trips at VREF plus its offset and half its hysteresis, after a delay taken from its ramp rate. Its parameters are characterised at each corner from the same netlists that the transistor benches simulate. Against the transistor loop at 100 uA its mean VOUT agrees within 0.39 to 2.00 mV over the four corners (limit 15 mV, model bench in CI).
 
-The model serves the records that are too long for the transistors (doc/records.rst): a sweep of the load from 10 to 200 uA in 1 uA steps at every corner and supply end, records of 1 ms, the power-up above, and the largest comparator delay at which the loop still recovers from 1.5 V. That delay is 140.8 ns at ss_cold, 1.98 V and at least 156.6 ns elsewhere, against 94.6 to 109.3 ns for the extracted comparator at 1.98 V. On the earlier four-unit core the model put the same edge about 9 % too high, so the comparator delay rows carry that margin.
+The model serves the records that are too long for the transistors (doc/records.rst): a sweep of the load from 10 to 200 uA in 1 uA steps at every corner and supply end, records of 1 ms, the power-up above, and the largest comparator delay at which the loop still recovers from 1.5 V. That delay is 353.4 ns at ff_cold, 1.98 V and at least 367.9 ns elsewhere at 1.98 V (441.6 ns at 1.62 V), against @@DELAYRANGE@@ for the extracted comparator; the comparator delay rows hold it to 321 ns at 1.98 V and 401 ns at 1.62 V, 9 % below the model's tightest limits, the margin by which the model once overstated the edge. The sweep keeps the mean within 1.1911 to 1.2214 V and the ripple within 84.7 mV (ss_cold, 1.98 V, 80 uA). The hold after each move costs ripple at 1.98 V over long times: @@LONGRIPPLE@@
 
 Rows not met
 ------------

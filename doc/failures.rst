@@ -156,3 +156,15 @@ Removal checks on the code register
 Routed netlist joined two output ports
    The first routed netlist without port buffers held ``assign prop_n[1] = prop_n[0]``, and the netlist converter stopped, since a SPICE subcircuit cannot join two of its ports without a device between them. Synthesis had given prop_n[1] a buffer, which the timing-driven global placement removed with every other buffer. A script run before global placement now makes that buffer a buf_1 and marks it dont_touch. Run: ``make`` with DONT_BUFFER_PORTS set.
 
+Loop window before the register caught up
+   With the held-edge rule the register climbs one unit every other clock at most, 32 uA/us at ss_hot, 1.62 V, less than the 50 uA/us of the loop bench's ramp of 200 uA in 4 us. In the loop model at that point the window of 5 to 9 us read a mean of 1.162 V and 165 mV of ripple, against 1.199 V and 24 mV from 8 us on; a ramp of 2 us sagged VOUT to 0.93 V. At 1.62 V the window now starts 15 ns per uA of load after 5 us. Run: ``vvp -n build/model/loop.vvp +model_params=build/model/params/ss_hot_1.62.params +vin=1.62 +iload=200e-6 +vout_start=1.25 +load_start=1e-6 +load_rise=4e-6 +t_from=5e-6 +t_to=9e-6``.
+
+Flow stopped under make -j8
+   ``make -j8`` stopped in the OpenROAD flow with no rule to make 2_1_floorplan.sdc, because the flow's own make inherited the job server. The Makefile now clears the make flags for the flow's run, and ``make -j8`` on a clean clone wrote the same netlist as ``make``. Run: ``make -j8`` on a clean clone.
+
+Larger cycle at 1.98 V under the held-edge rule
+   In the loop model at ss_cold, 1.98 V, 100 uA the loop settles after some tens of microseconds into a cycle of codes 0 to 3 of 81.4 mV with its low point at 1.137 V, from any start (from 0 V, from 1.25 V with the load ramped in, from 1.5 V), where the 4 us windows of the benches read 40 to 46 mV. A unit carries 36 uA there, and the hold after each move lets the code overshoot by one more unit. The ripple row (120 mV) holds; the stretch row (60 mV) does not over a long record. No fix is taken yet; the records give the long figures. Run: ``vvp -n build/model/loop.vvp +model_params=build/model/params/ss_cold_1.98.params +vin=1.98 +iload=100e-6 +vout_start=1.5 +load_rise=50e-9 +t_from=60e-6 +t_to=80e-6``.
+
+Load step that stepped down
+   With the soft start in, CI's run of the load_step bench read VOUT falling from 1.25 V at 0.29 V/us before any load was due, and down to 0.32 V at ss_hot before the step, while the undershoot row still read as met (124.3 mV). The step source's expression began ``{i_high-i_low}*min(...)``, and ngspice writes a brace expression into a B-source's expression as it stands, without parentheses, so the source drew i_high - i_low*min(...): 60 uA from the start, falling to 40 uA at the step. In a small deck ``{i_high-i_low}*min(...)`` gave 60 uA and ``min(...)*{i_high-i_low}`` -20 uA. The earlier design's bench therefore stepped its load from 80 down to 60 uA, and its undershoot figures (12.7 to 58.3 mV) were not those of a 20 to 60 uA step. Each parameter now stands in braces of its own, the load runs through a 0 V source, and the project's rows load_step_before and load_step_after hold the load that the bench applies to 20 and 60 uA. Run: CI's whole run of 2026-12-26 (build/signoff/dilas/spec/load_step), and ``ngspice -b`` on a small deck of one resistor and the two sources.
+

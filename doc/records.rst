@@ -315,7 +315,13 @@ Case                         What it drives and checks
 ============================ ==========================================================================================
 run_up, run_down             the code climbs under a heavy load and descends from a high start, one unit per clock
 saturate_16, saturate_0      a load that the full array cannot carry, and no load from a high VOUT: the code stops at 16 and 0
-hold_alternate, agree_moves  the comparator output forced so that the two samples differ (the code holds) or agree (it moves)
+hold_alternate, agree_moves  the comparator output forced so that the two samples differ (the code holds) or agree (it moves, on every other edge)
+held_after_move              after each move the next edge holds, in either direction, and a reversal straight after a move is held too
+soft_climb                   up held high from the release: climbs at the 32nd, 40th, 44th, 48th and 52nd edges; disagreeing samples hold the climb
+soft_end                     one pair agreeing on down ends the soft start, and the register then runs at the normal rate
+soft_test_mode               FORCE_EN in the soft start: the array follows FORCE_CODE, the register and the divider hold, the soft start goes on after
+soft_from_0v                 a release from 0 V at 10 uA: the soft start ends, and VOUT peaks less than 100 mV above VREF
+gate_random                  random comparator output for 200 edges in normal mode and in the soft start: the register is clocked exactly at the steps that the rule asks for, and the divider not at all after the soft start
 load_step                    20 to 60 uA with 50 ns edges: the code rises and VOUT comes back within 60 mV, undershoot under 200 mV
 reset_mid_run                reset while running: the register clears, the proportional pair stays off until the synchroniser releases, the loop restarts
 test_mode                    FORCE_EN high: the array follows FORCE_CODE, CMP_OUT follows the comparator both ways, the pair is off; on FORCE_EN low the loop resumes from its old code
@@ -323,7 +329,7 @@ force_code_high              FORCE_CODE 17 to 31 turn on all 16 units
 prop_gate                    both PROP_N low exactly while UP is 1, the synchroniser has released and FORCE_EN is low
 ============================ ==========================================================================================
 
-With the planted fault ctrl_hold_rule (the rising-edge sample clocked on the falling edge) nine of the eleven cases fail, and failures reads 9, with the parameters from CI's run of the final design in tests/cases/model/tt.params; with the earlier hand-typed tt parameters it read 8. With the earlier hand-typed parameters, the cases passed too with the model's unit current scaled by 0.6 and 1.5, its delays by 0.5 and 1.6 and its offset moved by 10 mV either way, so they do not depend on the exact parameters. Ten more slips of the RTL, each planted by hand in a scratch copy and not kept (the step taken on one sample, the proportional gate without the release or without FORCE_EN, no hold in test mode, the register moving before the release, ``>=`` in the force decoder, FORCE_CODE wrapping above 15, CMP_OUT always on, a one-flop synchroniser, the shift entering from the top), were each caught.
+With the controller's rule and soft start as they stand the bench has 17 cases, and all pass in ``make logic_bench``. With the planted fault ctrl_hold_rule (the rising-edge sample clocked on the falling edge) 13 of them fail (``make logic_bench`` on a patched scratch copy); two slips of the new rule planted by hand in scratch copies and not kept were caught too: the hold after a move removed (12 cases fail) and the soft start's climb ungated (7 cases fail). With the earlier rule and its eleven cases, the planted fault made nine of them fail, and failures read 9, with the parameters from CI's run of the final design in tests/cases/model/tt.params; with the earlier hand-typed tt parameters it read 8. With the earlier hand-typed parameters, the cases passed too with the model's unit current scaled by 0.6 and 1.5, its delays by 0.5 and 1.6 and its offset moved by 10 mV either way, so they do not depend on the exact parameters. Ten more slips of the RTL, each planted by hand in a scratch copy and not kept (the step taken on one sample, the proportional gate without the release or without FORCE_EN, no hold in test mode, the register moving before the release, ``>=`` in the force decoder, FORCE_CODE wrapping above 15, CMP_OUT always on, a one-flop synchroniser, the shift entering from the top), were each caught.
 
 The reset test (``make logic_reset``) builds 72 controllers, one for each combination of UP (low, high, toggling), FORCE_EN (low, high), FORCE_CODE (0, 1, 9, 16, 17, 31) and clock (running, or starting only after the first reset), each from an unknown state, and counts every output bit that is X or Z from the first reset on, through a second reset pulse while running. It runs once on the RTL and once on the synthesised netlist build/ctrl/dilas_ctrl.v with the kit's functional cell models. Both gave 0 unknown bits of 1368. The test was itself checked on scratch slips: a code register without reset gave 528 unknown bits on the RTL and on the gates, and a synchroniser without reset 24 on the RTL.
 
@@ -332,10 +338,10 @@ The controller's flow (``make flow``, the command bench logic_flow) takes rtl/di
 ================= ================== =================
 Library           worst setup slack  worst hold slack
 ================= ================== =================
-ss_100C_1v60      59.666 ns          0.637 ns
-ss_n40C_1v60      59.642 ns          0.654 ns
-ff_n40C_1v95      59.797 ns          0.161 ns
-ff_100C_1v95      59.795 ns          0.174 ns
+ss_100C_1v60      59.623 ns          0.673 ns
+ss_n40C_1v60      59.545 ns          0.696 ns
+ff_n40C_1v95      59.772 ns          0.174 ns
+ff_100C_1v95      59.782 ns          0.186 ns
 ================= ================== =================
 
-The worst setup path is UP to the falling-edge sample, half a period less the 40 ns input budget, and the worst hold path is the reset synchroniser's first flop to its second. The detailed router ended with no violation (7 after its first pass). The routed controller has 127 logic cells (20 flops) and 48 tap cells, 1559 um2 of cells on a die of 65.6 um square, and the flow with its four timing runs took 63 to 70 s on two threads in runs of ``make flow`` (95 s in CI's first run of the final design, with the machine shared). UP and RST_N have no hold or removal check, since UP is asynchronous and the register is held until the synchroniser releases, and both keep their setup and recovery budget as a bound. The table is from CI's second run of the final design, and ``make flow`` gave the same figures.
+The worst setup path is UP to the falling-edge sample, half a period less the 40 ns input budget. The table is from ``make`` of 2026-12-26 on the design as it stands (``python3 scripts/flow_report.py``, the command of logic_flow), with the flow settings of "Flow settings" below. The detailed router ended with no violation. The routed controller has 111 logic cells (27 flops) and 50 tap cells, 1337.5 um2 of cells on a die of 4566 um2, and the flow with its four timing runs took 1 min 46 s of wall time in ``make``. UP and RST_N have no hold or removal check, since UP is asynchronous and the register is held until the synchroniser releases, and both keep their setup and recovery budget as a bound; FORCE_EN and FORCE_CODE, static in use, have no hold check either.

@@ -81,4 +81,4 @@ The project needs `signoff`, the sign-off tool installed on the machine, which j
 | tests/ | unit tests, their cases, and the planted faults |
 | doc/ | the datasheet with its plots, results, records, design review, design failures, and the drawn core with its picture |
 
-Runs too long or too many for CI are make targets whose results are kept in doc/records.rst: `records` (runs twice as long, power-up, test-mode exit), `crossings`, `mismatch`, `capacitance` and `bias_start` on the transistors, and on the model `model_params` (the parameter files of each corner and supply end, which the next four need), `model_sweep` (every load from 10 to 200 uA), `model_records` (1 ms records), `model_powerup`, `comp_delay_limits`, and `model_fault`. `make logic_bench`, `make logic_reset` and `make flow` run the controller's benches and flow by themselves. `make plots` draws the datasheet's plots from a whole run of signoff/dilas.toml.
+Runs too long or too many for CI are make targets whose results are kept in doc/records.rst: `records` (runs twice as long, power-up at 10 and 200 uA, test-mode exit), `crossings`, `mismatch`, `recovery_mismatch` (the recovery from 1.5 V with 30 mismatch samples), `comp_variants` (the comparator tail's variants), `capacitance` and `bias_start` on the transistors, and on the model `model_params` (the parameter files of each corner and supply end, which the next four need), `model_sweep` (every load from 10 to 200 uA), `model_records` (1 ms records), `model_powerup`, `comp_delay_limits`, and `model_fault`. `make logic_bench`, `make logic_reset` and `make flow` run the controller's benches and flow by themselves. `make plots` draws the datasheet's plots from a whole run of signoff/dilas.toml.
