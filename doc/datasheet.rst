@@ -192,48 +192,54 @@ The comparator's input offset is untrimmed. Its systematic part is below 0.02 mV
      - Run
    * - Offset, mean +- 3 sigma
      - tt, 30 samples
-     - -12.46 mV
+     - -11.94 mV
      -
-     - +10.63 mV
+     - +10.33 mV
      - comp_offset, extracted, CI
    * - Offset, mean +- 3 sigma
      - ss_cold / ff_cold, 30 samples
      - -14.29 / -12.37 mV
      -
      - +12.25 / +10.62 mV
-     - ``make mismatch``, extracted
+     - ``make mismatch``, extracted, six-unit tail
    * - Hysteresis
      - four corners, VIN of the corner
-     - 4.15 mV
-     - 5.30 mV
-     - 5.42 mV
-     - comp_offset --samples 0, extracted
+     - 3.48 mV
+     - 4.80 mV
+     - 6.19 mV
+     - ``make comp_variants``, extracted
    * - Falling delay, input at 0.03 mV/ns
      - four corners, VIN of the corner
-     - 94.4 ns
-     - 102.9 ns
-     - 127.3 ns
+     - 111.7 ns
+     - 122.1 ns
+     - 137.5 ns
      - comp_offset --samples 0, extracted
    * - Rising delay, input at 0.1 mV/ns
      - four corners, VIN of the corner
-     - 66.5 ns
-     - 74.2 ns
-     - 91.8 ns
+     - 77.9 ns
+     - 86.4 ns
+     - 102.1 ns
      - comp_offset --samples 0, extracted
    * - Falling delay, input at 0.03 mV/ns
      - VIN 1.98 V, four corners
-     - 94.6 ns
-     -
-     - 109.3 ns
-     - comp_delay_high_supply, extracted, CI (limit 128 ns)
+     - 112.0 ns
+     - 121.1 ns
+     - 130.4 ns
+     - comp_delay_high_supply, extracted, CI (own row, limit 321 ns)
+   * - Falling delay, input at 0.03 mV/ns
+     - VIN 1.62 V, four corners
+     - 116.2 ns
+     - 125.5 ns
+     - 137.8 ns
+     - comp_delay_low_supply, extracted, CI (own row, limit 401 ns)
    * - Core supply current, UP low
-     - four corners
-     - 9.31 uA
-     - 12.43 uA
-     - 14.99 uA
-     - comp_offset --samples 0, extracted
+     - four corners, VIN of the corner
+     - 6.85 uA
+     - 9.26 uA
+     - 11.16 uA
+     - ``make comp_variants``, extracted
 
-The delay shortens at faster ramps, to 36 to 52 ns at 1 mV/ns (the model bench's characterisation in ``make model_params``). The loop tolerates more: the loop model still settles after a fall from 1.5 V with every delay 2.96 times its characterised value at ss_cold, 1.98 V, and 3.00 to 3.85 times elsewhere (``make comp_delay_limits``, model). Outside the locked corners the hysteresis ranges from 0.99 mV (ff, 85 C, 1.62 V) to 8.38 mV (ss, 0 C, 1.62 V, low resistors), and mismatch spreads it from 0.4 to 18 mV (``make crossings`` and ``make mismatch``).
+The delay shortens at faster ramps, to 36 to 52 ns at 1 mV/ns (the model bench's characterisation in ``make model_params``). The loop tolerates more: the loop model still settles after a fall from 1.5 V with every delay 2.96 times its characterised value at ss_cold, 1.98 V, and 3.00 to 3.85 times elsewhere (``make comp_delay_limits``, model). At ff, 85 C, 1.62 V the hysteresis reads 3.81 mV (``make comp_variants``). With the earlier six-unit tail the hysteresis ranged from 0.99 mV at that crossing to 8.38 mV (ss, 0 C, 1.62 V, low resistors) outside the locked corners, and mismatch spread it from 0.4 to 18 mV (``make crossings`` and ``make mismatch``); neither target has been run on the four-unit tail.
 
 Power-up
 --------

@@ -15,29 +15,30 @@ A continuous-time comparator compares VOUT with VREF. A controller clocked at 5 
 
 ## Results
 
-Every figure below comes from CI's whole run of 2026-12-26 (`bash .ci/run` on a clean clone), simulated in ngspice, with SIGNOFF PASS for both configurations. dilas_core is its drawn layout (layout/dilas_core.py), extracted with capacitance only in the same run, the controller's kit cells are the kit's layouts extracted the same way, and dilas_pass and dilas_cap are hand-written schematics, since they are not drawn. The figures at the other corners are in doc/results.rst, the datasheet in doc/datasheet.rst, the drawn core in doc/layout.rst, and the records of longer runs and of the model in doc/records.rst.
+Every figure below comes from CI's whole run of the design as it stands (`bash .ci/run` on a clean clone), @@CIRUN@@, simulated in ngspice, with SIGNOFF PASS for both configurations. dilas_core is its drawn layout (layout/dilas_core.py), extracted with capacitance only in the same run, the controller is the OpenROAD flow's routed netlist with each net's routed capacitance, its kit cells are the kit's layouts extracted the same way, and dilas_pass and dilas_cap are hand-written schematics, since they are not drawn. The figures at the other corners are in doc/results.rst, the datasheet in doc/datasheet.rst, the drawn core in doc/layout.rst, and the records of longer runs and of the model in doc/records.rst.
 
 At the typical corner (tt: 1.8 V unless a supply is given, 27 C). The run column names the bench, as in `signoff sim signoff/dilas.toml BENCH --corner tt`.
 
-| Figure | Limit | tt, extracted core | Run |
+| Figure | Limit | tt, extracted core and controller cells | Run |
 |---|---|---|---|
-| Mean VOUT at 10 uA | 1.14 to 1.26 V | 1.2043 V at 1.62 V, 1.2070 V at 1.98 V | loop |
-| Mean VOUT at 100 uA | 1.14 to 1.26 V | 1.1997 V at 1.8 V, 1.2003 V at 1.62 V, 1.1995 V at 1.98 V | loop |
-| Mean VOUT at 200 uA | 1.14 to 1.26 V | 1.2006 V at 1.62 V, 1.2006 V at 1.98 V | loop |
-| Ripple at 100 uA, peak to peak | 120 mV (60 mV stretch) | 24.9 mV at 1.8 V, 29.9 mV at 1.62 V, 37.8 mV at 1.98 V | loop |
-| Ripple at 100 uA after VOUT comes down from 1.5 V (own row) | 120 mV | 19.6 mV at 1.62 V, 37.8 mV at 1.98 V | loop |
-| Undershoot, 20 to 60 uA step with 50 ns edges | 200 mV | 12.7 mV | load_step |
-| Input current, no load, clock running | 15 uA | 14.71 uA | quiescent |
-| Comparator offset, mean +- 3 sigma of 30 samples | +-20 mV | -12.46 to +10.63 mV (sigma 3.85 mV) | comp_offset |
-| Full-code current into 1.2 V | 230 uA at ss_hot | 495.7 uA (253.8 uA at ss_hot) | forced_code |
+| Mean VOUT at 10 uA | 1.14 to 1.26 V | 1.2031 V at 1.62 V, 1.2088 V at 1.98 V | loop |
+| Mean VOUT at 100 uA | 1.14 to 1.26 V | 1.2013 V at 1.8 V, 1.1989 V at 1.62 V, 1.2011 V at 1.98 V | loop |
+| Mean VOUT at 200 uA | 1.14 to 1.26 V | 1.2001 V at 1.62 V, 1.1921 V at 1.98 V | loop |
+| Ripple at 100 uA, peak to peak | 120 mV (60 mV stretch) | 21.3 mV at 1.62 V, 43.0 mV at 1.98 V | loop |
+| Ripple at 100 uA after VOUT comes down from 1.5 V (own row) | 120 mV | 22.4 mV at 1.62 V, 41.9 mV at 1.98 V | loop |
+| Undershoot, 20 to 60 uA step with 50 ns edges | 200 mV | @@US_TT@@ | load_step |
+| Input current, no load, clock running | 15 uA (own row 13.5 uA) | 9.99 uA | quiescent |
+| Comparator offset, mean +- 3 sigma of 30 samples | +-20 mV | -11.94 to +10.33 mV | comp_offset |
+| Full-code current into 1.2 V | 230 uA at ss_hot | 253.8 uA at ss_hot | forced_code |
 | Forced-code steps that do not rise | 0 | 0 | forced_code |
-| Start-up settling at 100 uA | 20 us | 4.82 us | startup |
-| Bias tail 5 us after a 1 or 100 us VIN ramp | at least 1 uA | 4.56 uA | bias_start |
-| Model mean VOUT against the transistors at 100 uA | 15 mV | 0.48 mV (2.00 mV at ff_cold) | model |
+| Start-up settling at 100 uA | 20 us | 9.68 us | startup |
+| Power-up peak at 10 uA, 1.98 V (own row, ss_cold and ss_hot) | 1.30 V | 1.2611 V at ss_cold | startup |
+| Bias tail 5 us after a 1 or 100 us VIN ramp | at least 1 uA | 3.04 uA | bias_start |
+| Model mean VOUT against the transistors at 100 uA | 15 mV | 1.454 mV (1.462 mV at ss_cold) | model |
 | Controller testbench failures, unknown outputs after reset | 0, 0 | 0, 0 | logic_bench, logic_reset |
-| Controller worst setup and hold slack, router violations | 0 ns, 0 ns, 0 | 59.642 ns, 0.161 ns, 0 | logic_flow |
+| Controller worst setup and hold slack, router violations | 0 ns, 0 ns, 0 | 59.545 ns, 0.174 ns, 0 | logic_flow |
 
-Every row of the specification is met at every corner, and so are the project's own rows. The stretch row (60 mV of ripple) is met with 4.3 mV to spare at ss_hot and 1.62 V. The one item left in signoff/pending is the CPU time of the whole sign-off, 163.9 to 179.2 CPU-minutes against the 150 of the plan.
+Every row of the specification is met at every corner, and so are the project's own rows. The stretch row (60 mV of ripple at 100 uA) is met with 13.1 mV to spare at ff_cold and 1.98 V; over long runs the loop model shows cycles of up to @@LONGMAX@@ at 1.98 V (doc/records.rst). Open in signoff/pending: the CPU time of the whole sign-off and CI's wall time, @@CPUSUM@@.
 
 ## Use
 
