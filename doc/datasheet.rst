@@ -71,7 +71,7 @@ The benches feed VREF through 10 kohm, CLK through a kit inverter with real edge
 Electrical characteristics
 --------------------------
 
-Figures are given as the least and greatest over the four corners (tt, ss_hot, ss_cold, ff_cold) and the conditions named, with the typical value at tt, 1.8 V, 27 C. The limits are the specification's, and the project's own rows are marked as such. Each figure names its run: "CI" is CI's whole run of 2026-12-26 on the final design, in which dilas_core is its extracted layout, the controller's cells are the kit's extracted layouts, and dilas_pass and dilas_cap are schematics.
+Figures are given as the least and greatest over the four corners (tt, ss_hot, ss_cold, ff_cold) and the conditions named, with the typical value at tt, 1.8 V, 27 C. The limits are the specification's, and the project's own rows are marked as such. Each figure names its run: "CI" is CI's whole run of 2026-12-26 on the design as it stands, in which dilas_core is its extracted layout, the controller is the flow's routed netlist with its routed capacitance and its cells are the kit's extracted layouts, and dilas_pass and dilas_cap are schematics. A figure of the earlier design (six tail units, the controller's earlier rule with no soft start) says so.
 
 .. list-table::
    :header-rows: 1
@@ -86,58 +86,58 @@ Figures are given as the least and greatest over the four corners (tt, ss_hot, s
      - Run
    * - Mean VOUT
      - 10, 100 and 200 uA, VIN 1.62 and 1.98 V
-     - 1.1984 V
-     - 1.1997 V
-     - 1.2086 V
+     - 1.1921 V
+     - 1.2013 V
+     - 1.2155 V
      - 1.14 to 1.26 V
      - loop, CI, extracted core
    * - Ripple, peak to peak
-     - 100 uA, VIN 1.62 and 1.98 V
-     - 24.4 mV
-     - 24.9 mV
-     - 55.7 mV
+     - 100 uA, VIN 1.62 and 1.98 V (typical at 1.8 V)
+     - 21.3 mV
+     - 38.0 mV
+     - 46.9 mV
      - 120 mV (60 mV stretch)
      - loop, CI, extracted core
    * - Ripple after a fall from 1.5 V, register cleared
      - 100 uA, VIN 1.62 and 1.98 V
-     - 19.6 mV
+     - 22.4 mV
      -
-     - 48.0 mV
+     - 47.5 mV
      - 120 mV (own row)
      - loop, CI, extracted core
    * - Mean VOUT, loads swept
      - 10 to 200 uA in 1 uA steps, VIN 1.62 and 1.98 V
-     - 1.1936 V
+     - 1.1911 V
      -
-     - 1.2087 V
+     - 1.2214 V
      -
      - ``make model_sweep``, model
    * - Undershoot below the mean before the step
      - 20 to 60 uA with 50 ns edges
-     - 12.7 mV
-     - 12.7 mV
-     - 58.3 mV
+     - 26.7 mV
+     - 26.7 mV
+     - 61.8 mV
      - 200 mV
      - load_step, CI, extracted core
    * - Input current, no load, clock running
      - tt, 1.8 V
      -
-     - 14.71 uA
+     - 9.99 uA
      -
-     - 15 uA
+     - 15 uA (own row 13.5 uA)
      - quiescent, CI, extracted core
    * - Input current, no load, clock running
      - crossings: ss and ff, 0 and 85 C, 1.62 and 1.98 V
-     - 12.87 uA
+     - @@CRMIN@@
      -
-     - 20.86 uA
+     - @@CRMAX@@
      -
-     - ``make crossings``, extracted core
+     - @@CRRUN@@
    * - Start-up settling, VIN from 0 V in 10 us, reset at 90 %
      - 100 uA, within 1.2 V +- 60 mV
-     - 3.08 us
-     - 4.82 us
-     - 7.47 us
+     - 6.53 us
+     - 9.68 us
+     - 12.30 us
      - 20 us
      - startup, CI, extracted core
    * - Full-code current into 1.2 V
@@ -156,9 +156,9 @@ Figures are given as the least and greatest over the four corners (tt, ss_hot, s
      - forced_code, CI, extracted core
    * - Bias tail 5 us after VIN is up
      - VIN ramps of 1 and 100 us, and from the zero-current state
-     - 3.714 uA
-     - 4.563 uA
-     - 5.132 uA
+     - 2.482 uA
+     - 3.042 uA
+     - 3.421 uA
      - 1 uA
      - bias_start, CI, extracted core
    * - Output capacitance
@@ -170,9 +170,9 @@ Figures are given as the least and greatest over the four corners (tt, ss_hot, s
      - cap_value in ``make capacitance``, schematic
    * - Model mean VOUT against the transistors
      - 100 uA, VIN of the corner
-     - 0.39 mV
-     - 0.48 mV
-     - 2.00 mV
+     - 0.315 mV
+     - 1.454 mV
+     - 1.462 mV
      - 15 mV
      - model, CI, model and extracted core
 
@@ -255,8 +255,8 @@ After every reset the register starts at code 0 and a soft start climbs it: the 
      - Limit
      - Run
    * - 10 uA, VIN from 0 V in 10 us to 1.98 V, reset at 9 us, ss_cold / ss_hot
-     - @@PEAK10@@
-     -
+     - 1.2611 / 1.2545 V
+     - 9.33 / 4.12 us
      - 1.30 V (own row powerup_peak)
      - startup, CI, extracted core
    * - 100 uA, VIN from 0 V in 10 us, reset at 9 us, tt / ss_hot / ss_cold / ff_cold
@@ -265,8 +265,8 @@ After every reset the register starts at code 0 and a soft start climbs it: the 
      - 20 us (startup)
      - startup, CI, extracted core
    * - 200 uA, VIN from 0 V in 10 us, reset at 9 us, tt / ss_hot / ss_cold / ff_cold
-     - @@PEAK200@@
-     - @@SETTLE200@@
+     - 1.236 / 1.212 / 1.214 / 1.236 V
+     - 11.79 / 15.80 / 15.29 / 9.62 us
      -
      - startup in ``make records``, extracted core
    * - 10, 100 and 200 uA, VIN at 1.62 and 1.98 V, VOUT from 0 V, every corner
@@ -282,12 +282,12 @@ Test modes
 
 With FORCE_EN high the array follows FORCE_CODE through a combinational decoder (codes above 16 turn on every unit), the proportional units are off, the shift register holds its code, and CMP_OUT gives the comparator output. When FORCE_EN falls the loop resumes from the code that it held. A production tester can read the comparator's trip point by sweeping VREF against a forced code and watching CMP_OUT, and can check each array unit by stepping FORCE_CODE into a load.
 
-Leaving test mode was run at tt with the loop settled at 100 uA and full code forced from 8 to 10 us (``make records``, extracted core). VOUT rose to 1.706 V under full code, dipped to 1.113 V after the exit, 86 mV below its earlier mean, and was back at its mean of 1.199 V within 5 us, as a register that held its code gives. CMP_OUT reached 1.78 V in test mode and stayed below 10 uV from 50 ns after the exit. The controller's testbench checks the same sequence in the model (the array follows FORCE_CODE, CMP_OUT follows the comparator both ways, the proportional pair is off, and the loop resumes from its old code), and that FORCE_CODE from 17 to 31 gives 16 units.
+Leaving test mode was run at tt with the loop settled at 100 uA and full code forced from 8 to 10 us (``make records``, extracted core, @@FXRUN@@). VOUT rose to 1.706 V under full code, dipped to 1.113 V after the exit, 86 mV below its earlier mean, and was back at its mean of 1.199 V within 5 us, as a register that held its code gives. CMP_OUT reached 1.78 V in test mode and stayed below 10 uV from 50 ns after the exit. The controller's testbench checks the same sequence in the model (the array follows FORCE_CODE, CMP_OUT follows the comparator both ways, the proportional pair is off, and the loop resumes from its old code), and that FORCE_CODE from 17 to 31 gives 16 units.
 
 Controller timing
 -----------------
 
-The controller runs from VIN at 5 MHz and was taken through the kit's stock OpenROAD flow on sky130hd with a 200 ns clock, input and output budgets of 40 ns and a derate of 5 %. The routed controller was timed at four Liberty files, one at a time.
+The controller runs from VIN at 5 MHz and was taken through the kit's stock OpenROAD flow on sky130hd with a 200 ns clock, input and output budgets of 40 ns and a derate of 5 %. The flow builds no clock tree and buffers no ports: the clock port and the two clock-gate cells drive the flops over their routed nets, and the routed controller has 111 logic cells. The routed controller was timed at four Liberty files, one at a time.
 
 .. list-table::
    :header-rows: 1
@@ -296,31 +296,31 @@ The controller runs from VIN at 5 MHz and was taken through the kit's stock Open
      - Worst setup slack
      - Worst hold slack
    * - ss_100C_1v60
-     - 59.666 ns
-     - 0.637 ns
+     - 59.623 ns
+     - 0.673 ns
    * - ss_n40C_1v60
-     - 59.642 ns
-     - 0.654 ns
+     - 59.545 ns
+     - 0.696 ns
    * - ff_n40C_1v95
-     - 59.797 ns
-     - 0.161 ns
-   * - ff_100C_1v95
-     - 59.795 ns
+     - 59.772 ns
      - 0.174 ns
+   * - ff_100C_1v95
+     - 59.782 ns
+     - 0.186 ns
 
-The detailed router left no violation. All figures are from logic_flow in CI. The kit has no Liberty above 1.95 V, so the range from 1.95 to 1.98 V is covered for timing by the 5 % derate only, and the slow Liberty at 1.60 V stands for 1.62 V. UP is asynchronous and is sampled on both clock edges, and RST_N is released through a two-flop synchroniser, so neither has a hold check. FORCE_EN and FORCE_CODE must be held static while the clock runs, and have no hold check either. The controller's own benches are a self-checking testbench around the loop model (11 cases, no failure in CI) and a reset test of the RTL and of the synthesised cells, which found no unknown output after reset in CI.
+The detailed router left no violation. All figures are from logic_flow in CI. The kit has no Liberty above 1.95 V, so the range from 1.95 to 1.98 V is covered for timing by the 5 % derate only, and the slow Liberty at 1.60 V stands for 1.62 V. UP is asynchronous and is sampled on both clock edges, and RST_N is released through a two-flop synchroniser, so neither has a hold check. FORCE_EN and FORCE_CODE must be held static while the clock runs, and have no hold check either. The controller's own benches are a self-checking testbench around the loop model (17 cases, no failure in CI) and a reset test of the RTL and of the synthesised cells, which found no unknown output after reset in CI.
 
 Loop model
 ----------
 
 model/dilas_loop.sv is a real-number SystemVerilog model of the loop around the controller's own RTL, for runs too long for the transistors. VOUT integrates C dVOUT/dt = (N_on + P_on) I_unit(VIN, VOUT) - I_load in steps of 1 ns, and the comparator trips at VREF plus its offset and half its hysteresis, after a delay taken from its ramp rate. Its parameters are characterised at each corner from the same netlists that the transistor benches simulate. Against the transistor loop at 100 uA its mean VOUT agrees within 0.39 to 2.00 mV over the four corners (limit 15 mV, model bench in CI).
 
-The model serves the records that are too long for the transistors (doc/records.rst): a sweep of the load from 10 to 200 uA in 1 uA steps at every corner and supply end, records of 1 ms, the power-up above, and the largest comparator delay at which the loop still recovers from 1.5 V. That delay is 353.4 ns at ff_cold, 1.98 V and at least 367.9 ns elsewhere at 1.98 V (441.6 ns at 1.62 V), against @@DELAYRANGE@@ for the extracted comparator; the comparator delay rows hold it to 321 ns at 1.98 V and 401 ns at 1.62 V, 9 % below the model's tightest limits, the margin by which the model once overstated the edge. The sweep keeps the mean within 1.1911 to 1.2214 V and the ripple within 84.7 mV (ss_cold, 1.98 V, 80 uA). The hold after each move costs ripple at 1.98 V over long times: @@LONGRIPPLE@@
+The model serves the records that are too long for the transistors (doc/records.rst): a sweep of the load from 10 to 200 uA in 1 uA steps at every corner and supply end, records of 1 ms, the power-up above, and the largest comparator delay at which the loop still recovers from 1.5 V. That delay is 353.4 ns at ff_cold, 1.98 V and at least 367.9 ns elsewhere at 1.98 V (441.6 ns at 1.62 V), against 112.0 to 130.4 ns at 1.98 V and 116.2 to 137.8 ns at 1.62 V for the extracted comparator; the comparator delay rows hold it to 321 ns at 1.98 V and 401 ns at 1.62 V, 9 % below the model's tightest limits, the margin by which the model once overstated the edge. The sweep keeps the mean within 1.1911 to 1.2214 V and the ripple within 84.7 mV (ss_cold, 1.98 V, 80 uA). The hold after each move costs ripple at 1.98 V over long times: over 0.1 to 1 ms (``make model_records``) the model's ripple at 100 uA reaches 81.4 mV at ss_cold, 1.98 V, a cycle of codes 0 to 3 whose low point is 1.137 V, over the 60 mV of the stretch row and inside the 120 mV of the ripple row, and at 10 uA and 1.98 V it reaches 68.9 mV at ss_cold and 62.5 mV at ss_hot. The transistor benches' 4 us windows read 36.5 and 29.7 mV at 100 uA and 1.98 V at those two corners, and do not see the long cycle; no row holds it, and the records give it (doc/records.rst). At 10 uA the long records read more than the short windows at 1.62 V too, up to 47.7 mV at ff_cold.
 
 Rows not met
 ------------
 
-Every row of the specification is met at every corner, with SIGNOFF PASS for both sign-off configurations. The stretch row, 60 mV of ripple at 100 uA, is met with 4.3 mV to spare at ss_hot, 1.62 V, and the model finds up to 69.9 mV at loads between the rows' points (ss_cold, 1.62 V, 59 uA). One item of the plan is not met and stands in signoff/pending: the whole sign-off costs 163.9 to 179.2 CPU-minutes against the plan's 150. The input current exceeds 15 uA at the fast hot crossings (20.86 uA at ff, 85 C, 1.98 V), where the specification sets no limit.
+Every row of the specification is met at every corner, with SIGNOFF PASS for both sign-off configurations, and so is every row of the project's own. The stretch row, 60 mV of ripple at 100 uA, is met with 13.1 mV to spare at ff_cold, 1.98 V in the benches' windows, but the loop model finds up to 81.4 mV at 100 uA over 1 ms at ss_cold, 1.98 V and up to 84.7 mV at loads between the rows' points (ss_cold, 1.98 V, 80 uA). Two items of the plan are not met and stand in signoff/pending: the whole sign-off costs 323.6 and 336.9 CPU-minutes against the plan's 150, and CI takes 47.9 and 51.3 minutes on 8 cores against 30. With the earlier design the input current exceeded 15 uA at the fast hot crossings (20.86 uA at ff, 85 C, 1.98 V), where the specification sets no limit; @@CRNOTE@@
 
 Plots
 -----

@@ -127,7 +127,7 @@ Hysteresis lost with a long level-shift device on four tail units
    With the tail back at four units, a level-shift device xm17 of 6 um read 1.66 mV of hysteresis at ff, 85 C, 1.62 V, and one of 7 um 0.24 mV there and 1.62 mV at ss_hot, 1.62 V, against 3.14 mV at 5 um and 3.81 mV at 4 um. Five tail units with 5 um read 0.27 mV at that crossing. A longer xm17 drops more across it for the same current, as the larger current of six units did in the entry above, and the fast hot crossing goes first. xm17 is 4 um long with four units. Run: ``signoff sim CONFIG comp_offset --samples 0`` on scratch copies of the drawn core ("Comparator tail chosen again" in the records).
 
 Four-unit core under the controller's earlier rule
-   With four tail units the loop locks into a cycle again after the fall from 1.5 V: ripple_recovery at ss_cold, 100 uA, 1.98 V reads 131.6 mV against its 120 mV, with 58 clocked gate changes in the 4 us window. The drawn core's falling delay at ss_hot, 1.98 V reads 130.0 ns, over the 128 ns of comp_delay_high_supply. Both rows were set for the controller's earlier rule, which the four-unit tail was not chosen for, and nothing was changed in the core for them. The tail relies on a controller rule that tolerates at least twice the comparator's delay, and the loop has not yet run with that rule. Runs: ``signoff sim signoff/dilas.toml loop --corner ss_cold --at iload=100u --at vdd=1.98 --at vout_start=1.5 --at load_rise=50n --at t_from=10u --at t_to=14u`` and ``signoff sim signoff/dilas_core.toml comp_offset --corner ss_hot --at vdd=1.98 --samples 0``.
+   With four tail units the loop locks into a cycle again after the fall from 1.5 V: ripple_recovery at ss_cold, 100 uA, 1.98 V reads 131.6 mV against its 120 mV, with 58 clocked gate changes in the 4 us window. The drawn core's falling delay at ss_hot, 1.98 V reads 130.0 ns, over the 128 ns of comp_delay_high_supply. Both rows were set for the controller's earlier rule, which the four-unit tail was not chosen for, and nothing was changed in the core for them. The tail relies on a controller rule that tolerates at least twice the comparator's delay: with the held-edge rule, the same point reads 40.1 mV of ripple in CI's run of the design as it stands, and the delay rows were derived again from the new limits (321 and 401 ns). Runs: ``signoff sim signoff/dilas.toml loop --corner ss_cold --at iload=100u --at vdd=1.98 --at vout_start=1.5 --at load_rise=50n --at t_from=10u --at t_to=14u`` and ``signoff sim signoff/dilas_core.toml comp_offset --corner ss_hot --at vdd=1.98 --samples 0``.
 
 Controller benches and flow
 ---------------------------

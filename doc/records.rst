@@ -1,7 +1,7 @@
 Records
 =======
 
-Runs kept beside the results because the design review asks for them. A run named ``signoff sim ... BENCH --corner C`` is ``signoff sim signoff/dilas.toml BENCH --corner C`` from the project's root, of 2026-12-26, with the benches as committed and on the final design of those runs, whose comparator tail had six bias units, unless it says otherwise. The tail has since gone back to four units, with a level-shift device of 4 um, and only "The drawn core" and "Comparator tail chosen again" give figures of that design. "CI's first run of the final design" is ``bash .ci/run`` on a clean clone of 2026-12-26 with three record runs sharing the machine, and "CI's second run of the final design" the next, with nothing else running. In those runs dilas_core is its layout, extracted with capacitance only in the same run, the controller's kit cells are the kit's layouts extracted the same way, and dilas_pass and dilas_cap are schematics. A figure from an earlier state of the design says so.
+Runs kept beside the results because the design review asks for them. A run named ``signoff sim ... BENCH --corner C`` is ``signoff sim signoff/dilas.toml BENCH --corner C`` from the project's root, of 2026-12-26, with the benches as committed and on the final design of those runs, whose comparator tail had six bias units, unless it says otherwise. The tail has since gone back to four units, with a level-shift device of 4 um, the controller holds its register for an edge after each move, starts softly after reset and is simulated as the flow's routed netlist; "The drawn core", "Comparator tail chosen again", the controller's bench and flow, and the last section, "The held-edge rule, the soft start and the routed controller", give figures of that design, and the sections between them figures of the earlier one. "CI's first run of the final design" is ``bash .ci/run`` on a clean clone of 2026-12-26 with three record runs sharing the machine, and "CI's second run of the final design" the next, with nothing else running. In those runs dilas_core is its layout, extracted with capacitance only in the same run, the controller's kit cells are the kit's layouts extracted the same way, and dilas_pass and dilas_cap are schematics. A figure from an earlier state of the design says so.
 
 Solver settings of the loop (RV-1)
 ----------------------------------
@@ -42,7 +42,7 @@ ss_cold, 100 uA, 1.62 V, from 1.5 V          1.2022 V          1.2020 V         
 ss_cold, 100 uA, 1.98 V, from 1.5 V          1.2002 V          1.2002 V          33.7 mV           27.4 mV
 ============================================ ================= ================= ================= =================
 
-The normal windows are 4 to 8 us (10 to 14 us from 1.5 V), taken from CI's second run of the final design, and the doubled ones 8 to 16 us (20 to 28 us). Every mean agrees within 2.0 mV. The short window's ripple reads 6.6 mV low at tt, 1.98 V, and 21.5 mV high at ss_hot, 1.62 V, where VOUT starts the window about 30 mV below its mean (doc/plots/loop_steady.png). The loop model backs the mean over many more points: at every corner, both supply ends and 10, 100 and 200 uA the mean of its 4 to 8 us window lies within 2.0 mV of the mean over 0.1 to 1 ms ("The loop model" below). With four tail units the same check had found the mean 2.7 and 4.1 mV off at tt, 1.98 V and ss_hot, 1.62 V, where that slower comparator's cycle was larger. load_step at ss_cold read 55.1 mV of undershoot with the step at 12 us in an 18 us run, against 58.3 mV in CI's 10 us run, and quiescent at tt read 14.712 uA over 4 to 14 us against 14.712 uA over 2 to 6 us.
+The normal windows are 4 to 8 us (10 to 14 us from 1.5 V), taken from CI's second run of the final design, and the doubled ones 8 to 16 us (20 to 28 us). Every mean agrees within 2.0 mV. The short window's ripple reads 6.6 mV low at tt, 1.98 V, and 21.5 mV high at ss_hot, 1.62 V, where VOUT starts the window about 30 mV below its mean (doc/plots/loop_steady.png). The loop model backs the mean over many more points: at every corner, both supply ends and 10, 100 and 200 uA the mean of its 4 to 8 us window lies within 2.0 mV of the mean over 0.1 to 1 ms ("The loop model" below). With four tail units the same check had found the mean 2.7 and 4.1 mV off at tt, 1.98 V and ss_hot, 1.62 V, where that slower comparator's cycle was larger. load_step at ss_cold read 55.1 mV of undershoot with the step at 12 us in an 18 us run, against 58.3 mV in CI's 10 us run (both with the step source that stepped the load down from 80 to 60 uA, doc/failures.rst), and quiescent at tt read 14.712 uA over 4 to 14 us against 14.712 uA over 2 to 6 us.
 
 CI's wall time
 --------------
@@ -241,7 +241,7 @@ Every sample keeps mean VOUT within 1.14 to 1.26 V, the highest 48 mV inside, an
 The loop model
 --------------
 
-model/dilas_loop.sv integrates C dVOUT/dt = (N_on + P_on) I_unit(VIN, VOUT) - I_load in steps of 1 ns around rtl/dilas_ctrl.sv, with a comparator that decides at VREF plus its offset and half its hysteresis and follows after a delay taken from its ramp rate at that moment. Its parameters come from the model bench's characterisation at the corner (``make model_params``, which runs the bench without its transistor loop at each corner with VIN at 1.62 and at 1.98 V). The records below come from those eight parameter files on the final design.
+model/dilas_loop.sv integrates C dVOUT/dt = (N_on + P_on) I_unit(VIN, VOUT) - I_load in steps of 1 ns around rtl/dilas_ctrl.sv, with a comparator that decides at VREF plus its offset and half its hysteresis and follows after a delay taken from its ramp rate at that moment. Its parameters come from the model bench's characterisation at the corner (``make model_params``, which runs the bench without its transistor loop at each corner with VIN at 1.62 and at 1.98 V). The records below come from those eight parameter files on the earlier design, with six tail units and the earlier rule; the figures of the design as it stands are in the last section.
 
 =============== ======== ========= ========== ================= =============== ============== ===============
 Corner, VIN     C        offset    hysteresis unit at 1.2 V,    falling delay,  falling delay, model's limit
@@ -345,3 +345,121 @@ ff_100C_1v95      59.782 ns          0.186 ns
 ================= ================== =================
 
 The worst setup path is UP to the falling-edge sample, half a period less the 40 ns input budget. The table is from ``make`` of 2026-12-26 on the design as it stands (``python3 scripts/flow_report.py``, the command of logic_flow), with the flow settings of "Flow settings" below. The detailed router ended with no violation. The routed controller has 111 logic cells (27 flops) and 50 tap cells, 1337.5 um2 of cells on a die of 4566 um2, and the flow with its four timing runs took 1 min 46 s of wall time in ``make``. UP and RST_N have no hold or removal check, since UP is asynchronous and the register is held until the synchroniser releases, and both keep their setup and recovery budget as a bound; FORCE_EN and FORCE_CODE, static in use, have no hold check either.
+
+The held-edge rule, the soft start and the routed controller
+------------------------------------------------------------
+
+The records in this section are of the design as it stands: the register holds for at least one clock edge after each move, a soft start follows every reset, the controller is the flow's routed netlist with its routed capacitance, and the comparator's tail has four bias units with a level-shift device of 4 um. The model records come from ``make model_params`` (the eight parameter files) and the model targets, all of 2026-12-26 on this design. The sections above are of the earlier design, as their own text says.
+
+Register rules tried (RV-15)
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``make comp_delay_limits`` scales both characterised delay curves until the start from 1.5 V at 100 uA no longer settles within the 120 mV of ripple_recovery in the window of 10 to 14 us; ``make model_sweep`` runs every load from 10 to 200 uA in 1 uA steps with the load ramped in from 2 us, once the soft start has ended, and a window of 10 to 26 us.
+
+============================================= ====================== ==================== ================================ ======================
+Rule                                          smallest delay scale   sweep mean           largest sweep ripple             sweep ripple at 100 uA
+============================================= ====================== ==================== ================================ ======================
+move when both samples agree (earlier)        1.30 (ss_cold, 1.98 V) 1.1936 to 1.2087 V   69.9 mV (ss_cold, 1.62 V, 59 uA) 19.7 to 53.1 mV
+the same, then hold one edge after each move  2.96 (ss_cold, 1.98 V) 1.1911 to 1.2214 V   84.7 mV (ss_cold, 1.98 V, 80 uA) 21.6 to 49.2 mV
+============================================= ====================== ==================== ================================ ======================
+
+The earlier rule's figures are those of "The loop model" above, with the parameters of the six-unit tail; the kept rule's come from the parameters of the four-unit tail. Under the kept rule the scales at the eight parameter files are 3.04 and 3.52 at tt (1.98 and 1.62 V), 3.00 and 3.66 at ss_hot, 2.96 and 3.70 at ss_cold and 3.15 and 3.85 at ff_cold, and the falling delays at which the loop stops recovering, at the comp_offset bench's ramp, are 353.4 ns (ff_cold), 367.9 ns (tt), 382.9 ns (ss_cold) and 391.5 ns (ss_hot) at 1.98 V, and 441.6 ns or more at 1.62 V. The comparator delay rows hold the delay to the tightest limit of each supply end less the 9 % by which the model once overstated it: comp_delay_high_supply 321 ns at 1.98 V and comp_delay_low_supply 401 ns at 1.62 V, against 128 and 189 ns under the earlier rule.
+
+The hold halves the register's slew, and the loop pays for it in its cycle at 1.98 V: the model's sweep ripple at 100 uA rises from 34.9 to 46.0 mV at ss_cold, 1.98 V, and its window of 10 to 26 us is not the end of it. Over 0.1 to 1 ms (``make model_records``, the load ramped in from 2 us) the model's mean lies within 1.1926 to 1.2148 V at every corner, supply end and load of 10, 100 and 200 uA, and its ripple at 100 uA within 21.6 to 81.4 mV. At ss_cold, 1.98 V, 100 uA the loop settles into a cycle of codes 0 to 3 of 81.4 mV, over the 60 mV of the stretch row and inside the 120 mV of the ripple row; at 10 uA and 1.98 V the cycle reaches 68.9 mV at ss_cold and 62.5 mV at ss_hot. The window of 4 to 8 us after the load starts, which is the transistor loop's window at 1.98 V, lies within -8.8 to +8.0 mV of the long mean at 1.98 V, but reads its ripple up to 41.9 mV low (39.5 against 81.4 mV at ss_cold, 1.98 V, 100 uA), so the benches' ripple at 1.98 V is not the long-run ripple there. At 1.62 V the same window starts before the register has caught up (ss_hot, 200 uA: 1.1773 V and 117.8 mV against 1.1990 V and 24.3 mV); the transistor loop's window at 1.62 V starts later for that reason (Windows, below). Under the earlier rule the same records found every short window within 2.0 mV of the long mean and its ripple at 100 uA within 6.3 mV of the long one.
+
+Soft start climbs tried (RV-12)
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``make model_powerup`` starts each of the eight parameter files from VOUT at 0 V with VIN up and the register cleared, at 10, 100 and 200 uA, and counts from the release at 0.3 us until VOUT stays within 1.2 V +- 60 mV. The soft start ends at the first pair of samples agreeing on down. Each climb ran in a scratch copy of the RTL with only ``climb_due`` changed.
+
+=================================== ================ ================================ ============================== ===================
+Climb                               highest peak     peak at 10 uA, 1.98 V            time to 60 mV, 100 uA, 1.62 V  time to 60 mV, 200 uA
+=================================== ================ ================================ ============================== ===================
+none (one unit a clock, earlier)    1.807 V          1.745 to 1.807 V                 not recorded                   not recorded
+one unit every 4 clocks             1.451 V          1.377 to 1.451 V                 3.55 to 5.91 us                3.24 to 9.39 us
+one unit every 8 clocks             1.362 V          1.289 to 1.362 V                 5.54 to 9.71 us                5.31 to 16.98 us
+32 clocks, 8 more, then every 4     1.296 V          1.224 to 1.261 V                 9.80 to 12.30 us               9.62 to 15.79 us
+(kept)
+=================================== ================ ================================ ============================== ===================
+
+The kept climb waits long for the first two units, so that at light load VOUT crosses VREF with one or two units on, and then climbs every 4 clocks for the heavy loads. Its highest peak, 1.296 V, is at ss_cold, 1.98 V, 200 uA; at 10 uA and 1.98 V it peaks at 1.261 V at ss_cold, 1.254 V at ss_hot, 1.228 V at ff_cold and 1.224 V at tt, so the row powerup_peak runs at ss_cold and ss_hot. The soft start ends 2.8 to 17.0 us after the release. At 200 uA VOUT is within 60 mV after 9.62 (ff_cold, 1.98 V) to 15.79 us (ss_hot, 1.62 V), against 3.2 to 9.4 us for a climb every 4 clocks: that is the longer recovery from a reset at heavy load. At ss_cold, 1.98 V the time to within 60 mV reads 66.9 us at 10 uA and 79.6 us at 100 uA for the kept climb (73.4 us at 100 uA for every 4 clocks): there the loop settles into a cycle of codes 0 to 3 whose low point, 1.137 V, lies outside the 60 mV band, whatever the start (from 0 V, from 1.25 V with the load ramped in, and from 1.5 V, each 81.4 mV from 60 to 80 us).
+
+On the transistors the startup bench (VIN from 0 V in 10 us, reset released at 9 us, extracted core and controller cells) puts VOUT within 60 mV after 9.68, 12.30, 12.07 and 6.53 us at 100 uA at tt, ss_hot, ss_cold and ff_cold (CI's run, limit 20 us), with peaks of 1.247, 1.252, 1.247 and 1.219 V. At 10 uA and 1.98 V the row powerup_peak reads 1.2611 V at ss_cold and 1.2545 V at ss_hot (CI's run), within 1 mV of the model's 1.261 and 1.254 V. At 200 uA (``make records``, startup_200u, of 2026-12-26) VOUT is within 60 mV after 11.79, 15.80, 15.29 and 9.62 us at tt, ss_hot, ss_cold and ff_cold, with peaks of 1.236, 1.212, 1.214 and 1.236 V: that is the time a reset at 200 uA takes to recover, against 9.62 to 15.79 us in the model. The model peaks highest at 200 uA and 1.98 V (1.296 V at ss_cold); a transistor run of that power-up was not made to its end: runs of 20 us (11 us after the release) read a peak of 1.230 V at tt, against 1.232 V in the model, and at ss_hot ended with VOUT still at 0.64 V in the climb, where the model needs 12.1 us.
+
+Flow settings (RV-10, RV-11)
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The flow was run with two sets of settings on this controller's RTL family. Its defaults (a clock tree, buffers on the ports, hold repair on every input) were run in the design review's copy on the earlier RTL; the kept settings on the RTL as it stands, by ``make`` (flow/config.mk, flow/constraint.sdc, flow/pre_cts.tcl, flow/pre_place.tcl).
+
+=========================================== ============================================= ============= ============ =================
+Settings                                    cells added by the flow                       setup slack   hold slack   input current, tt
+=========================================== ============================================= ============= ============ =================
+the flow's defaults (earlier RTL, in the    three clkbuf_8, a bufinv_16 dummy clock load, not recorded  not recorded 17.13 uA
+design review's copy)                       27 clkdlybuf4s15_1 hold buffers
+no clock tree, no port buffers, FORCE_EN    a buf_1 kept for prop_n[1], three repair      59.545 ns     0.174 ns     9.99 uA
+and FORCE_CODE false paths for hold, hold   buffers (two dlygate4sd3_1, a buf_2)
+margin 0.1 ns (kept)
+=========================================== ============================================= ============= ============ =================
+
+With the kept settings the routed controller has 111 logic cells (27 flops, the two dlclkp_1 clock gates of the RTL, one clock inverter) and 50 tap cells, 1337.5 um2 of cells on a die of 4566 um2. The worst setup slack is at ss_n40C_1v60 and the worst hold slack at ff_n40C_1v95; at the four libraries they read 59.623 / 0.673 ns (ss_100C_1v60), 59.545 / 0.696 ns (ss_n40C_1v60), 59.772 / 0.174 ns (ff_n40C_1v95) and 59.782 / 0.186 ns (ff_100C_1v95). The flow with its four timing runs took 1 min 46 s of wall time in ``make`` (112 s of user CPU time).
+
+The input current at tt went down in three steps, each measured by the quiescent bench at tt on the transistors: 14.71 uA with six tail units and the separately synthesised controller (CI's run of the earlier design), 11.47 uA with four tail units and the same controller ("Comparator tail chosen again"), and 9.99 uA with four tail units and the routed controller under the held-edge rule with its clock gates and soft start (CI's run; 9.785 uA in a run of the quiescent bench at tt before its VOUT started 50 mV above VREF). @@CROSSINGS@@
+
+The points P1 to P4 again, and KLU (RV-16, RV-17)
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The four points where flops had flipped before (Solver settings, above) were run again on the design as it stands, with the breakpoints from 100.4 to 103.0 ns of each period, with and without ``.option klu``, eight runs at once on the 8 cores (``signoff sim ... loop`` with the point's settings, and the same deck with a fixture that lacks the KLU line, of 2026-12-26). P1 to P3 are 100 uA, P4 200 uA; P2 starts from 1.5 V.
+
+===== ============================ ============================ =================== ============== =====================
+Point mean, ripple with KLU        mean, ripple without         stray / double /    time points    analysis time
+                                                                clocked changes     with / without with / without
+===== ============================ ============================ =================== ============== =====================
+P1    1.200275 V, 22.94 mV         1.200287 V, 23.24 mV         0 / 0 / 13          9619 / 9612    553.0 / 741.5 s
+P2    1.193542 V, 47.46 mV         1.193542 V, 47.46 mV         0 / 0 / 25          13093 / 13093  705.9 / 965.0 s
+P3    1.199393 V, 36.55 mV         1.199393 V, 36.55 mV         0 / 0 / 12          8385 / 8385    507.2 / 686.1 s
+P4    1.199296 V, 46.26 mV         1.199296 V, 46.26 mV         0 / 0 / 7           8351 / 8352    472.8 / 693.4 s
+===== ============================ ============================ =================== ============== =====================
+
+At P2, P3 and P4 KLU gave the same figures to the digits printed; at P1 its step sequence parted from the default solver's (33653 against 33408 iterations), and the mean moved by 0.012 mV and the ripple by 0.30 mV, with the same 13 clocked changes and no stray or double change. No row's verdict moves by that much, and KLU took 25 to 32 % less analysis time, so it is in the fixture. No stray change and no double change was counted at any of the four points, with either solver.
+
+CPU of each addition (RV-16)
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Each change was timed on the loop deck at tt, 100 uA before it went in. The runs A to D of 2026-12-26 ran the loop deck as it stands (VOUT from 1.25 V, load from 1 us, 9 us) with KLU, at about twelve runs at once on the 8 cores, so their times compare with one another only:
+
+=== ========================================================= =================== ============== ==============
+Run Controller netlist and breakpoints                        time points         iterations     analysis time
+=== ========================================================= =================== ============== ==============
+A   routed, breakpoints from 100.4 to 103.0 ns (landed)       8333                29324          360.9 s
+B   routed, the earlier breakpoints from 99.8 to 101.6 ns     6628                25441          327.0 s
+C   earlier synthesis (1213 transistors), later breakpoints   8436                29502          300.4 s
+D   earlier synthesis, earlier breakpoints                    6849                26471          263.5 s
+=== ========================================================= =================== ============== ==============
+
+The routed controller (1444 transistors, with its clock gates, the held-edge rule and the soft start) costs about 20 to 24 % over the earlier synthesis (A against C, B against D), and the breakpoints behind the clock gates 10 to 14 % (A against B, C against D). KLU took 25 to 32 % off at the points P1 to P4. The loop runs grew longer too: 9 us at 1.98 V and 9.15 to 12 us at 1.62 V, against 8 us.
+
+This machine ran slower on 2026-12-26 than in the earlier records: the earlier design's own loop deck at tt, 100 uA, 1.8 V (a worktree of the commit before these changes), rerun with one other run on the machine, took 213.7 s of analysis time for the same 6135 time points that took 119.2 s of CPU time in "CPU time" above. The design as it stands took 252.9 s for 8333 time points in the same conditions, with KLU.
+
+``bash .ci/run`` on a clean clone with an empty HOME and nothing else running, on the design as it stands but for the load step's source ("Load step that stepped down" in doc/failures.rst), took 2872 s (47.9 minutes) and 19294 s of user and 120 s of system time, 323.6 CPU-minutes, with SIGNOFF PASS for both configurations. Its 33 loop runs took 244 to 442 s of analysis time each (10974 s in all), the six startup runs 522 to 811 s (4211 s), load_step 272 to 291 s, and the model bench's four transistor loops 253 to 315 s. That is over the 30 minutes of CI and the 150 CPU-minutes of the plan. The second run, with the load step's source mended, took 3076 s (51.3 minutes) and 336.9 CPU-minutes (20094 s of user and 119 s of system time), with SIGNOFF PASS for both configurations and the same figures but for load_step; four record runs of 20 us shared the machine for its first 10 minutes. Its loop runs took 266 to 484 s of analysis time each (12250 s in all) and its startup runs 523 to 890 s (4573 s).
+
+Windows against runs twice as long (RV-13, RV-18)
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The loop deck's windows start where the register has caught up with the load (RV-18): at 5 us at 1.98 V and 15 ns per uA of load later at 1.62 V. Each window of CI's run of the design as it stands was checked against a run twice as long at the points of least margin, from the same deck with only the window moved (``make records``; the doubled runs of 2026-12-26):
+
+======================================= ============= ============= ============= ============= ============= =============
+Point                                   normal window doubled       mean, normal  mean, doubled ripple,       ripple,
+                                                      window                                    normal        doubled
+======================================= ============= ============= ============= ============= ============= =============
+ss_hot, 200 uA, 1.62 V                  8 to 12 us    16 to 24 us   1.1991 V      1.1991 V      24.3 mV       24.3 mV
+ss_cold, 100 uA, 1.62 V                 6.5 to 10.5   13 to 21 us   1.1999 V      1.1985 V      31.0 mV       26.1 mV
+ss_cold, 100 uA, 1.62 V, from 1.5 V     10 to 14 us   20 to 28 us   1.1985 V      1.1985 V      26.1 mV       26.1 mV
+ss_cold, 100 uA, 1.98 V, from 1.5 V     10 to 14 us   20 to 28 us   1.2020 V      1.1979 V      40.1 mV       38.2 mV
+======================================= ============= ============= ============= ============= ============= =============
+
+Every mean agrees within 4.1 mV, and every normal window's ripple lies within 4.9 mV above the doubled one, so no window reads the register still catching up. At ss_cold, 1.98 V the transistor loop has not entered the model's larger cycle of codes 0 to 3 by 28 us. The doubled runs at ff_cold, 10 uA, 1.98 V and tt, 100 uA, 1.98 V in ``make records`` were not run for these records.
+
+Recovery from 1.5 V with mismatch (RV-15)
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+@@MISMATCH@@

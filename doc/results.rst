@@ -1,7 +1,7 @@
 Results at every corner
 =======================
 
-Every figure here comes from CI's whole run of the design as it stands (``bash .ci/run`` on a clean clone, which runs ``signoff run signoff/dilas.toml`` and ``signoff run signoff/dilas_core.toml``), @@CIRUN@@. In those runs dilas_core is its drawn layout, extracted with capacitance only in the same run, the controller is the flow's routed netlist with its routed capacitance, its kit cells are the kit's layouts extracted the same way, and dilas_pass and dilas_cap are schematics, since they are not drawn. signoff labels a run "schematic" in its table whenever one of its cells is a schematic, so the loop figures carry that label although their comparator and controller are extracted. Corners: tt (1.8 V, 27 C), ss_hot (1.62 V, 85 C, resistors and capacitors high), ss_cold (1.62 V, 0 C, high), ff_cold (1.98 V, 0 C, low). The loop rows set the supply to 1.62 and 1.98 V at each corner. Both configurations were signed off: SIGNOFF PASS for signoff/dilas.toml and for signoff/dilas_core.toml.
+Every figure here comes from CI's whole run of the design as it stands (``bash .ci/run`` on a clean clone, which runs ``signoff run signoff/dilas.toml`` and ``signoff run signoff/dilas_core.toml``), of 2026-12-26, the second whole run on this design (the first gave the same figures but for the load step, whose source it still stepped down, doc/failures.rst). In those runs dilas_core is its drawn layout, extracted with capacitance only in the same run, the controller is the flow's routed netlist with its routed capacitance, its kit cells are the kit's layouts extracted the same way, and dilas_pass and dilas_cap are schematics, since they are not drawn. signoff labels a run "schematic" in its table whenever one of its cells is a schematic, so the loop figures carry that label although their comparator and controller are extracted. Corners: tt (1.8 V, 27 C), ss_hot (1.62 V, 85 C, resistors and capacitors high), ss_cold (1.62 V, 0 C, high), ff_cold (1.98 V, 0 C, low). The loop rows set the supply to 1.62 and 1.98 V at each corner. Both configurations were signed off: SIGNOFF PASS for signoff/dilas.toml and for signoff/dilas_core.toml.
 
 Loop rows
 ---------
@@ -17,7 +17,7 @@ lowest VOUT from 1.5 V, 1.62 / 1.98 V (1.14 V)   1.1886 / 1.1807 V 1.1881 / 1.18
 highest VOUT from 1.5 V, 1.62 / 1.98 V (1.26 V)  1.2109 / 1.2225 V 1.2133 / 1.2182 V 1.2123 / 1.2195 V 1.2111 / 1.2191 V
 stray and double gate changes (0)                0, 0              0, 0              0, 0              0, 0
 soft start's end, loop runs (1 us)               0.701 us          0.702 us          0.702 us          0.701 us
-undershoot, 20 to 60 uA step (200 mV)            @@US_TT@@         @@US_SH@@         @@US_SC@@         @@US_FF@@
+undershoot, 20 to 60 uA step (200 mV)            26.7 mV           61.8 mV           49.6 mV           28.1 mV
 start-up settling, 100 uA (20 us)                9.68 us           12.30 us          12.07 us          6.53 us
 power-up peak, 10 uA, 1.98 V (1.30 V)                              1.2545 V          1.2611 V
 model mean against the transistors (15 mV)       1.454 mV          0.315 mV          1.462 mV          1.314 mV
@@ -39,7 +39,7 @@ bias tail 5 us after a 1 or 100 us VIN ramp (1 uA)        2.482 uA at least (ss_
 bias tail from the held zero-current state (1 uA)         2.482 uA at least (ss_cold)
 comparator delay at 1.98 V (own row, 321 ns)              112.0 to 130.4 ns
 comparator delay at 1.62 V (own row, 401 ns)              116.2 to 137.8 ns
-load of the load step before / after it (own rows)        @@LOADS@@
+load of the load step before / after it (own rows)        20.0 / 60.0 uA at every corner
 controller's testbench failures (0)                       0
 controller outputs unknown after reset (0)                0
 controller setup / hold slack (0 ns)                      59.545 / 0.174 ns

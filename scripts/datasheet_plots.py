@@ -12,6 +12,7 @@ import matplotlib.pyplot as plt  # noqa: E402
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from bench_figures import code_levels, read_values, read_wave  # noqa: E402
+from model_bench import window as loop_window  # noqa: E402
 
 CORNERS = ["tt", "ss_hot", "ss_cold", "ff_cold"]
 SIZE = (5.0, 2.8)
@@ -45,7 +46,7 @@ def steady(spec, out):
     fig, axes = figure("VOUT (V)")
     for corner, vdd in (("tt", 1.8), ("ss_hot", 1.62)):
         folder = spec / "loop" / (f"{corner}_iload_100u" if vdd == 1.8 else f"{corner}_iload_100u_vdd_{vdd}")
-        axes.plot(*window(*read_wave(folder / "vout.txt"), 4e-6, 8e-6), label=f"{corner}, {vdd} V, 100 uA")
+        axes.plot(*window(*read_wave(folder / "vout.txt"), *loop_window(vdd)), label=f"{corner}, {vdd} V, 100 uA")
     save(fig, axes, out / "loop_steady.png")
 
 
@@ -97,8 +98,8 @@ def model_wave(path):
 def model(spec, out):
     fig, axes = figure("VOUT (V)")
     folder = spec / "model" / "tt"
-    axes.plot(*window(*read_wave(folder / "loop" / "vout.txt"), 4e-6, 8e-6), label="transistors, tt, 100 uA")
-    axes.plot(*window(*model_wave(folder / "model" / "wave.txt"), 4e-6, 8e-6), label="model, tt, 100 uA")
+    axes.plot(*window(*read_wave(folder / "loop" / "vout.txt"), *loop_window(1.8)), label="transistors, tt, 100 uA")
+    axes.plot(*window(*model_wave(folder / "model" / "wave.txt"), *loop_window(1.8)), label="model, tt, 100 uA")
     save(fig, axes, out / "model.png")
 
 

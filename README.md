@@ -15,7 +15,7 @@ A continuous-time comparator compares VOUT with VREF. A controller clocked at 5 
 
 ## Results
 
-Every figure below comes from CI's whole run of the design as it stands (`bash .ci/run` on a clean clone), @@CIRUN@@, simulated in ngspice, with SIGNOFF PASS for both configurations. dilas_core is its drawn layout (layout/dilas_core.py), extracted with capacitance only in the same run, the controller is the OpenROAD flow's routed netlist with each net's routed capacitance, its kit cells are the kit's layouts extracted the same way, and dilas_pass and dilas_cap are hand-written schematics, since they are not drawn. The figures at the other corners are in doc/results.rst, the datasheet in doc/datasheet.rst, the drawn core in doc/layout.rst, and the records of longer runs and of the model in doc/records.rst.
+Every figure below comes from CI's whole run of the design as it stands (`bash .ci/run` on a clean clone), of 2026-12-26 (its second whole run on this design; the first differed only in the load step's source, doc/failures.rst), simulated in ngspice, with SIGNOFF PASS for both configurations. dilas_core is its drawn layout (layout/dilas_core.py), extracted with capacitance only in the same run, the controller is the OpenROAD flow's routed netlist with each net's routed capacitance, its kit cells are the kit's layouts extracted the same way, and dilas_pass and dilas_cap are hand-written schematics, since they are not drawn. The figures at the other corners are in doc/results.rst, the datasheet in doc/datasheet.rst, the drawn core in doc/layout.rst, and the records of longer runs and of the model in doc/records.rst.
 
 At the typical corner (tt: 1.8 V unless a supply is given, 27 C). The run column names the bench, as in `signoff sim signoff/dilas.toml BENCH --corner tt`.
 
@@ -26,7 +26,7 @@ At the typical corner (tt: 1.8 V unless a supply is given, 27 C). The run column
 | Mean VOUT at 200 uA | 1.14 to 1.26 V | 1.2001 V at 1.62 V, 1.1921 V at 1.98 V | loop |
 | Ripple at 100 uA, peak to peak | 120 mV (60 mV stretch) | 21.3 mV at 1.62 V, 43.0 mV at 1.98 V | loop |
 | Ripple at 100 uA after VOUT comes down from 1.5 V (own row) | 120 mV | 22.4 mV at 1.62 V, 41.9 mV at 1.98 V | loop |
-| Undershoot, 20 to 60 uA step with 50 ns edges | 200 mV | @@US_TT@@ | load_step |
+| Undershoot, 20 to 60 uA step with 50 ns edges | 200 mV | 26.7 mV (61.8 mV at ss_hot) | load_step |
 | Input current, no load, clock running | 15 uA (own row 13.5 uA) | 9.99 uA | quiescent |
 | Comparator offset, mean +- 3 sigma of 30 samples | +-20 mV | -11.94 to +10.33 mV | comp_offset |
 | Full-code current into 1.2 V | 230 uA at ss_hot | 253.8 uA at ss_hot | forced_code |
@@ -38,7 +38,7 @@ At the typical corner (tt: 1.8 V unless a supply is given, 27 C). The run column
 | Controller testbench failures, unknown outputs after reset | 0, 0 | 0, 0 | logic_bench, logic_reset |
 | Controller worst setup and hold slack, router violations | 0 ns, 0 ns, 0 | 59.545 ns, 0.174 ns, 0 | logic_flow |
 
-Every row of the specification is met at every corner, and so are the project's own rows. The stretch row (60 mV of ripple at 100 uA) is met with 13.1 mV to spare at ff_cold and 1.98 V; over long runs the loop model shows cycles of up to @@LONGMAX@@ at 1.98 V (doc/records.rst). Open in signoff/pending: the CPU time of the whole sign-off and CI's wall time, @@CPUSUM@@.
+Every row of the specification is met at every corner, and so are the project's own rows. The stretch row (60 mV of ripple at 100 uA) is met with 13.1 mV to spare at ff_cold and 1.98 V; over 1 ms the loop model shows a cycle of 81.4 mV at 100 uA at ss_cold and 1.98 V (doc/records.rst). Open in signoff/pending: the CPU time of the whole sign-off and CI's wall time, 323.6 and 336.9 CPU-minutes in two runs against the 150 of the plan, and 47.9 and 51.3 minutes on 8 cores against the 30 that CI aims at.
 
 ## Use
 
