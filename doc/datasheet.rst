@@ -128,11 +128,11 @@ Figures are given as the least and greatest over the four corners (tt, ss_hot, s
      - quiescent, CI, extracted core
    * - Input current, no load, clock running
      - crossings: ss and ff, 0 and 85 C, 1.62 and 1.98 V
-     - @@CRMIN@@
+     - 8.55 uA
      -
-     - @@CRMAX@@
+     - 14.51 uA
      -
-     - @@CRRUN@@
+     - quiescent at the crossings of ``make crossings``, extracted core
    * - Start-up settling, VIN from 0 V in 10 us, reset at 90 %
      - 100 uA, within 1.2 V +- 60 mV
      - 6.53 us
@@ -275,14 +275,14 @@ After every reset the register starts at code 0 and a soft start climbs it: the 
      -
      - ``make model_powerup``, model
 
-In the model the peak is highest at ss_cold, 1.98 V (1.296 V at 200 uA, 1.261 V at 10 uA). There, at 10 and 100 uA, VOUT does not stay within 60 mV until 67 to 80 us after the release, because the loop settles into a cycle of codes 0 to 3 whose low point lies 63 mV below 1.2 V, whatever its start (Loop model, below).
+In the model the peak is highest at ss_cold, 1.98 V (1.296 V at 200 uA, 1.261 V at 10 uA). There, at 10 and 100 uA, VOUT does not stay within 60 mV until 67 to 80 us after the release, because the loop's steady cycle itself reaches past the band (at 100 uA a cycle of codes 0 to 3 whose low point lies 63 mV below 1.2 V, whatever the start), not because of the start-up (Loop model, below).
 
 Test modes
 ----------
 
 With FORCE_EN high the array follows FORCE_CODE through a combinational decoder (codes above 16 turn on every unit), the proportional units are off, the shift register holds its code, and CMP_OUT gives the comparator output. When FORCE_EN falls the loop resumes from the code that it held. A production tester can read the comparator's trip point by sweeping VREF against a forced code and watching CMP_OUT, and can check each array unit by stepping FORCE_CODE into a load.
 
-Leaving test mode was run at tt with the loop settled at 100 uA and full code forced from 8 to 10 us (``make records``, extracted core, @@FXRUN@@). VOUT rose to 1.706 V under full code, dipped to 1.113 V after the exit, 86 mV below its earlier mean, and was back at its mean of 1.199 V within 5 us, as a register that held its code gives. CMP_OUT reached 1.78 V in test mode and stayed below 10 uV from 50 ns after the exit. The controller's testbench checks the same sequence in the model (the array follows FORCE_CODE, CMP_OUT follows the comparator both ways, the proportional pair is off, and the loop resumes from its old code), and that FORCE_CODE from 17 to 31 gives 16 units.
+Leaving test mode was run at tt with the loop settled at 100 uA and full code forced from 8 to 10 us (``make records``, force_exit, extracted core, of 2026-12-26 on the design as it stands). VOUT rose to 1.706 V under full code, dipped to 1.106 V after the exit, 97 mV below its earlier mean of 1.203 V, and was back at a mean of 1.200 V over the last 5 us of the 20 us run, as a register that held its code gives. CMP_OUT stayed below 1 uV in test mode, since VOUT stayed above VREF under full code from the moment of forcing, and below 3 uV from 50 ns after the exit. In the earlier design's run CMP_OUT had reached 1.78 V. The controller's testbench checks the same sequence in the model (the array follows FORCE_CODE, CMP_OUT follows the comparator both ways, the proportional pair is off, and the loop resumes from its old code), and that FORCE_CODE from 17 to 31 gives 16 units.
 
 Controller timing
 -----------------
@@ -320,7 +320,7 @@ The model serves the records that are too long for the transistors (doc/records.
 Rows not met
 ------------
 
-Every row of the specification is met at every corner, with SIGNOFF PASS for both sign-off configurations, and so is every row of the project's own. The stretch row, 60 mV of ripple at 100 uA, is met with 13.1 mV to spare at ff_cold, 1.98 V in the benches' windows, but the loop model finds up to 81.4 mV at 100 uA over 1 ms at ss_cold, 1.98 V and up to 84.7 mV at loads between the rows' points (ss_cold, 1.98 V, 80 uA). Two items of the plan are not met and stand in signoff/pending: the whole sign-off costs 323.6 and 336.9 CPU-minutes against the plan's 150, and CI takes 47.9 and 51.3 minutes on 8 cores against 30. With the earlier design the input current exceeded 15 uA at the fast hot crossings (20.86 uA at ff, 85 C, 1.98 V), where the specification sets no limit; @@CRNOTE@@
+Every row of the specification is met at every corner, with SIGNOFF PASS for both sign-off configurations, and so is every row of the project's own. The stretch row, 60 mV of ripple at 100 uA, is met with 13.1 mV to spare at ff_cold, 1.98 V in the benches' windows, but the loop model finds up to 81.4 mV at 100 uA over 1 ms at ss_cold, 1.98 V and up to 84.7 mV at loads between the rows' points (ss_cold, 1.98 V, 80 uA). Two items of the plan are not met and stand in signoff/pending: the whole sign-off costs 323.6 and 336.9 CPU-minutes against the plan's 150, and CI takes 47.9 and 51.3 minutes on 8 cores against 30. With the earlier design the input current exceeded 15 uA at the fast hot crossings (20.86 uA at ff, 85 C, 1.98 V), where the specification sets no limit; the design as it stands reads 14.51 uA there.
 
 Plots
 -----

@@ -145,8 +145,8 @@ The plan was reviewed once before any design work. The reviewers worked concrete
    * - RV-16
      - CI took 28 of its 30 minutes and 186 CPU-minutes against the plan's 150, and a power-up row and the routed controller would add to it.
      - serious
-     - KLU in every deck that includes the fixture, after it gave the same figures and iteration counts at the points P1 to P4; powerup_peak at the two corners where the model peaks highest and in a run of 20 us. Each addition is timed in the CPU records.
-     - the CPU records and CI's wall time (doc/records.rst); signoff_cpu in signoff/pending while the plan's 150 CPU-minutes are not met
+     - KLU in every deck that includes the fixture, after it gave the same figures at the points P2 to P4 and 0.012 mV of mean and 0.30 mV of ripple apart at P1, in 25 to 32 % less analysis time; powerup_peak at the two corners where the model peaks highest and in a run of 20 us. Each addition is timed in the CPU records.
+     - the CPU records and CI's wall time (doc/records.rst); signoff_cpu and ci_wall_time in signoff/pending while the plan's 150 CPU-minutes and CI's 30 minutes are not met (323.6 and 336.9 CPU-minutes, 47.9 and 51.3 minutes in CI's two runs of this design)
    * - RV-17
      - Clock buffers and clock gates move the flops' clock edges out of the fixture's breakpoints, into the 5 ns steps where flops flipped before, and a double shift within 5 ns of a clock edge counted as clocked.
      - serious

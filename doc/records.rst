@@ -141,18 +141,19 @@ Leaving test mode at typical (DR-8)
 
 Run: ``signoff sim ... force_exit --corner tt`` (in ``make records``), on the final design. The loop settles at 100 uA, FORCE_EN forces full code from 8 to 10 us, and the loop resumes.
 
-================================================ ==========
-Figure                                           tt
-================================================ ==========
-mean VOUT before test mode, 6 to 8 us             1.1993 V
-peak VOUT with full code forced                   1.7056 V
-lowest VOUT after the exit                        1.1132 V
-mean VOUT, 15 to 20 us                            1.1989 V
-highest CMP_OUT in test mode                      1.78 V
-highest CMP_OUT from 50 ns after the exit         6.2 uV
-================================================ ==========
+================================================ ============== =====================
+Figure                                           tt, earlier    tt, design as it
+                                                 design         stands
+================================================ ============== =====================
+mean VOUT before test mode, 6 to 8 us             1.1993 V       1.2031 V
+peak VOUT with full code forced                   1.7056 V       1.7056 V
+lowest VOUT after the exit                        1.1132 V       1.1059 V
+mean VOUT, 15 to 20 us                            1.1989 V       1.1998 V
+highest CMP_OUT in test mode                      1.78 V         0.5 uV
+highest CMP_OUT from 50 ns after the exit         6.2 uV         2.3 uV
+================================================ ============== =====================
 
-After the exit VOUT fell from the forced peak, dipped 86 mV below its earlier mean, and was back at its mean within 5 us. The run does not print the register's code, nor the highest VOUT after the exit, and the quick return fits a register that held its code. CMP_OUT followed the comparator while FORCE_EN was high and stayed below 10 uV after the exit.
+After the exit VOUT fell from the forced peak, dipped 86 mV below its earlier mean, and was back at its mean within 5 us. The run does not print the register's code, nor the highest VOUT after the exit, and the quick return fits a register that held its code. CMP_OUT followed the comparator while FORCE_EN was high and stayed below 10 uV after the exit. The run of the design as it stands (``signoff sim ... force_exit --corner tt`` of 2026-12-26, with the soft start ended before the load ramps in from 1 us) dipped 97 mV below its earlier mean after the exit; its CMP_OUT never rose in test mode, because VOUT was above VREF when full code was forced and stayed there, so this run does not show CMP_OUT following the comparator; the controller's testbench does.
 
 Capacitor of drawable units (RV-3)
 ----------------------------------
@@ -403,7 +404,7 @@ margin 0.1 ns (kept)
 
 With the kept settings the routed controller has 111 logic cells (27 flops, the two dlclkp_1 clock gates of the RTL, one clock inverter) and 50 tap cells, 1337.5 um2 of cells on a die of 4566 um2. The worst setup slack is at ss_n40C_1v60 and the worst hold slack at ff_n40C_1v95; at the four libraries they read 59.623 / 0.673 ns (ss_100C_1v60), 59.545 / 0.696 ns (ss_n40C_1v60), 59.772 / 0.174 ns (ff_n40C_1v95) and 59.782 / 0.186 ns (ff_100C_1v95). The flow with its four timing runs took 1 min 46 s of wall time in ``make`` (112 s of user CPU time).
 
-The input current at tt went down in three steps, each measured by the quiescent bench at tt on the transistors: 14.71 uA with six tail units and the separately synthesised controller (CI's run of the earlier design), 11.47 uA with four tail units and the same controller ("Comparator tail chosen again"), and 9.99 uA with four tail units and the routed controller under the held-edge rule with its clock gates and soft start (CI's run; 9.785 uA in a run of the quiescent bench at tt before its VOUT started 50 mV above VREF). @@CROSSINGS@@
+The input current at tt went down in three steps, each measured by the quiescent bench at tt on the transistors: 14.71 uA with six tail units and the separately synthesised controller (CI's run of the earlier design), 11.47 uA with four tail units and the same controller ("Comparator tail chosen again"), and 9.99 uA with four tail units and the routed controller under the held-edge rule with its clock gates and soft start (CI's run; 9.785 uA in a run of the quiescent bench at tt before its VOUT started 50 mV above VREF). At the five crossings of "Crossings" (``signoff sim build/crossings/crossings.toml quiescent``, the configuration that ``make crossings`` writes, of 2026-12-26) the design as it stands reads 10.41 uA (ss, 0 C, 1.98 V), 12.76 uA (ff, 85 C, 1.62 V), 14.51 uA (ff, 85 C, 1.98 V), 10.96 uA (ss, 0 C, 1.62 V, low resistors and capacitors) and 8.55 uA (ff, 0 C, 1.98 V, high), against 12.87 to 20.86 uA for the earlier design; the current at the crossings was not run for the intermediate step.
 
 The points P1 to P4 again, and KLU (RV-16, RV-17)
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
