@@ -239,7 +239,7 @@ The comparator's input offset is untrimmed. Its systematic part is below 0.02 mV
      - 11.16 uA
      - ``make comp_variants``, extracted
 
-The delay shortens at faster ramps, to 36 to 52 ns at 1 mV/ns (the model bench's characterisation in ``make model_params``). The loop tolerates more: the loop model still settles after a fall from 1.5 V with every delay 2.96 times its characterised value at ss_cold, 1.98 V, and 3.00 to 3.85 times elsewhere (``make comp_delay_limits``, model). At ff, 85 C, 1.62 V the hysteresis reads 3.81 mV (``make comp_variants``). With the earlier six-unit tail the hysteresis ranged from 0.99 mV at that crossing to 8.38 mV (ss, 0 C, 1.62 V, low resistors) outside the locked corners, and mismatch spread it from 0.4 to 18 mV (``make crossings`` and ``make mismatch``); neither target has been run on the four-unit tail.
+The delay shortens at faster ramps, to 36 to 52 ns at 1 mV/ns (the model bench's characterisation in ``make model_params``). With 30 mismatch samples the recovery from 1.5 V at ss_cold, 1.98 V, 100 uA, where the loop tolerates the least delay, reads 25.7 to 46.9 mV of ripple and VOUT within 1.1688 to 1.2288 V in every sample (``make recovery_mismatch``, extracted core). The loop tolerates more: the loop model still settles after a fall from 1.5 V with every delay 2.96 times its characterised value at ss_cold, 1.98 V, and 3.00 to 3.85 times elsewhere (``make comp_delay_limits``, model). At ff, 85 C, 1.62 V the hysteresis reads 3.81 mV (``make comp_variants``). With the earlier six-unit tail the hysteresis ranged from 0.99 mV at that crossing to 8.38 mV (ss, 0 C, 1.62 V, low resistors) outside the locked corners, and mismatch spread it from 0.4 to 18 mV (``make crossings`` and ``make mismatch``); neither target has been run on the four-unit tail.
 
 Power-up
 --------

@@ -141,7 +141,7 @@ The plan was reviewed once before any design work. The reviewers worked concrete
      - The loop tolerated only 1.30 times the comparator's characterised delay at ss_cold, 1.98 V, and with the kit's mismatch one of eight samples locked into the 0-4-0 cycle after the fall from 1.5 V (131.8 mV).
      - serious
      - The register holds for at least one clock edge after each move. ``make comp_delay_limits`` finds a delay scale of 2.96 or more at every corner and both supply ends, against 1.30 before, and ``make model_sweep`` keeps the mean within 1.1911 to 1.2214 V and the ripple within 84.7 mV from 10 to 200 uA. The comparator delay rows were derived again from the new limits, and the comparator's tail chosen again (RV-11).
-     - comp_delay_high_supply and comp_delay_low_supply; the project's own rows recovery_low and recovery_high; ``make recovery_mismatch`` (30 samples, doc/records.rst); the logic_bench cases held_after_move and hold_alternate; the planted fault ctrl_hold_rule
+     - comp_delay_high_supply and comp_delay_low_supply; the project's own rows recovery_low and recovery_high; ``make recovery_mismatch`` (30 samples, every one within 25.7 to 46.9 mV and 1.1688 to 1.2288 V, doc/records.rst); the logic_bench cases held_after_move and hold_alternate; the planted fault ctrl_hold_rule
    * - RV-16
      - CI took 28 of its 30 minutes and 186 CPU-minutes against the plan's 150, and a power-up row and the routed controller would add to it.
      - serious

@@ -463,4 +463,4 @@ Every mean agrees within 4.1 mV, and every normal window's ripple lies within 4.
 Recovery from 1.5 V with mismatch (RV-15)
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-@@MISMATCH@@
+``make recovery_mismatch`` (of 2026-12-26, on the design as it stands) writes build/mismatch/recovery.toml with scripts/record_configs.py and runs the loop at ss_cold, 1.98 V, 100 uA from VOUT at 1.5 V, the ripple_recovery point where the loop tolerates the least comparator delay, with 30 fixed-seed samples of the kit's mismatch, each sample held to the rows ripple_recovery, recovery_low and recovery_high over the window of 10 to 14 us. Every sample holds: the ripple reads 25.7 to 46.9 mV (sample 19 highest) against 120 mV, the lowest VOUT 1.1688 to 1.1951 V (sample 24 lowest) against 1.14 V, the highest 1.2090 to 1.2288 V against 1.26 V, and the mean 1.1874 to 1.2127 V. No sample has a stray or a double gate change. Under the earlier rule the design review's run of eight samples at the same point locked one of them into the cycle of codes 0 to 4 (131.8 mV, VOUT down to 1.134 V); the samples here come from signoff's own seeds, so the two sets are not the same draws.
