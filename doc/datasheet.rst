@@ -244,7 +244,7 @@ The delay shortens at faster ramps, to 36 to 52 ns at 1 mV/ns (the model bench's
 Power-up
 --------
 
-After every reset the register starts at code 0 and a soft start climbs it: the first unit after 32 clocks, the second after 8 more and then one unit every 4 clocks, until the first pair of samples agrees that VOUT is above VREF. From then on the register runs by its normal rule. The slow first units keep the peak at light load near VREF; the later ones come faster for heavy loads. Without the soft start the register climbed one unit a clock from code 0, and a power-up at 10 uA and 1.98 V peaked at 1.805 V at tt. The price is a longer power-up at heavy load: the model puts VOUT within 60 mV of 1.2 V 9.6 to 15.8 us after the release at 200 uA, against 3.2 to 9.4 us for a climb of one unit every 4 clocks from the start, and a reset at 200 uA takes as long to recover.
+After every reset the register starts at code 0 and a soft start climbs it: the first unit after 32 clocks, the second after 8 more and then one unit every 4 clocks, until the first pair of samples agrees that VOUT is above VREF. From then on the register runs by its normal rule. The slow first units keep the peak at light load near VREF; the later ones come faster for heavy loads. Without the soft start the register climbed one unit a clock from code 0, and a power-up at 10 uA and 1.98 V peaked at 1.805 V at tt (startup in ``make records`` on the earlier design). The price is a longer power-up at heavy load: the model puts VOUT within 60 mV of 1.2 V 9.6 to 15.8 us after the release at 200 uA (``make model_powerup``), against 3.2 to 9.4 us for a climb of one unit every 4 clocks from the start (the same runs on a scratch copy of the RTL, doc/records.rst), and a reset at 200 uA takes as long to recover.
 
 .. list-table::
    :header-rows: 1
@@ -320,7 +320,7 @@ The model serves the records that are too long for the transistors (doc/records.
 Rows not met
 ------------
 
-Every row of the specification is met at every corner, with SIGNOFF PASS for both sign-off configurations, and so is every row of the project's own. The stretch row, 60 mV of ripple at 100 uA, is met with 13.1 mV to spare at ff_cold, 1.98 V in the benches' windows, but the loop model finds up to 81.4 mV at 100 uA over 1 ms at ss_cold, 1.98 V and up to 84.7 mV at loads between the rows' points (ss_cold, 1.98 V, 80 uA). Two items of the plan are not met and stand in signoff/pending: the whole sign-off costs 323.6 and 336.9 CPU-minutes against the plan's 150, and CI takes 47.9 and 51.3 minutes on 8 cores against 30. With the earlier design the input current exceeded 15 uA at the fast hot crossings (20.86 uA at ff, 85 C, 1.98 V), where the specification sets no limit; the design as it stands reads 14.51 uA there.
+Every row of the specification is met at every corner, with SIGNOFF PASS for both sign-off configurations, and so is every row of the project's own. The stretch row, 60 mV of ripple at 100 uA, is met with 13.1 mV to spare at ff_cold, 1.98 V in the benches' windows, but the loop model finds up to 81.4 mV at 100 uA over 1 ms at ss_cold, 1.98 V (``make model_records``) and up to 84.7 mV at loads between the rows' points (ss_cold, 1.98 V, 80 uA, ``make model_sweep``). Two items of the plan are not met and stand in signoff/pending: the whole sign-off costs 323.6 and 336.9 CPU-minutes against the plan's 150, and CI takes 47.9 and 51.3 minutes on 8 cores against 30. With the earlier design the input current exceeded 15 uA at the fast hot crossings (20.86 uA at ff, 85 C, 1.98 V), where the specification sets no limit; the design as it stands reads 14.51 uA there.
 
 Plots
 -----

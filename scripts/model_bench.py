@@ -287,9 +287,21 @@ def run_model(corner, params):
     return read_values(done.stdout, ["model_mean_v", "model_ripple_mv"])
 
 
+def measured_window(text):
+    """The window of the loop deck's vout_mean measure, as its .meas line prints it."""
+    hits = re.findall(r"(?m)^vout_mean\s*=\s*\S+\s+from=\s*(\S+)\s+to=\s*(\S+)", text)
+    if len(hits) != 1:
+        raise ValueError(f"vout_mean's window is printed {len(hits)} times")
+    return float(hits[0][0]), float(hits[0][1])
+
+
 def run_loop(corner):
     folder, text = run_deck(corner, LOOP_DECK, "loop")
     loop = read_values(text, ["vout_mean", "ripple_pp_mv"])
+    # the model runs over window(), so the deck's own window must be the same
+    deck, model = measured_window(text), window(corner.vdd)
+    if any(abs(a - b) > 1e-9 for a, b in zip(deck, model)):
+        raise ValueError(f"the loop deck's window {deck} differs from the model's {model}")
     times, signals = read_columns(folder / "code.txt", GATES + 1)
     loop.update(unclocked_steps(times, signals[0], signals[1:]))
     loop.update(double_steps(times, signals[0], signals[1:]))

@@ -243,3 +243,16 @@ def test_window_follows_the_loop_deck():
     assert model_bench.window(1.62, 200e-6) == pytest.approx((8e-6, 12e-6))
     assert model_bench.window(1.62, 100e-6) == pytest.approx((6.5e-6, 10.5e-6))
     assert model_bench.window(1.8) == pytest.approx((5e-6, 9e-6))
+
+
+def test_measured_window_reads_the_meas_line():
+    text = "vout_mean           =  1.201269e+00 from=  6.500000e-06 to=  1.050000e-05\n"
+    assert model_bench.measured_window(text) == pytest.approx((6.5e-6, 10.5e-6))
+
+
+def test_measured_window_fails_on_a_missing_or_repeated_line():
+    with pytest.raises(ValueError):
+        model_bench.measured_window("vout_mean = 1.2\n")
+    line = "vout_mean = 1.2 from= 5e-06 to= 9e-06\n"
+    with pytest.raises(ValueError):
+        model_bench.measured_window(line + line)
