@@ -45,9 +45,10 @@ rguard6 guard6 0 1meg
 * run statistics in the log
 .option acct
 
-* KLU gave the same figures and iteration counts as the default sparse solver at the four points
-* P1 to P4 of the solver records, in less analysis time (doc/records.rst, CPU time). Every deck
-* that includes this fixture is a transient one; KLU breaks .noise.
+* KLU gave the same figures as the default sparse solver at the points P2 to P4 of the solver
+* records, and at P1 a mean 0.012 mV and a ripple 0.30 mV apart, with the same steps, in 25 to 32 %
+* less analysis time (doc/records.rst). Every deck that includes this fixture is a transient one;
+* KLU breaks .noise.
 .option klu
 
 * reference through 10 kohm
