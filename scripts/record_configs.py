@@ -69,6 +69,10 @@ MODEL_CHARACTERISE = "python3 scripts/model_bench.py --characterise-only"
 MODEL_WITHOUT_LOOP = "python3 scripts/model_bench.py --no-transistor-loop"
 MODEL_FAULT_CORNER = "tt"
 
+# the long transistor loop against the model, which outlasts the default time of a deck
+LONG_CYCLE_BENCH = "loop"
+LONG_CYCLE_MINUTES = 300
+
 
 def value(item):
     if isinstance(item, bool):
@@ -104,12 +108,16 @@ def taken_rows(config, limits, changes):
     return rows
 
 
-def write(name, config, limits, corners, benches, rows, commands=None):
+def write(name, config, limits, corners, benches, rows, commands=None, minutes=None):
     known = {bench["name"]: bench for bench in config["bench"]}
     for bench, command in (commands or {}).items():
         if "command" not in known.get(bench, {}):
             raise ValueError(f"no command bench {bench} in {CONFIG}")
         known[bench] = dict(known[bench], command=command)
+    for bench, limit in (minutes or {}).items():
+        if bench not in known:
+            raise ValueError(f"no bench {bench} in {CONFIG}")
+        known[bench] = dict(known[bench], minutes=limit)
     missing = [bench for bench in benches if bench not in known]
     if missing:
         raise ValueError(f"no bench {', '.join(missing)} in {CONFIG}")
@@ -160,9 +168,13 @@ def model_fault(config, limits):
     return write("model_fault", config, limits, corners, [MODEL_BENCH], [], {MODEL_BENCH: MODEL_WITHOUT_LOOP})
 
 
+def long_cycle(config, limits):
+    return write("long_cycle", config, limits, limits["corner"], [LONG_CYCLE_BENCH], [], minutes={LONG_CYCLE_BENCH: LONG_CYCLE_MINUTES})
+
+
 def main(kind, output):
     writers = {"crossings": crossings, "mismatch": mismatch, "model_params": model_params, "model_fault": model_fault,
-               "recovery_mismatch": recovery_mismatch}
+               "recovery_mismatch": recovery_mismatch, "long_cycle": long_cycle}
     if kind not in writers:
         raise ValueError(f"no configuration named {kind}")
     if Path(output).resolve().parent == CONFIG.resolve().parent:
@@ -175,7 +187,7 @@ def main(kind, output):
 if __name__ == "__main__":
     try:
         if len(sys.argv) != 3:
-            raise ValueError("usage: record_configs.py crossings|mismatch|recovery_mismatch|model_params|model_fault OUTPUT")
+            raise ValueError("usage: record_configs.py crossings|mismatch|recovery_mismatch|model_params|model_fault|long_cycle OUTPUT")
         main(*sys.argv[1:])
     except (OSError, ValueError, tomllib.TOMLDecodeError) as error:
         sys.exit(f"record_configs: {error}")

@@ -88,3 +88,16 @@ def test_recovery_mismatch_holds_every_sample_at_one_point():
         assert "statistic" not in row
         assert row["at"]["vout_start"] == 1.5
         assert row["at"]["vdd"] == 1.98
+
+
+def test_long_cycle_lengthens_only_the_loop_bench():
+    config, limits = project()
+    written = tomllib.loads(record_configs.long_cycle(config, limits))
+    (bench,) = written["bench"]
+    original = next(bench for bench in config["bench"] if bench["name"] == "loop")
+    assert bench["minutes"] == record_configs.LONG_CYCLE_MINUTES
+    assert {key: entry for key, entry in bench.items() if key != "minutes"} == original
+    assert "spec" not in written
+    config["bench"] = [bench for bench in config["bench"] if bench["name"] != "loop"]
+    with pytest.raises(ValueError, match="no bench loop"):
+        record_configs.long_cycle(config, limits)
