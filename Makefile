@@ -8,7 +8,7 @@ HD := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
 CTRL := build/ctrl
 
 .PHONY: all ctrl layout picture test flow records capacitance bias_start crossings mismatch recovery_mismatch clean \
-	model_sweep model_records model_powerup comp_delay_limits logic_bench logic_reset plots comp_variants
+	model_sweep model_records model_powerup comp_delay_limits long_cycle logic_bench logic_reset plots comp_variants
 .DELETE_ON_ERROR:
 
 all: ctrl layout
@@ -186,6 +186,21 @@ model_powerup: $(MODEL)/loop.vvp
 
 comp_delay_limits: $(MODEL)/loop.vvp
 	$(MODEL_RUNS) delay_limits $< $(MODEL)/params/*.params --out $(MODEL)/records
+
+# the transistor loop to 150 us against the model over the same windows from the same start, at
+# each CORNER:VDD:LOAD point, with the code at every clock
+LONG := build/records/long_cycle
+LONG_POINTS ?= ss_cold:1.98:100u
+
+long_cycle: all $(MODEL)/loop.vvp
+	$(PYTHON) scripts/record_configs.py long_cycle $(LONG)/long_cycle.toml
+	for point in $(LONG_POINTS); do \
+		set -- $$(echo $$point | tr : ' '); \
+		signoff sim $(LONG)/long_cycle.toml loop --corner $$1 --at vdd=$$2 --at iload=$$3 --at t_from=30u --at t_to=150u \
+			--out $(LONG)/$$1_$$2_$$3 || exit 1; \
+		$(PYTHON) scripts/long_cycle.py $(LONG)/$$1_$$2_$$3/spec/loop/*/ $(MODEL)/loop.vvp $(MODEL)/params/$$1_$$2.params \
+			--vdd $$2 --iload $$(echo $$3 | sed 's/u$$/e-6/') --start 30e-6 --end 150e-6 --out $(LONG)/$$1_$$2_$$3.csv || exit 1; \
+	done
 
 # controller in Icarus: the bench around the loop model, and the reset test on the RTL and on
 # the routed netlist's cells, both with the kit's functional models, as the RTL may instantiate a

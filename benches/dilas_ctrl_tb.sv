@@ -294,9 +294,9 @@ module dilas_ctrl_tb;
 
   initial begin
     @(posedge clk) #50;
-    // four times what all 18 units give at VREF
+    // four times what the array and the proportional group give at VREF
     vref = dut.vref_v;
-    full_load = 4 * 18 * dut.unit_current(vin, vref);
+    full_load = 4 * (16 * dut.current(0, vin, vref) + dut.current(1, vin, vref));
 
     begin_case("run_up");
     restart(vref);

@@ -1,7 +1,7 @@
 `timescale 1ns / 1ps
 
 // Real-number model of the regulator loop around the controller's own RTL.
-// C dVOUT/dt = (N_on + P_on) * I_unit(VIN, VOUT) - I_load, in fixed steps.
+// C dVOUT/dt = N_on * I_unit(VIN, VOUT) + P_on * I_prop(VIN, VOUT) - I_load, in fixed steps.
 module dilas_loop #(
   parameter real STEP_NS = 1.0
 ) (
@@ -35,10 +35,12 @@ module dilas_loop #(
   real delay_ns [2][MAX_ROWS];
   int  delays [2];
 
-  // unit current table: rows of VIN, each on the same uniform VOUT grid
-  real row_vin [MAX_ROWS];
-  real unit_a [MAX_ROWS][MAX_POINTS];
-  int  rows;
+  // current tables of one array unit (0) and of the proportional group (1): rows of VIN, each on
+  // the same uniform VOUT grid
+  real row_vin [2][MAX_ROWS];
+  real table_a [2][MAX_ROWS][MAX_POINTS];
+  int  rows [2];
+  int  columns [2];
   int  points;
   real vout_first;
   real vout_step;
@@ -60,8 +62,7 @@ module dilas_loop #(
     int found;
     string key;
     real a, b, c;
-    real last_vin;
-    int column;
+    int which;
     int edge_index;
 
     fd = $fopen(path, "r");
@@ -74,9 +75,9 @@ module dilas_loop #(
     load_floor_v = 0.2;
     delays[0] = 0;
     delays[1] = 0;
-    rows = 0;
+    rows = '{0, 0};
+    columns = '{0, 0};
     points = 0;
-    column = 0;
 
     while (!$feof(fd)) begin
       found = $fscanf(fd, "%s", key);
@@ -85,27 +86,29 @@ module dilas_loop #(
         void'($fgets(key, fd));
         continue;
       end
-      if (key == "unit") begin
-        if ($fscanf(fd, "%f %f %f", a, b, c) != 3) $fatal(1, "dilas_loop: bad unit line in %s", path);
-        if (rows == 0 || a != last_vin) begin
-          if (rows > 0 && column != points) $fatal(1, "dilas_loop: row at %g V has %0d points, not %0d", last_vin, column, points);
-          if (rows == MAX_ROWS) $fatal(1, "dilas_loop: more than %0d VIN rows", MAX_ROWS);
-          if (rows > 0 && a <= last_vin) $fatal(1, "dilas_loop: VIN rows must rise");
-          row_vin[rows] = a;
-          rows++;
-          last_vin = a;
-          column = 0;
+      if (key == "unit" || key == "prop") begin
+        which = key == "prop";
+        if ($fscanf(fd, "%f %f %f", a, b, c) != 3) $fatal(1, "dilas_loop: bad %s line in %s", key, path);
+        if (rows[which] == 0 || a != row_vin[which][rows[which] - 1]) begin
+          if (rows[which] > 0 && columns[which] != points)
+            $fatal(1, "dilas_loop: %s row at %g V has %0d points, not %0d", key, row_vin[which][rows[which] - 1],
+                   columns[which], points);
+          if (rows[which] == MAX_ROWS) $fatal(1, "dilas_loop: more than %0d VIN rows of %s", MAX_ROWS, key);
+          if (rows[which] > 0 && a <= row_vin[which][rows[which] - 1]) $fatal(1, "dilas_loop: VIN rows must rise");
+          row_vin[which][rows[which]] = a;
+          rows[which]++;
+          columns[which] = 0;
         end
-        if (column == MAX_POINTS) $fatal(1, "dilas_loop: more than %0d VOUT points", MAX_POINTS);
-        if (rows == 1) begin
-          if (column == 0) vout_first = b;
-          if (column == 1) vout_step = b - vout_first;
-          points = column + 1;
+        if (columns[which] == MAX_POINTS) $fatal(1, "dilas_loop: more than %0d VOUT points", MAX_POINTS);
+        if (which == 0 && rows[0] == 1) begin
+          if (columns[0] == 0) vout_first = b;
+          if (columns[0] == 1) vout_step = b - vout_first;
+          points = columns[0] + 1;
         end
-        if (column > 0 && (b - (vout_first + column * vout_step)) ** 2 > 1e-12)
+        if (columns[which] > 0 && (b - (vout_first + columns[which] * vout_step)) ** 2 > 1e-12)
           $fatal(1, "dilas_loop: VOUT grid not uniform at %g V", b);
-        unit_a[rows - 1][column] = c;
-        column++;
+        table_a[which][rows[which] - 1][columns[which]] = c;
+        columns[which]++;
       end else if (key == "delay_fall" || key == "delay_rise") begin
         edge_index = key == "delay_rise";
         if ($fscanf(fd, "%f %f", a, b) != 2) $fatal(1, "dilas_loop: bad %s line in %s", key, path);
@@ -128,14 +131,18 @@ module dilas_loop #(
     end
     $fclose(fd);
 
-    if (rows > 0 && column != points) $fatal(1, "dilas_loop: last VIN row has %0d points, not %0d", column, points);
+    for (int t = 0; t < 2; t++)
+      if (rows[t] > 0 && columns[t] != points) $fatal(1, "dilas_loop: last VIN row has %0d points, not %0d", columns[t], points);
     if (cap_f <= 0 || vref_v <= 0 || offset_v > 1 || hyst_v < 0 || delays[0] == 0 || delays[1] == 0)
       $fatal(1, "dilas_loop: %s lacks a parameter or holds a bad one", path);
-    if (rows < 2 || points < 2 || vout_step <= 0) $fatal(1, "dilas_loop: %s needs two VIN rows of unit current", path);
+    if (rows[0] < 2 || points < 2 || vout_step <= 0) $fatal(1, "dilas_loop: %s needs two VIN rows of unit current", path);
+    if (rows[1] != rows[0]) $fatal(1, "dilas_loop: %s needs the proportional group's current at each VIN of the unit's", path);
+    for (int r = 0; r < rows[0]; r++)
+      if (row_vin[1][r] != row_vin[0][r]) $fatal(1, "dilas_loop: the group's VIN rows differ from the unit's");
   endtask
 
-  // one unit's current, bilinear in VIN and VOUT
-  function automatic real unit_current(input real supply, input real output_v);
+  // current of one unit (0) or of the group (1), bilinear in VIN and VOUT
+  function automatic real current(input int which, input real supply, input real output_v);
     int row;
     int index;
     real along;
@@ -143,11 +150,12 @@ module dilas_loop #(
     real low;
     real high;
 
-    if (supply < row_vin[0] - 1e-3 || supply > row_vin[rows - 1] + 1e-3)
-      $fatal(1, "dilas_loop: VIN %g V outside the characterised %g to %g V", supply, row_vin[0], row_vin[rows - 1]);
+    if (supply < row_vin[which][0] - 1e-3 || supply > row_vin[which][rows[which] - 1] + 1e-3)
+      $fatal(1, "dilas_loop: VIN %g V outside the characterised %g to %g V", supply, row_vin[which][0],
+             row_vin[which][rows[which] - 1]);
     row = 0;
-    while (row < rows - 2 && supply > row_vin[row + 1]) row++;
-    across = (supply - row_vin[row]) / (row_vin[row + 1] - row_vin[row]);
+    while (row < rows[which] - 2 && supply > row_vin[which][row + 1]) row++;
+    across = (supply - row_vin[which][row]) / (row_vin[which][row + 1] - row_vin[which][row]);
     if (across < 0) across = 0;
     if (across > 1) across = 1;
 
@@ -158,8 +166,8 @@ module dilas_loop #(
     if (index > points - 2) index = points - 2;
     along = along - index;
 
-    low = unit_a[row][index] + along * (unit_a[row][index + 1] - unit_a[row][index]);
-    high = unit_a[row + 1][index] + along * (unit_a[row + 1][index + 1] - unit_a[row + 1][index]);
+    low = table_a[which][row][index] + along * (table_a[which][row][index + 1] - table_a[which][row][index]);
+    high = table_a[which][row + 1][index] + along * (table_a[which][row + 1][index + 1] - table_a[which][row + 1][index]);
     return low + across * (high - low);
   endfunction
 
@@ -176,10 +184,9 @@ module dilas_loop #(
     return $exp($ln(delay_ns[edge_index][i]) + share * $ln(delay_ns[edge_index][i + 1] / delay_ns[edge_index][i]));
   endfunction
 
-  function automatic int ones(input logic [15:0] gates_n, input logic [1:0] props_n);
+  function automatic int ones(input logic [15:0] gates_n);
     ones = 0;
     for (int i = 0; i < 16; i++) ones += !gates_n[i];
-    for (int i = 0; i < 2; i++) ones += !props_n[i];
   endfunction
 
   string params_path;
@@ -216,10 +223,11 @@ module dilas_loop #(
       started = 1'b1;
     end
 
-    units_on = ones(gate_n, prop_n);
+    units_on = ones(gate_n);
     load_now = iload * ((vout > load_floor_v) ? 1.0 : ((vout > 0) ? vout / load_floor_v : 0.0));
     last_vout = vout;
-    vout += (units_on * unit_current(vin, vout) - load_now) * STEP_NS * 1e-9 / cap_f;
+    vout += (units_on * current(0, vin, vout) + (prop_n[0] ? 0.0 : current(1, vin, vout)) - load_now)
+            * STEP_NS * 1e-9 / cap_f;
 
     if (!decision && vout < vref_v + offset_v - hyst_v / 2) begin
       decision = 1'b1;

@@ -119,33 +119,35 @@ def read_comparator(path):
 # pass unit
 
 def unit_rows(vout, columns):
-    """One unit's current (A) at each supply, from triples of supply voltage, meter with one unit
-    on and meter with every unit off, on the VOUT sweep. Equal supplies are taken once."""
-    if len(columns) % 3 or not columns:
-        raise ValueError("the unit run needs a supply, an on and an off column for each supply")
+    """One unit's current and the proportional group's (A) at each supply, from quadruples of supply
+    voltage, meter with one unit on, meter with the group on and meter with every unit off, on the
+    VOUT sweep. Equal supplies are taken once."""
+    if len(columns) % 4 or not columns:
+        raise ValueError("the unit run needs a supply, a unit, a group and an off column for each supply")
     points = round(VOUT_LAST / VOUT_STEP) + 1
     grid = [round(VOUT_STEP * k, 9) for k in range(points)]
     if len(vout) != points or any(abs(v - g) > 1e-6 for v, g in zip(vout, grid)):
         raise ValueError(f"VOUT is not swept from 0 to {VOUT_LAST} V in {VOUT_STEP * 1e3:g} mV steps")
-    rows = {}
-    for supply, on, off in zip(columns[0::3], columns[1::3], columns[2::3]):
+    units, groups = {}, {}
+    for supply, on, group, off in zip(columns[0::4], columns[1::4], columns[2::4], columns[3::4]):
         vin = round(supply[0], 6)
         if max(supply) - min(supply) > 1e-6:
             raise ValueError("a supply moved during the sweep")
-        current = [a - b for a, b in zip(on, off)]
-        at_point = current[round(UNIT_POINT / VOUT_STEP)]
-        if not at_point > 0:
-            raise ValueError(f"one unit at VIN {vin} V gives {at_point:.4g} A into VOUT at {UNIT_POINT} V")
-        rows[vin] = current
-    missing = [vin for vin in SUPPLY_ENDS if vin not in rows]
+        for name, meter, found in (("one unit", on, units), ("the proportional group", group, groups)):
+            current = [a - b for a, b in zip(meter, off)]
+            at_point = current[round(UNIT_POINT / VOUT_STEP)]
+            if not at_point > 0:
+                raise ValueError(f"{name} at VIN {vin} V gives {at_point:.4g} A into VOUT at {UNIT_POINT} V")
+            found[vin] = current
+    missing = [vin for vin in SUPPLY_ENDS if vin not in units]
     if missing:
         raise ValueError(f"no unit current at VIN {', '.join(f'{vin:g}' for vin in missing)} V")
-    return grid, sorted(rows.items())
+    return grid, sorted(units.items()), sorted(groups.items())
 
 
 def read_units(path):
-    # three supplies, each with its on and off meters
-    vout, columns = read_columns(path, 9)
+    # three supplies, each with its unit, group and off meters
+    vout, columns = read_columns(path, 12)
     return unit_rows(vout, columns)
 
 
@@ -172,7 +174,7 @@ def supply_label(vin):
     return f"{vin:g}".replace(".", "v")
 
 
-def params_text(cap_f, comp, grid, rows):
+def params_text(cap_f, comp, grid, rows, groups):
     lines = [
         f"cap_f {cap_f:.6e}",
         f"vref_v {REFERENCE}",
@@ -181,12 +183,13 @@ def params_text(cap_f, comp, grid, rows):
     ]
     for edge in ("fall", "rise"):
         lines += [f"delay_{edge} {rate:.4e} {delay * 1e9:.3f}" for rate, delay in comp[f"delay_{edge}"]]
-    for vin, current in rows:
-        lines += [f"unit {vin:g} {vout:.3f} {amps:.6e}" for vout, amps in zip(grid, current)]
+    for key, table in (("unit", rows), ("prop", groups)):
+        for vin, current in table:
+            lines += [f"{key} {vin:g} {vout:.3f} {amps:.6e}" for vout, amps in zip(grid, current)]
     return "\n".join(lines) + "\n"
 
 
-def parameter_figures(cap_f, comp, grid, rows):
+def parameter_figures(cap_f, comp, grid, rows, groups):
     figures = {
         "offset_mv": (comp["trip_low_v"] + comp["trip_high_v"]) / 2 * 1e3,
         "hyst_mv": (comp["trip_high_v"] - comp["trip_low_v"]) * 1e3,
@@ -201,6 +204,8 @@ def parameter_figures(cap_f, comp, grid, rows):
     index = min(range(len(grid)), key=lambda k: abs(grid[k] - UNIT_POINT))
     for vin, current in rows:
         figures[f"unit_ua_{supply_label(vin)}"] = current[index] * 1e6
+    for vin, current in groups:
+        figures[f"prop_ua_{supply_label(vin)}"] = current[index] * 1e6
     return figures
 
 
@@ -252,10 +257,10 @@ def characterise(corner):
     folder, _ = run_deck(corner, COMPARATOR_DECK, "comp")
     comp = read_comparator(folder / "comp.txt")
     folder, _ = run_deck(corner, UNIT_DECK, "unit")
-    grid, rows = read_units(folder / "unit.txt")
+    grid, rows, groups = read_units(folder / "unit.txt")
     _, text = run_deck(corner, CAP_DECK, "cap")
     cap_f = read_capacitance(text)
-    return cap_f, comp, grid, rows
+    return cap_f, comp, grid, rows, groups
 
 
 def model_build(output, environ=os.environ):
@@ -318,9 +323,9 @@ def main(argv):
     options = parser.parse_args(argv)
     corner = Corner(os.environ)
 
-    cap_f, comp, grid, rows = characterise(corner)
+    cap_f, comp, grid, rows, groups = characterise(corner)
     params = corner.folder / "model.params"
-    params.write_text(params_text(cap_f, comp, grid, rows))
+    params.write_text(params_text(cap_f, comp, grid, rows, groups))
 
     figures = {}
     if options.no_transistor_loop:
@@ -330,7 +335,7 @@ def main(argv):
         figures.update(agreement(run_model(corner, params), loop))
         figures["unclocked_steps"] = loop["unclocked_steps"]
         figures["double_steps"] = loop["double_steps"]
-    figures.update(parameter_figures(cap_f, comp, grid, rows))
+    figures.update(parameter_figures(cap_f, comp, grid, rows, groups))
 
     for name, number in figures.items():
         if not math.isfinite(number):

@@ -94,7 +94,7 @@ def test_ramps_in_either_order_are_sorted_by_rate():
 def test_offset_sign_and_hysteresis_in_the_parameters():
     for low, high, offset in ((-2e-3, 3e-3, 0.5), (-3e-3, 2e-3, -0.5)):
         comp = model_bench.comparator(*comparator_record(low, high, FALLS, RISES), SUPPLY)
-        figures = model_bench.parameter_figures(2e-10, comp, [1.2], [(1.62, [2e-5])])
+        figures = model_bench.parameter_figures(2e-10, comp, [1.2], [(1.62, [2e-5])], [(1.62, [5e-5])])
         assert figures["offset_mv"] == pytest.approx(offset, abs=1e-3)
         assert figures["hyst_mv"] == pytest.approx(5.0, abs=1e-3)
         assert figures["delay_fall_10k_ns"] == pytest.approx(150, abs=0.1)
@@ -140,30 +140,52 @@ def unit_current(vin, vout):
     return 40e-6 * (drive * across - across ** 2 / 2)
 
 
-def unit_record(supplies, off=1e-9, meter_sign=1):
+# the group is 2.5 units, so that its column and the unit's cannot be swapped unseen
+GROUP = 2.5
+
+
+def unit_record(supplies, off=1e-9, meter_sign=1, group_sign=1):
     lines = []
     for k in range(101):
         vout = 0.02 * k
         words = []
         for vin in supplies:
-            words += [vin, meter_sign * (unit_current(vin, vout) + off), meter_sign * off]
+            words += [vin, meter_sign * (unit_current(vin, vout) + off),
+                      group_sign * meter_sign * (GROUP * unit_current(vin, vout) + off), meter_sign * off]
         lines.append(" ".join(f"{vout:.10e} {word:.10e}" for word in words))
     return "\n".join(lines) + "\n"
 
 
-def test_unit_current_at_each_supply(tmp_path):
+def test_unit_and_group_current_at_each_supply(tmp_path):
     (tmp_path / "unit.txt").write_text(unit_record([1.62, 1.8, 1.98]))
-    grid, rows = model_bench.read_units(tmp_path / "unit.txt")
+    grid, rows, groups = model_bench.read_units(tmp_path / "unit.txt")
     assert grid[60] == pytest.approx(1.2)
-    assert [vin for vin, _ in rows] == [1.62, 1.8, 1.98]
-    for vin, current in rows:
+    assert [vin for vin, _ in rows] == [vin for vin, _ in groups] == [1.62, 1.8, 1.98]
+    for (vin, current), (_, group) in zip(rows, groups):
         assert current[60] == pytest.approx(unit_current(vin, 1.2), rel=1e-6)
+        assert group[60] == pytest.approx(GROUP * unit_current(vin, 1.2), rel=1e-6)
+
+
+def test_group_current_in_the_parameters():
+    comp = model_bench.comparator(*comparator_record(-2e-3, 3e-3, FALLS, RISES), SUPPLY)
+    text = model_bench.params_text(2e-10, comp, [1.2], [(1.62, [2e-5])], [(1.62, [5e-5])])
+    assert "unit 1.62 1.200 2.000000e-05" in text.splitlines()
+    assert "prop 1.62 1.200 5.000000e-05" in text.splitlines()
+    figures = model_bench.parameter_figures(2e-10, comp, [1.2], [(1.62, [2e-5])], [(1.62, [5e-5])])
+    assert figures["unit_ua_1v62"] == pytest.approx(20)
+    assert figures["prop_ua_1v62"] == pytest.approx(50)
+
+
+def test_reversed_group_meter_fails(tmp_path):
+    (tmp_path / "unit.txt").write_text(unit_record([1.62, 1.8, 1.98], group_sign=-1))
+    with pytest.raises(ValueError, match="proportional group"):
+        model_bench.read_units(tmp_path / "unit.txt")
 
 
 def test_supplies_in_any_order_and_repeated_are_taken_once(tmp_path):
     for supplies in ([1.98, 1.62, 1.62], [1.62, 1.98, 1.98]):
         (tmp_path / "unit.txt").write_text(unit_record(supplies))
-        _, rows = model_bench.read_units(tmp_path / "unit.txt")
+        _, rows, _ = model_bench.read_units(tmp_path / "unit.txt")
         assert [vin for vin, _ in rows] == [1.62, 1.98]
 
 
@@ -227,8 +249,9 @@ def test_model_reads_the_parameters(tmp_path):
     comp = model_bench.comparator(*comparator_record(-2e-3, 3e-3, FALLS, RISES), SUPPLY)
     grid = [round(0.02 * k, 9) for k in range(101)]
     rows = [(vin, [unit_current(vin, vout) for vout in grid]) for vin in (1.62, 1.8, 1.98)]
+    groups = [(vin, [GROUP * amps for amps in current]) for vin, current in rows]
     params = tmp_path / "model.params"
-    params.write_text(model_bench.params_text(205e-12, comp, grid, rows))
+    params.write_text(model_bench.params_text(205e-12, comp, grid, rows, groups))
     subprocess.run(model_bench.model_build(tmp_path / "loop.vvp"), check=True)
     done = subprocess.run(["vvp", "-n", str(tmp_path / "loop.vvp"), f"+model_params={params}", "+vin=1.8",
                            "+iload=100e-6", "+t_from=1e-6", "+t_to=2e-6"], capture_output=True, text=True)
