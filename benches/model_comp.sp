@@ -21,13 +21,39 @@ rref vref_drive vref 10k
 .param f4={h3+hold} l4={f4+2*far/r4} g4={l4+hold} h4={g4+2*far/r4}
 .param f5={h4+hold} l5={f5+2*far/r5} g5={l5+hold} h5={g5+2*far/r5}
 .param vhi={1.2+far} vlo={1.2-far}
+
+* Reversals give the lag of the comparator's falling decision: a slow rise through the upper trip
+* point, as the array alone moves VOUT, then a fast fall as soon as it peaks, as when the
+* proportional group turns off. Each peak lies a little further past the trip point, so the fall
+* meets a comparator that switched a shorter or longer time before. Rising decisions showed no
+* such memory in the loop.
+.param rslow=3.5e4 rfast=2.8e5 rest=0.02 turn=1u
+.param p1=0.0055 p2=0.006 p3=0.0065 p4=0.007 p5=0.0075 p6=0.008 p7=0.009 p8=0.01 p9=0.012 p10=0.015
+.param m0={h5+hold} ma={m0+2*far/r3} mb={ma+hold}
+.param a1={mb+(rest+p1)/rslow} b1={a1+(rest+p1)/rfast} c1={b1+turn}
+.param a2={c1+(rest+p2)/rslow} b2={a2+(rest+p2)/rfast} c2={b2+turn}
+.param a3={c2+(rest+p3)/rslow} b3={a3+(rest+p3)/rfast} c3={b3+turn}
+.param a4={c3+(rest+p4)/rslow} b4={a4+(rest+p4)/rfast} c4={b4+turn}
+.param a5={c4+(rest+p5)/rslow} b5={a5+(rest+p5)/rfast} c5={b5+turn}
+.param a6={c5+(rest+p6)/rslow} b6={a6+(rest+p6)/rfast} c6={b6+turn}
+.param a7={c6+(rest+p7)/rslow} b7={a7+(rest+p7)/rfast} c7={b7+turn}
+.param a8={c7+(rest+p8)/rslow} b8={a8+(rest+p8)/rfast} c8={b8+turn}
+.param a9={c8+(rest+p9)/rslow} b9={a9+(rest+p9)/rfast} c9={b9+turn}
+.param a10={c9+(rest+p10)/rslow} b10={a10+(rest+p10)/rfast} c10={b10+turn}
+.param low_rest={1.2-rest}
 vsense sense_drive 0 pwl(
 + 0 {vhi} 1u {vhi} {ta} {vlo} {tb} {vlo} {tc} {vhi}
 + {f1} {vhi} {l1} {vlo} {g1} {vlo} {h1} {vhi}
 + {f2} {vhi} {l2} {vlo} {g2} {vlo} {h2} {vhi}
 + {f3} {vhi} {l3} {vlo} {g3} {vlo} {h3} {vhi}
 + {f4} {vhi} {l4} {vlo} {g4} {vlo} {h4} {vhi}
-+ {f5} {vhi} {l5} {vlo} {g5} {vlo} {h5} {vhi})
++ {f5} {vhi} {l5} {vlo} {g5} {vlo} {h5} {vhi}
++ {m0} {vhi} {ma} {low_rest} {mb} {low_rest}
++ {a1} {1.2+p1} {b1} {low_rest} {c1} {low_rest} {a2} {1.2+p2} {b2} {low_rest} {c2} {low_rest}
++ {a3} {1.2+p3} {b3} {low_rest} {c3} {low_rest} {a4} {1.2+p4} {b4} {low_rest} {c4} {low_rest}
++ {a5} {1.2+p5} {b5} {low_rest} {c5} {low_rest} {a6} {1.2+p6} {b6} {low_rest} {c6} {low_rest}
++ {a7} {1.2+p7} {b7} {low_rest} {c7} {low_rest} {a8} {1.2+p8} {b8} {low_rest} {c8} {low_rest}
++ {a9} {1.2+p9} {b9} {low_rest} {c9} {low_rest} {a10} {1.2+p10} {b10} {low_rest} {c10} {low_rest})
 rsense sense_drive vout 1k
 
 xcore vin 0 vref vout up dilas_core
@@ -38,7 +64,10 @@ xcore vin 0 vref vout up dilas_core
 .save v(vin) v(vref) v(vout) v(up)
 * tight truncation error so that the output edge is resolved to well under 1 ns
 .options trtol=1
-.tran 10n {h5+1u}
+.tran 10n {c10}
+* the end of the ramps, and the reversals after the move to the level they start from
+.meas tran ramps_to_s param='m0'
+.meas tran reversals_from_s param='mb'
 
 .control
 set num_threads=1

@@ -28,6 +28,7 @@ module dilas_loop #(
   real vref_v;
   real offset_v;
   real hyst_v;
+  real lag_fall_ns;
   real load_floor_v;
 
   // comparator delay against the input's ramp rate (V/s), falling input then rising input
@@ -72,6 +73,7 @@ module dilas_loop #(
     vref_v = -1;
     offset_v = 1e9;
     hyst_v = -1;
+    lag_fall_ns = -1;
     load_floor_v = 0.2;
     delays[0] = 0;
     delays[1] = 0;
@@ -125,6 +127,7 @@ module dilas_loop #(
         else if (key == "vref_v") vref_v = a;
         else if (key == "offset_v") offset_v = a;
         else if (key == "hyst_v") hyst_v = a;
+        else if (key == "lag_fall_ns") lag_fall_ns = a;
         else if (key == "load_floor_v") load_floor_v = a;
         else $fatal(1, "dilas_loop: unknown parameter %s", key);
       end
@@ -133,7 +136,7 @@ module dilas_loop #(
 
     for (int t = 0; t < 2; t++)
       if (rows[t] > 0 && columns[t] != points) $fatal(1, "dilas_loop: last VIN row has %0d points, not %0d", columns[t], points);
-    if (cap_f <= 0 || vref_v <= 0 || offset_v > 1 || hyst_v < 0 || delays[0] == 0 || delays[1] == 0)
+    if (cap_f <= 0 || vref_v <= 0 || offset_v > 1 || hyst_v < 0 || lag_fall_ns < 0 || delays[0] == 0 || delays[1] == 0)
       $fatal(1, "dilas_loop: %s lacks a parameter or holds a bad one", path);
     if (rows[0] < 2 || points < 2 || vout_step <= 0) $fatal(1, "dilas_loop: %s needs two VIN rows of unit current", path);
     if (rows[1] != rows[0]) $fatal(1, "dilas_loop: %s needs the proportional group's current at each VIN of the unit's", path);
@@ -195,6 +198,8 @@ module dilas_loop #(
   real wait_ns;
   real delay_scale;
   real last_vout;
+  real sensed;
+  real lag_ns;
   logic decision;
   logic started;
 
@@ -209,13 +214,17 @@ module dilas_loop #(
   end
 
   // output node and comparator, one fixed step at a time
-  // The comparator decides at once at its trip points and its output follows after the
-  // delay taken at the ramp rate of that moment. An excursion shorter than the delay is
-  // lost, as in the core.
+  // The comparator decides at its trip points and its output follows after the delay taken at
+  // the ramp rate of that moment. An excursion shorter than the delay is lost, as in the core.
+  // The falling decision sees VOUT through a first-order lag that follows a rise at once, so a
+  // fall that comes soon after the comparator last switched is decided sooner than a long ramp
+  // from rest, as in the core; the tabled delay less the lag follows the decision.
   always #(STEP_NS) begin
     // the start level is taken at the first step, once the testbench has set it
     if (!started) begin
       vout = vout_start;
+      sensed = vout_start;
+      lag_ns = delay_scale * lag_fall_ns;
       decision = vout < vref_v + offset_v;
       up = decision;
       settle_ns = 0;
@@ -229,9 +238,12 @@ module dilas_loop #(
     vout += (units_on * current(0, vin, vout) + (prop_n[0] ? 0.0 : current(1, vin, vout)) - load_now)
             * STEP_NS * 1e-9 / cap_f;
 
-    if (!decision && vout < vref_v + offset_v - hyst_v / 2) begin
+    if (vout < sensed && lag_ns > STEP_NS) sensed += (vout - sensed) * STEP_NS / lag_ns;
+    else sensed = vout;
+
+    if (!decision && sensed < vref_v + offset_v - hyst_v / 2) begin
       decision = 1'b1;
-      wait_ns = delay_scale * delay_at(0, (last_vout - vout) / (STEP_NS * 1e-9));
+      wait_ns = delay_scale * (delay_at(0, (last_vout - vout) / (STEP_NS * 1e-9)) - lag_fall_ns);
     end
     if (decision && vout > vref_v + offset_v + hyst_v / 2) begin
       decision = 1'b0;

@@ -80,7 +80,7 @@ module dilas_loop_tb;
       if (code > code_high) code_high = code;
     end
     if (wave != 0 && $realtime % 5 == 0)
-      $fwrite(wave, "%.4e %.6f %0d %0d\n", now_s, vout, up, units_on);
+      $fwrite(wave, "%.7e %.6f %0d %0d\n", now_s, vout, up, units_on);
     if (now_s >= t_to) begin
       if (count == 0) $fatal(1, "dilas_loop_tb: empty window");
       $display("model_mean_v = %.6f", sum / count);

@@ -111,9 +111,91 @@ def comparator(times, vd, up, supply):
     return {"trip_low_v": low, "trip_high_v": high, "delay_fall": delays["fall"], "delay_rise": delays["rise"]}
 
 
-def read_comparator(path):
+def table_delay(table, rate):
+    """Delay at a ramp rate, log-log between the table's rates and held beyond them, as the model does."""
+    if rate <= table[0][0]:
+        return table[0][1]
+    for (rate0, delay0), (rate1, delay1) in zip(table, table[1:]):
+        if rate <= rate1:
+            return delay0 * (delay1 / delay0) ** (math.log(rate / rate0) / math.log(rate1 / rate0))
+    return table[-1][1]
+
+
+def reversals(times, vd, up, supply, start, trip_low, trip_high):
+    """Fast falls through the lower trip point that follow a switch by a slow rise through the upper one.
+
+    UP falls as the slow rise passes the upper trip point and rises again after the fall passes the
+    lower one. For each pair: the time from the input's turn to its crossing of the lower trip point,
+    the fall's rate there, the delay from that crossing to UP's rise, and whether UP had switched
+    before the turn. A reversal that never switched UP leaves no pair.
+    """
+    level = supply / 2
+    edges = sorted([(t, True) for t in crossings(times, up, level, True) if t >= start]
+                   + [(t, False) for t in crossings(times, up, level, False) if t >= start])
+    if len(edges) % 2 or any(rising != (k % 2 == 1) for k, (_, rising) in enumerate(edges)):
+        pattern = "".join("r" if rising else "f" for _, rising in edges)
+        raise ValueError(f"UP switched as '{pattern}' in the reversals, not falling and rising in turn")
+    found = []
+    previous = start
+    for (switched, _), (returned, _) in zip(edges[0::2], edges[1::2]):
+        passes = [t for t in crossings(times, vd, trip_low, False) if previous < t < returned]
+        if not passes:
+            raise ValueError(f"UP rose at {returned:.4e} s with no fall through the lower trip point before it")
+        cross = passes[-1]
+        turn = max(((t, v) for t, v in zip(times, vd) if previous <= t <= cross), key=lambda point: point[1])[0]
+        if not any(previous < t < turn for t in crossings(times, vd, trip_high, True)):
+            raise ValueError(f"the reversal turning at {turn:.4e} s never rose through the upper trip point")
+        found.append({"since_turn": cross - turn, "rate": ramp_rate(times, vd, trip_low, cross, False),
+                      "delay": returned - cross, "switched_first": switched < turn})
+        previous = returned
+    return found
+
+
+def lag_saving(lag, since_turn):
+    """Delay that a lag on the falling input saves on a fall that starts since_turn before its crossing.
+
+    The lagged input follows a rise at once and trails a fall by a lag that builds up from the turn,
+    so it crosses the trip point less than the full lag after the input:
+    saving = lag * exp(-(since_turn + lag - saving) / lag).
+    """
+    if lag <= 0:
+        return 0.0
+    saving = 0.0
+    for _ in range(200):
+        saving = lag * math.exp(-(since_turn + lag - saving) / lag)
+    return saving
+
+
+def fit_lag(points, table, step=0.1e-9):
+    """The lag, from none up to the shortest tabled falling delay, that best gives the delays of the
+    reversals whose UP switched before the turn."""
+    used = [point for point in points if point["switched_first"]]
+    if len(used) < 3:
+        raise ValueError(f"only {len(used)} reversals switched UP before their turn, too few for the lag")
+
+    def error(lag):
+        return sum((table_delay(table, point["rate"]) - point["delay"] - lag_saving(lag, point["since_turn"])) ** 2
+                   for point in used)
+
+    longest = min(delay for _, delay in table)
+    return min((k * step for k in range(int(longest / step) + 1)), key=error)
+
+
+def read_record(path):
+    """Time, input less VREF, UP and the supply's usual level from the comparator run's record."""
     times, (vd, up, supply) = read_columns(path, 3)
-    return comparator(times, vd, up, sorted(supply)[len(supply) // 2])
+    return times, vd, up, sorted(supply)[len(supply) // 2]
+
+
+def read_comparator(path, text):
+    """Trip points, delays and the falling decision's lag from the comparator run's record and log."""
+    times, vd, up, level = read_record(path)
+    marks = read_values(text, ["ramps_to_s", "reversals_from_s"])
+    ramps = sum(t < marks["ramps_to_s"] for t in times)
+    comp = comparator(times[:ramps], vd[:ramps], up[:ramps], level)
+    comp["reversals"] = reversals(times, vd, up, level, marks["reversals_from_s"], comp["trip_low_v"], comp["trip_high_v"])
+    comp["lag_s"] = fit_lag(comp["reversals"], comp["delay_fall"])
+    return comp
 
 
 # pass unit
@@ -180,6 +262,7 @@ def params_text(cap_f, comp, grid, rows, groups):
         f"vref_v {REFERENCE}",
         f"offset_v {(comp['trip_low_v'] + comp['trip_high_v']) / 2:.6e}",
         f"hyst_v {comp['trip_high_v'] - comp['trip_low_v']:.6e}",
+        f"lag_fall_ns {comp['lag_s'] * 1e9:.2f}",
     ]
     for edge in ("fall", "rise"):
         lines += [f"delay_{edge} {rate:.4e} {delay * 1e9:.3f}" for rate, delay in comp[f"delay_{edge}"]]
@@ -200,6 +283,7 @@ def parameter_figures(cap_f, comp, grid, rows, groups):
             if name in figures:
                 raise ValueError(f"two {edge} ramps round to the same rate {rate_label(rate)}")
             figures[name] = delay * 1e9
+    figures["lag_fall_ns"] = comp["lag_s"] * 1e9
     figures["cap_pf"] = cap_f * 1e12
     index = min(range(len(grid)), key=lambda k: abs(grid[k] - UNIT_POINT))
     for vin, current in rows:
@@ -254,8 +338,8 @@ def run_deck(corner, deck, name):
 
 
 def characterise(corner):
-    folder, _ = run_deck(corner, COMPARATOR_DECK, "comp")
-    comp = read_comparator(folder / "comp.txt")
+    folder, text = run_deck(corner, COMPARATOR_DECK, "comp")
+    comp = read_comparator(folder / "comp.txt", text)
     folder, _ = run_deck(corner, UNIT_DECK, "unit")
     grid, rows, groups = read_units(folder / "unit.txt")
     _, text = run_deck(corner, CAP_DECK, "cap")

@@ -1,3 +1,4 @@
+import math
 import subprocess
 import sys
 from pathlib import Path
@@ -63,7 +64,7 @@ RISES = [(1e4, 130e-9), (1e5, 70e-9), (1e6, 40e-9)]
 
 def test_comparator_case_file():
     # falls and rises at 1e4 and 1e5 V/s, trip points at -3 and +5 mV
-    result = model_bench.read_comparator(CASES / "comparator.txt")
+    result = model_bench.comparator(*model_bench.read_record(CASES / "comparator.txt"))
     assert result["trip_low_v"] == pytest.approx(-3e-3, abs=1e-6)
     assert result["trip_high_v"] == pytest.approx(5e-3, abs=1e-6)
     assert result["delay_fall"] == delays([(1e4, 120e-9), (1e5, 60e-9)])
@@ -93,7 +94,7 @@ def test_ramps_in_either_order_are_sorted_by_rate():
 
 def test_offset_sign_and_hysteresis_in_the_parameters():
     for low, high, offset in ((-2e-3, 3e-3, 0.5), (-3e-3, 2e-3, -0.5)):
-        comp = model_bench.comparator(*comparator_record(low, high, FALLS, RISES), SUPPLY)
+        comp = dict(model_bench.comparator(*comparator_record(low, high, FALLS, RISES), SUPPLY), lag_s=20e-9)
         figures = model_bench.parameter_figures(2e-10, comp, [1.2], [(1.62, [2e-5])], [(1.62, [5e-5])])
         assert figures["offset_mv"] == pytest.approx(offset, abs=1e-3)
         assert figures["hyst_mv"] == pytest.approx(5.0, abs=1e-3)
@@ -121,9 +122,74 @@ def test_garbled_comparator_record_fails(tmp_path):
     lines = (CASES / "comparator.txt").read_text().splitlines()
     (tmp_path / "comp.txt").write_text("\n".join(lines[:5] + [lines[5].replace("e-", "x-", 1)] + lines[6:]) + "\n")
     with pytest.raises(ValueError, match="not a number"):
-        model_bench.read_comparator(tmp_path / "comp.txt")
+        model_bench.read_record(tmp_path / "comp.txt")
     with pytest.raises(OSError):
-        model_bench.read_comparator(tmp_path / "missing.txt")
+        model_bench.read_record(tmp_path / "missing.txt")
+
+
+# reversals and the falling decision's lag
+
+PEAKS = [0.0055, 0.006, 0.007, 0.008, 0.010, 0.015]
+
+
+def reversal_record(low, high, lag, peaks=PEAKS, slow=3.5e4, fast=2.8e5, switch_delay=120e-9, rest=-0.02):
+    """Slow rises from rest to each peak and fast falls back, with UP falling switch_delay after the rise
+    passes high and rising after the fall passes low by the tabled delay less the lag's saving."""
+    path = [(0.0, rest), (1e-6, rest)]
+    edges = []
+    for peak in peaks:
+        start, volt = path[-1]
+        turn = start + (peak - volt) / slow
+        edges.append((start + (high - volt) / slow + switch_delay, False))
+        cross = turn + (peak - low) / fast
+        delay = model_bench.table_delay(FALLS, fast) - model_bench.lag_saving(lag, cross - turn)
+        edges.append((cross + delay, True))
+        back = turn + (peak - rest) / fast
+        path += [(turn, peak), (back, rest), (back + 1e-6, rest)]
+    # each edge centred on its time, as the savings are fractions of a nanosecond
+    up = [(0.0, SUPPLY)]
+    for when, rising in edges:
+        up += [(when - EDGE / 2, up[-1][1]), (when + EDGE / 2, SUPPLY if rising else 0.0)]
+    up.append((path[-1][0], up[-1][1]))
+    times = sorted({time for time, _ in path} | {time for time, _ in up})
+    return times, [interpolate(path, time) for time in times], [interpolate(up, time) for time in times]
+
+
+def test_lag_saving_known_values():
+    assert model_bench.lag_saving(0.0, 30e-9) == 0.0
+    # saving = lag * exp(-(since + lag - saving) / lag), checked by putting the answer back in
+    for lag, since in ((20e-9, 30e-9), (40e-9, 30e-9), (20e-9, 60e-9)):
+        saving = model_bench.lag_saving(lag, since)
+        assert saving == pytest.approx(lag * math.exp(-(since + lag - saving) / lag), rel=1e-9)
+    assert model_bench.lag_saving(20e-9, 30e-9) > model_bench.lag_saving(20e-9, 60e-9)
+    assert model_bench.lag_saving(40e-9, 30e-9) > 2 * model_bench.lag_saving(20e-9, 30e-9)
+
+
+def test_lag_is_found_again():
+    for lag in (12e-9, 25e-9):
+        times, vd, up = reversal_record(-2e-3, 3e-3, lag)
+        found = model_bench.reversals(times, vd, up, SUPPLY, 0.0, -2e-3, 3e-3)
+        assert len(found) == len(PEAKS)
+        assert [point["rate"] for point in found] == [pytest.approx(2.8e5, rel=1e-3)] * len(PEAKS)
+        assert model_bench.fit_lag(found, FALLS) == pytest.approx(lag, abs=0.2e-9)
+
+
+def test_switch_after_the_turn_is_left_out():
+    # UP falls 130 ns after the rise passes 3 mV, at 7.55 mV, after the peaks of 5.5, 6 and 7 mV
+    times, vd, up = reversal_record(-2e-3, 3e-3, 25e-9, switch_delay=130e-9)
+    found = model_bench.reversals(times, vd, up, SUPPLY, 0.0, -2e-3, 3e-3)
+    assert [point["switched_first"] for point in found] == [False, False, False, True, True, True]
+    assert model_bench.fit_lag(found, FALLS) == pytest.approx(25e-9, abs=0.2e-9)
+
+
+def test_too_few_reversals_or_a_stray_edge_fail():
+    times, vd, up = reversal_record(-2e-3, 3e-3, 25e-9, peaks=PEAKS[:2])
+    found = model_bench.reversals(times, vd, up, SUPPLY, 0.0, -2e-3, 3e-3)
+    with pytest.raises(ValueError, match="too few"):
+        model_bench.fit_lag(found, FALLS)
+    times, vd, up = reversal_record(-2e-3, 3e-3, 25e-9)
+    with pytest.raises(ValueError, match="not falling and rising in turn"):
+        model_bench.reversals(times, vd, [SUPPLY - volt for volt in up], SUPPLY, 0.0, -2e-3, 3e-3)
 
 
 def test_rate_labels():
@@ -167,13 +233,15 @@ def test_unit_and_group_current_at_each_supply(tmp_path):
 
 
 def test_group_current_in_the_parameters():
-    comp = model_bench.comparator(*comparator_record(-2e-3, 3e-3, FALLS, RISES), SUPPLY)
+    comp = dict(model_bench.comparator(*comparator_record(-2e-3, 3e-3, FALLS, RISES), SUPPLY), lag_s=20e-9)
     text = model_bench.params_text(2e-10, comp, [1.2], [(1.62, [2e-5])], [(1.62, [5e-5])])
     assert "unit 1.62 1.200 2.000000e-05" in text.splitlines()
     assert "prop 1.62 1.200 5.000000e-05" in text.splitlines()
     figures = model_bench.parameter_figures(2e-10, comp, [1.2], [(1.62, [2e-5])], [(1.62, [5e-5])])
     assert figures["unit_ua_1v62"] == pytest.approx(20)
     assert figures["prop_ua_1v62"] == pytest.approx(50)
+    assert figures["lag_fall_ns"] == pytest.approx(20)
+    assert "lag_fall_ns 20.00" in text.splitlines()
 
 
 def test_reversed_group_meter_fails(tmp_path):
@@ -246,7 +314,7 @@ def test_outside_signoff_fails():
 # the model reads what is written
 
 def test_model_reads_the_parameters(tmp_path):
-    comp = model_bench.comparator(*comparator_record(-2e-3, 3e-3, FALLS, RISES), SUPPLY)
+    comp = dict(model_bench.comparator(*comparator_record(-2e-3, 3e-3, FALLS, RISES), SUPPLY), lag_s=20e-9)
     grid = [round(0.02 * k, 9) for k in range(101)]
     rows = [(vin, [unit_current(vin, vout) for vout in grid]) for vin in (1.62, 1.8, 1.98)]
     groups = [(vin, [GROUP * amps for amps in current]) for vin, current in rows]
@@ -258,6 +326,12 @@ def test_model_reads_the_parameters(tmp_path):
     assert done.returncode == 0, done.stdout + done.stderr
     values = model_bench.read_values(done.stdout, ["model_mean_v", "model_ripple_mv"])
     assert 1.1 < values["model_mean_v"] < 1.3
+
+    # a file without the lag is refused
+    params.write_text("\n".join(line for line in params.read_text().splitlines() if not line.startswith("lag_fall_ns")))
+    done = subprocess.run(["vvp", "-n", str(tmp_path / "loop.vvp"), f"+model_params={params}", "+vin=1.8",
+                           "+iload=100e-6", "+t_from=1e-6", "+t_to=2e-6"], capture_output=True, text=True)
+    assert done.returncode != 0 or "FATAL" in done.stdout + done.stderr
 
 
 def test_window_follows_the_loop_deck():
