@@ -2,8 +2,9 @@
 
 // Runs the loop model as the loop bench runs the transistors, and prints the mean and ripple
 // of VOUT over the window, and when the soft start ended. Plus-arguments (SI units): vin,
-// iload, vout_start, load_start, load_rise, rst_release, t_from, t_to, delay_scale, and
-// wave=FILE for VOUT, the comparator and the units on.
+// iload, vout_start, load_start, load_rise, rst_release, t_from, t_to, delay_scale, a load
+// step (step_at, step_load, back_at, step_edge), and wave=FILE for VOUT, the comparator and
+// the units on.
 module dilas_loop_tb;
 
   logic clk = 1'b1;
@@ -19,6 +20,10 @@ module dilas_loop_tb;
   real rst_release = 300e-9;
   real t_from = 4e-6;
   real t_to = 8e-6;
+  real step_at = -1;
+  real step_load = 0;
+  real back_at = -1;
+  real step_edge = 50e-9;
   real vout;
   logic up;
   logic cmp_out;
@@ -56,7 +61,16 @@ module dilas_loop_tb;
     void'($value$plusargs("rst_release=%f", rst_release));
     void'($value$plusargs("t_from=%f", t_from));
     void'($value$plusargs("t_to=%f", t_to));
+    void'($value$plusargs("step_at=%f", step_at));
+    void'($value$plusargs("step_load=%f", step_load));
+    void'($value$plusargs("back_at=%f", back_at));
+    void'($value$plusargs("step_edge=%f", step_edge));
     if (t_to <= t_from || load_rise <= 0 || load_start < 0) $fatal(1, "dilas_loop_tb: bad window or load ramp");
+    // a step starts from the ramped load, and a step back follows its step
+    if (step_at >= 0 && (step_at < load_start + load_rise || step_edge <= 0 || step_load < 0))
+      $fatal(1, "dilas_loop_tb: a step needs a positive edge, a load and a start after the ramp");
+    if (back_at >= 0 && (step_at < 0 || back_at < step_at + step_edge))
+      $fatal(1, "dilas_loop_tb: a step back needs a step before it");
     if ($value$plusargs("wave=%s", wave_path)) begin
       wave = $fopen(wave_path, "w");
       if (wave == 0) $fatal(1, "dilas_loop_tb: cannot write %s", wave_path);
@@ -65,11 +79,15 @@ module dilas_loop_tb;
     #(rst_release * 1e9) rst_n = 1'b1;
   end
 
-  // load ramp and window statistics on the model's own step
+  function automatic real ramp(input real from_s, input real span_s);
+    return (from_s < 0 || now_s < from_s) ? 0.0 : (now_s < from_s + span_s) ? (now_s - from_s) / span_s : 1.0;
+  endfunction
+
+  // load ramp, step and window statistics on the model's own step
   always #1 begin
     now_s = $realtime * 1e-9;
-    iload = iload_final * ((now_s < load_start) ? 0.0
-                           : (now_s < load_start + load_rise) ? (now_s - load_start) / load_rise : 1.0);
+    iload = iload_final * ramp(load_start, load_rise)
+            + (step_load - iload_final) * (ramp(step_at, step_edge) - ramp(back_at, step_edge));
     if (now_s >= t_from && now_s <= t_to) begin
       sum += vout;
       count++;
