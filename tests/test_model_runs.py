@@ -149,3 +149,277 @@ def test_powerup_peak_and_settling(tmp_path, monkeypatch):
         assert row["settled"] == 1
         assert row["start_end_us"] == pytest.approx(settle * 1e6 - 2)
     assert (tmp_path / "out" / "powerup_tt_1.98.csv").is_file()
+
+
+# load steps
+
+def step_wave(points, step=5e-9):
+    """A wave sampled every step, linear between the (time, VOUT) corners given."""
+    times, volts = [], []
+    corners = sorted(points)
+    time = corners[0][0]
+    while time <= corners[-1][0] + 1e-15:
+        for (t0, v0), (t1, v1) in zip(corners, corners[1:]):
+            if t0 <= time <= t1:
+                volts.append(v0 + (v1 - v0) * (time - t0) / (t1 - t0))
+                break
+        times.append(time)
+        time += step
+    return times, volts
+
+
+STEP_AT, BACK_AT = 26e-6, 46e-6
+
+
+def one_step(low=0.5, low_at=27e-6, inside_at=29e-6, high=1.5, high_at=46.5e-6, back_inside_at=50e-6):
+    """Settled at 1.21 V before the step, a dip to low, back inside the band at inside_at, then a
+    peak after the step back and inside the band again at back_inside_at. A deeper dip lies before
+    the mean's span, where it must not be taken."""
+    return step_wave([(0.0, 1.21), (10e-6, 1.21), (11e-6, 0.2), (12e-6, 1.21), (STEP_AT, 1.21),
+                      (low_at, low), (inside_at, 1.2 - 0.05), (inside_at + 1e-6, 1.2), (BACK_AT, 1.2),
+                      (high_at, high), (back_inside_at, 1.2 + 0.05), (back_inside_at + 1e-6, 1.21), (max(76e-6, back_inside_at + 2e-6), 1.21)])
+
+
+def test_step_response_known_answer():
+    result = model_runs.step_response(*one_step(), STEP_AT, BACK_AT)
+    assert result["mean_before_v"] == pytest.approx(1.21, abs=1e-9)
+    assert result["step_low_v"] == pytest.approx(0.5, abs=1e-6)
+    assert result["undershoot_mv"] == pytest.approx(710, abs=1e-3)
+    # 110 mV down to the band edge over the 2 us from 0.5 V to 1.15 V ends at 28.69 us
+    entry = 27e-6 + 2e-6 * (1.14 - 0.5) / (1.15 - 0.5)
+    assert result["settle_us"] == pytest.approx((entry - STEP_AT) * 1e6, abs=0.01)
+    assert result["caught_up"] == 1
+    assert result["step_high_v"] == pytest.approx(1.5, abs=1e-6)
+    assert result["overshoot_mv"] == pytest.approx(290, abs=1e-3)
+    back_entry = 46.5e-6 + 3.5e-6 * (1.5 - 1.26) / (1.5 - 1.25)
+    assert result["back_settle_us"] == pytest.approx((back_entry - BACK_AT) * 1e6, abs=0.01)
+    assert result["back_settled"] == 1
+
+
+def test_step_response_deeper_dip_and_later_settling():
+    shallow = model_runs.step_response(*one_step(low=0.9, inside_at=28e-6), STEP_AT, BACK_AT)
+    deep = model_runs.step_response(*one_step(low=0.3, inside_at=31e-6), STEP_AT, BACK_AT)
+    assert shallow["step_low_v"] == pytest.approx(0.9, abs=1e-6)
+    assert deep["step_low_v"] == pytest.approx(0.3, abs=1e-6)
+    assert deep["settle_us"] > shallow["settle_us"] + 2
+
+
+def test_step_response_peak_before_the_step_back_not_taken():
+    times, volts = one_step()
+    spiked = [1.6 if 35e-6 <= time <= 35.1e-6 else volt for time, volt in zip(times, volts)]
+    result = model_runs.step_response(times, spiked, STEP_AT, BACK_AT)
+    assert result["step_high_v"] == pytest.approx(1.5, abs=1e-6)
+    assert result["settle_us"] == pytest.approx(35.1 - 26 + 0.005, abs=0.01)
+
+
+def test_step_response_late_register():
+    # inside the band only 3 us before the step back: not caught up
+    result = model_runs.step_response(*one_step(inside_at=42e-6, high_at=46.2e-6), STEP_AT, BACK_AT)
+    assert result["caught_up"] == 0
+    # still above the band where the run ends
+    times, volts = one_step(back_inside_at=90e-6)
+    end = sum(time <= 76e-6 for time in times)
+    result = model_runs.step_response(times[:end], volts[:end], STEP_AT, BACK_AT)
+    assert result["back_settled"] == 0
+
+
+def test_step_response_outside_the_run():
+    times, volts = one_step()
+    with pytest.raises(ValueError):
+        model_runs.step_response(times, volts, 5e-6, BACK_AT)
+    with pytest.raises(ValueError):
+        model_runs.step_response(times, volts, STEP_AT, 80e-6)
+    with pytest.raises(ValueError):
+        model_runs.step_response(times, volts, BACK_AT, STEP_AT)
+
+
+def test_mean_over_is_a_time_average():
+    times = [0.0, 1.0, 3.0, 4.0]
+    volts = [1.0, 1.0, 2.0, 2.0]
+    # 1 V for 1 s, a ramp worth 1.5 V for 2 s, 2 V for 1 s
+    assert model_runs.mean_over(times, volts, 0.0, 4.0) == pytest.approx(1.5)
+    assert model_runs.mean_over(times, volts, 3.0, 4.0) == pytest.approx(2.0)
+    with pytest.raises(ValueError):
+        model_runs.mean_over(times, volts, 3.5, 3.9)
+
+
+def fake_step_model(lows):
+    """A run_model that writes a step wave whose dip depends on VIN, and checks the step's arguments."""
+    def run(vvp, params, **plusargs):
+        assert plusargs["back_at"] > plusargs["step_at"] >= model_runs.LOAD_START + model_runs.LOAD_RISE + 20e-6
+        assert plusargs["step_edge"] == model_runs.STEP_EDGE
+        low = lows[(float(plusargs["vin"]), round(float(plusargs["iload"]) * 1e6),
+                    round(float(plusargs["step_load"]) * 1e6))]
+        step_at, back_at = plusargs["step_at"], plusargs["back_at"]
+        times, volts = step_wave([(0.0, 1.2), (step_at, 1.2), (step_at + 1e-6, low), (step_at + 3e-6, 1.2),
+                                  (back_at, 1.2), (back_at + 1e-6, 1.4), (back_at + 5e-6, 1.2),
+                                  (plusargs["t_to"], 1.2)], step=20e-9)
+        plusargs["wave"].write_text(wave_text(zip(times, volts)))
+        return {"model_start_end_us": 1.0}
+    return run
+
+
+def test_full_step_at_the_file_and_corner_supply(tmp_path, monkeypatch):
+    lows = {(1.62, 10, 200): 0.61, (1.8, 10, 200): 0.72}
+    monkeypatch.setattr(model_runs, "run_model", fake_step_model(lows))
+    rows = model_runs.full_step("loop.vvp", tmp_path / "tt_1.62.params", tmp_path / "out", 2)
+    assert [(row["vin"], round(row["step_low_v"], 6)) for row in rows] == [(1.62, 0.61), (1.8, 0.72)]
+    rows = model_runs.full_step("loop.vvp", tmp_path / "ss_cold_1.62.params", tmp_path / "out", 2)
+    assert [row["vin"] for row in rows] == [1.62]
+    assert (tmp_path / "out" / "full_step_tt_1.62.csv").is_file()
+    with pytest.raises(ValueError):
+        model_runs.full_step("loop.vvp", tmp_path / "hot_1.62.params", tmp_path / "out", 2)
+
+
+def test_step_table_rows(tmp_path, monkeypatch):
+    lows = {(1.98, 10, 50): 1.1, (1.98, 10, 100): 1.0, (1.98, 10, 200): 0.9, (1.98, 100, 200): 1.05}
+    monkeypatch.setattr(model_runs, "run_model", fake_step_model(lows))
+    rows = model_runs.step_table("loop.vvp", tmp_path / "ff_cold_1.98.params", tmp_path / "out", 2)
+    assert [(row["from_ua"], row["to_ua"], row["size_ua"]) for row in rows] == \
+        [(10, 50, 40), (10, 100, 90), (10, 200, 190), (100, 200, 100)]
+    for row in rows:
+        assert row["undershoot_mv"] == pytest.approx(1e3 * (1.2 - lows[(1.98, row["from_ua"], row["to_ua"])]), abs=1e-3)
+        assert row["overshoot_mv"] == pytest.approx(200, abs=1e-3)
+
+
+# delay limits at three loads
+
+def test_delay_limits_per_load_and_least(tmp_path, monkeypatch, capsys):
+    (tmp_path / "tt_1.62.params").write_text(PARAMS + "delay_rise 1e4 160\n")
+    for limits in ({10: 3.1, 100: 2.4, 200: 2.9}, {10: 2.4, 100: 3.1, 200: 2.9}):
+        def fake_run(vvp, params, **plusargs):
+            assert plusargs["load_start"] == 1e-6 and plusargs["vout_start"] == 1.5
+            limit = limits[round(float(plusargs["iload"]) * 1e6)]
+            ripple = 100.0 if float(plusargs["delay_scale"]) <= limit else 130.0
+            return {"model_ripple_mv": ripple, "model_start_end_us": 0.6}
+
+        monkeypatch.setattr(model_runs, "run_model", fake_run)
+        rows = model_runs.delay_limits("loop.vvp", tmp_path / "tt_1.62.params", tmp_path, 3)
+        assert [row["iload_ua"] for row in rows] == [10, 100, 200]
+        for row in rows:
+            assert row["delay_scale"] == pytest.approx(limits[row["iload_ua"]], abs=0.011)
+        least = min(limits, key=limits.get)
+        assert f"least delay scale 2.4 at {least} uA" in capsys.readouterr().out.replace("2.40", "2.4").replace("2.39", "2.4")
+
+
+def test_delay_limit_soft_start_checked(tmp_path, monkeypatch):
+    monkeypatch.setattr(model_runs, "run_model",
+                        lambda vvp, params, **plusargs: {"model_ripple_mv": 50.0, "model_start_end_us": 12.4})
+    with pytest.raises(RuntimeError, match="soft start"):
+        model_runs.delay_limit("loop.vvp", tmp_path / "tt_1.62.params", 200)
+
+
+# design points
+
+def test_scaled_params():
+    text = "cap_f 2e-10\nunit 1.62 1.200 2.0e-05\nunit 1.98 1.200 4.0e-05\nprop 1.62 1.200 9.9e-05\nprop 1.98 1.200 9.9e-05\n"
+    scaled = model_runs.scaled_params(text, 2.5)
+    assert "9.9e-05" not in scaled
+    assert scaled.splitlines() == ["cap_f 2e-10", "unit 1.62 1.200 2.0e-05", "unit 1.98 1.200 4.0e-05",
+                                   "prop 1.62 1.200 5.000000e-05", "prop 1.98 1.200 1.000000e-04"]
+
+
+@pytest.mark.parametrize("text, units", [
+    ("cap_f 2e-10\n", 2),
+    ("unit 1.62 1.200\n", 2),
+    ("unit 1.62 1.200 2.0e-05\n", 0),
+    ("unit 1.62 1.200 2.0e-O5\n", 2),
+])
+def test_scaled_params_missing_or_garbled(text, units):
+    with pytest.raises(ValueError):
+        model_runs.scaled_params(text, units)
+
+
+def test_lowest_and_highest_in_both_orders():
+    rows = [{"x": 2.5, "at": "a"}, {"x": 1.5, "at": "b"}, {"x": 3.5, "at": "c"}]
+    for ordered in (rows, rows[::-1]):
+        assert model_runs.lowest(ordered, "x")["at"] == "b"
+        assert model_runs.highest(ordered, "x")["at"] == "c"
+    with_none = [{"x": 1.5, "at": "b"}, {"x": None, "at": "n"}]
+    for ordered in (with_none, with_none[::-1]):
+        assert model_runs.lowest(ordered, "x")["at"] == "n"
+    with pytest.raises(ValueError):
+        model_runs.lowest([], "x")
+    with pytest.raises(ValueError):
+        model_runs.highest([], "x")
+
+
+def design_rows(delay=(2.3, 3.0), low=(0.85, 0.9), ripple=(60.0, 75.0), mean=(1.15, 1.25), caught_up=1):
+    rows = []
+    for (corner, vdd), scale, step_low, worst_ripple, sweep_mean in zip(
+            (("ss_cold", 1.62), ("ff_cold", 1.98)), delay, low, ripple, mean):
+        rows.append({"goal": "delay", "corner": corner, "vdd": vdd, "iload_ua": 100, "delay_scale": scale})
+        rows.append({"goal": "step", "corner": corner, "vdd": vdd, "vin": vdd, "step_low_v": step_low,
+                     "caught_up": caught_up})
+        rows.append({"goal": "ripple", "corner": corner, "vdd": vdd, "iload_ua": 200, "model_ripple_mv": worst_ripple})
+        rows.append({"goal": "sweep", "corner": corner, "vdd": vdd, "iload_ua": 50, "model_mean_v": sweep_mean})
+    return rows
+
+
+def test_judge_worst_and_place_in_both_orders():
+    for rows in (design_rows(), design_rows()[::-1]):
+        goals = model_runs.judge(rows)
+        assert goals["G1"]["value"] == 2.3 and goals["G1"]["where"] == "ss_cold 1.62 100 uA"
+        assert goals["G2"]["value"] == 0.85 and goals["G2"]["where"] == "ss_cold 1.62"
+        assert goals["G3"]["value"] == 75.0 and goals["G3"]["where"] == "ff_cold 1.98 200 uA"
+        assert goals["G4"]["value"] == (1.15, 1.25)
+        assert all(found["met"] for found in goals.values())
+
+
+@pytest.mark.parametrize("change, missed", [
+    ({"delay": (2.19, 3.0)}, "G1"),
+    ({"delay": (None, 3.0)}, "G1"),
+    ({"low": (0.85, 0.79)}, "G2"),
+    ({"caught_up": 0}, "G2"),
+    ({"ripple": (81.5, 20.0)}, "G3"),
+    ({"mean": (1.139, 1.2)}, "G4"),
+    ({"mean": (1.2, 1.261)}, "G4"),
+])
+def test_judge_misses(change, missed):
+    goals = model_runs.judge(design_rows(**change))
+    assert [goal for goal, found in goals.items() if not found["met"]] == [missed]
+    assert model_runs.summary_line("point", 4, goals).endswith(f"misses {missed}")
+
+
+def test_judge_delay_factor_at_the_goal():
+    # 2.2 times 0.91 is 2.002, which meets 2.0
+    assert model_runs.judge(design_rows(delay=(2.2, 3.0)))["G1"]["met"]
+
+
+def test_design_runs_every_goal_at_every_file(tmp_path, monkeypatch):
+    monkeypatch.setattr(model_runs, "build_model", lambda rtl, output: output)
+    seen = []
+
+    def fake_run(vvp, params, **plusargs):
+        corner, vdd = model_runs.params_point(params)
+        assert "prop 1.62 1.200 7.500000e-05" in Path(params).read_text()
+        load = round(float(plusargs["iload"]) * 1e6)
+        if "delay_scale" in plusargs:
+            limit = 2.5 if corner == "ss_cold" else 3.5
+            ripple = 100.0 if float(plusargs["delay_scale"]) <= limit else 130.0
+            return {"model_ripple_mv": ripple, "model_start_end_us": 0.6}
+        if "step_at" in plusargs:
+            seen.append(("step", corner, float(plusargs["vin"])))
+            return fake_step_model({(float(plusargs["vin"]), 10, 200): 0.7 if corner == "tt" else 0.9})(
+                vvp, params, **plusargs)
+        figures = {"model_mean_v": 1.2 + load * 4e-4, "model_ripple_mv": load * 0.5, "model_code_low": 1,
+                   "model_code_high": 2, "model_start_end_us": 1.0}
+        seen.append(("ripple" if float(plusargs["t_to"]) > 100e-6 else "sweep", corner, load))
+        return figures
+
+    monkeypatch.setattr(model_runs, "run_model", fake_run)
+    for name in ("tt_1.62", "ss_cold_1.62"):
+        (tmp_path / f"{name}.params").write_text("cap_f 2e-10\nunit 1.62 1.200 2.5e-05\nprop 1.62 1.200 5e-05\n")
+    rows = model_runs.design("rule.sv", 3, [tmp_path / "tt_1.62.params", tmp_path / "ss_cold_1.62.params"],
+                             tmp_path / "point", 2, sweep_step=95, ripple_end=0.5e-3)
+    assert sorted(item for item in seen if item[0] == "step") == \
+        [("step", "ss_cold", 1.62), ("step", "tt", 1.62), ("step", "tt", 1.8)]
+    assert sorted(item[2] for item in seen if item[0] == "sweep" and item[1] == "tt") == [10, 105, 200]
+    assert len(rows) == 2 * 3 + 3 + 2 * 3 + 2 * 3
+    line = (tmp_path / "point" / "summary.txt").read_text()
+    assert "delay scale 2.5" in line and "at ss_cold 1.62 10 uA" in line
+    assert "step low 0.700 V at tt 1.62" in line
+    assert "ripple 100.0 mV" in line
+    assert "mean 1.2040 V at tt 1.62 10 uA to 1.2800 V" in line
+    assert line.strip().endswith("misses G2, G3, G4")
+    assert (tmp_path / "point" / "design.csv").is_file()
