@@ -12,6 +12,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from bench_figures import crossings, double_steps, read_columns, read_values, unclocked_steps  # noqa: E402
+from model_runs import FULL_STEP, run_step  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
 REFERENCE = 1.2
@@ -292,6 +293,17 @@ def run_model(corner, params):
     return read_values(done.stdout, ["model_mean_v", "model_ripple_mv"])
 
 
+def run_full_step(corner, params):
+    """Lowest VOUT of the model through the step from 10 to 200 uA at the corner's supply, on the
+    model that run_model built."""
+    folder = corner.folder / "model"
+    try:
+        result = run_step(folder / "loop.vvp", params, corner.vdd, *FULL_STEP, folder / "step.txt")
+    except RuntimeError as error:
+        raise ValueError(str(error)) from None
+    return {"step_low_v": result["step_low_v"]}
+
+
 def measured_window(text):
     """The window of the loop deck's vout_mean measure, as its .meas line prints it."""
     hits = re.findall(r"(?m)^vout_mean\s*=\s*\S+\s+from=\s*(\S+)\s+to=\s*(\S+)", text)
@@ -330,9 +342,11 @@ def main(argv):
     figures = {}
     if options.no_transistor_loop:
         figures.update(run_model(corner, params))
+        figures.update(run_full_step(corner, params))
     elif not options.characterise_only:
         loop = run_loop(corner)
         figures.update(agreement(run_model(corner, params), loop))
+        figures.update(run_full_step(corner, params))
         figures["unclocked_steps"] = loop["unclocked_steps"]
         figures["double_steps"] = loop["double_steps"]
     figures.update(parameter_figures(cap_f, comp, grid, rows, groups))

@@ -279,3 +279,68 @@ def test_measured_window_fails_on_a_missing_or_repeated_line():
     line = "vout_mean = 1.2 from= 5e-06 to= 9e-06\n"
     with pytest.raises(ValueError):
         model_bench.measured_window(line + line)
+
+
+# full-range load step
+
+import model_runs  # noqa: E402
+
+
+class StepCorner:
+    def __init__(self, folder, vdd):
+        self.folder = folder
+        self.vdd = vdd
+
+
+def fake_step(lows):
+    def run(vvp, params, **plusargs):
+        low = lows[float(plusargs["vin"])]
+        assert (round(float(plusargs["iload"]) * 1e6), round(float(plusargs["step_load"]) * 1e6)) == (10, 200)
+        step_at, back_at, end = plusargs["step_at"], plusargs["back_at"], plusargs["t_to"]
+        lines, time = [], 5e-9
+        while time <= end:
+            if step_at < time < step_at + 2e-6:
+                volt = low
+            elif back_at < time < back_at + 2e-6:
+                volt = 1.45
+            else:
+                volt = 1.2
+            lines.append(f"{time:.4e} {volt:.6f} 1 3\n")
+            time += 10e-9
+        plusargs["wave"].write_text("".join(lines))
+        return {"model_start_end_us": 1.0}
+    return run
+
+
+def test_full_step_at_the_corner_supply(tmp_path, monkeypatch):
+    monkeypatch.setattr(model_runs, "run_model", fake_step({1.62: 0.41, 1.8: 0.63, 1.98: 0.95}))
+    (tmp_path / "model").mkdir()
+    for vdd, low in ((1.62, 0.41), (1.98, 0.95), (1.8, 0.63)):
+        assert model_bench.run_full_step(StepCorner(tmp_path, vdd), tmp_path / "model.params") == \
+            {"step_low_v": pytest.approx(low, abs=1e-6)}
+
+
+def test_full_step_failures_are_bench_errors(tmp_path, monkeypatch):
+    (tmp_path / "model").mkdir()
+
+    def failed(vvp, params, **plusargs):
+        raise RuntimeError("model run failed")
+
+    monkeypatch.setattr(model_runs, "run_model", failed)
+    with pytest.raises(ValueError, match="model run failed"):
+        model_bench.run_full_step(StepCorner(tmp_path, 1.8), tmp_path / "model.params")
+
+    def garbled(vvp, params, **plusargs):
+        plusargs["wave"].write_text("5.0000e-09 1.2OOOOO 1 3\n1.0000e-08 1.200000 1 3\n")
+        return {"model_start_end_us": 1.0}
+
+    monkeypatch.setattr(model_runs, "run_model", garbled)
+    with pytest.raises(ValueError, match="not a line"):
+        model_bench.run_full_step(StepCorner(tmp_path, 1.8), tmp_path / "model.params")
+
+
+def test_full_step_on_the_model(tmp_path):
+    (tmp_path / "model").mkdir()
+    subprocess.run(model_bench.model_build(tmp_path / "model" / "loop.vvp"), check=True)
+    low = model_bench.run_full_step(StepCorner(tmp_path, 1.8), CASES / "tt.params")["step_low_v"]
+    assert 0.2 < low < 1.1
