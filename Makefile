@@ -8,7 +8,7 @@ HD := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
 CTRL := build/ctrl
 
 .PHONY: all ctrl layout picture test flow records capacitance bias_start crossings mismatch recovery_mismatch clean \
-	model_sweep model_records model_powerup comp_delay_limits long_cycle logic_bench logic_reset plots comp_variants
+	model_sweep model_records model_powerup comp_delay_limits full_step_model step_table long_cycle logic_bench logic_reset plots comp_variants
 .DELETE_ON_ERROR:
 
 all: ctrl layout
@@ -184,8 +184,17 @@ model_records: $(MODEL)/loop.vvp
 model_powerup: $(MODEL)/loop.vvp
 	$(MODEL_RUNS) powerup $< $(MODEL)/params/*.params --out $(MODEL)/records --jobs $(JOBS)
 
+# the largest comparator delay scale at which a start from 1.5 V still settles, at 10, 100 and 200 uA
 comp_delay_limits: $(MODEL)/loop.vvp
-	$(MODEL_RUNS) delay_limits $< $(MODEL)/params/*.params --out $(MODEL)/records
+	$(MODEL_RUNS) delay_limits $< $(MODEL)/params/*.params --out $(MODEL)/records --jobs $(JOBS)
+
+# the step from 10 to 200 uA and back at every file's supply and at its corner's own
+full_step_model: $(MODEL)/loop.vvp
+	$(MODEL_RUNS) full_step $< $(MODEL)/params/*.params --out $(MODEL)/records --jobs $(JOBS)
+
+# the datasheet's load steps, each and back, at every file's supply
+step_table: $(MODEL)/loop.vvp
+	$(MODEL_RUNS) step_table $< $(MODEL)/params/*.params --out $(MODEL)/records --jobs $(JOBS)
 
 # the transistor loop to 150 us against the model over the same windows from the same start, at
 # each CORNER:VDD:LOAD point, with the code at every clock
