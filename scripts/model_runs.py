@@ -50,6 +50,7 @@ CAUGHT_UP = 5e-6
 FULL_STEP = (10, 200)
 TABLE_STEPS = ((10, 50), (10, 100), (10, 200), (100, 200))
 OWN_SUPPLY = {"tt": 1.8, "ss_hot": 1.62, "ss_cold": 1.62, "ff_cold": 1.98}
+SUPPLY_ENDS = (1.62, 1.98)
 
 # design points against the goals
 DELAY_FACTOR = 0.91
@@ -83,6 +84,11 @@ def corner_supply(corner):
     if corner not in OWN_SUPPLY:
         raise ValueError(f"no supply known for the corner {corner}")
     return OWN_SUPPLY[corner]
+
+
+def step_supplies(corner):
+    """Both supply ends and the corner's own supply."""
+    return sorted({*SUPPLY_ENDS, corner_supply(corner)})
 
 
 def check_start_end(figures, latest_us, what):
@@ -352,9 +358,9 @@ def delay_limits(vvp, params, out, jobs):
 
 
 def full_step(vvp, params, out, jobs):
-    """The step from 10 to 200 uA and back at the file's supply and, where it differs, at its corner's own."""
+    """The step from 10 to 200 uA and back at both supply ends and at the corner's own supply."""
     corner, vdd = params_point(params)
-    supplies = sorted({vdd, corner_supply(corner)})
+    supplies = step_supplies(corner)
     out.mkdir(parents=True, exist_ok=True)
 
     def one(vin):
@@ -533,7 +539,7 @@ def design(rtl, units, params_files, out, jobs, goals="1234", sweep_step=1, ripp
                 tasks.append(({**point, "goal": "delay", "iload_ua": load},
                               lambda params=params, load=load: {"delay_scale": delay_limit(vvp, params, load)}))
         if "2" in goals:
-            for vin in sorted({vdd, corner_supply(corner)}):
+            for vin in step_supplies(corner):
                 wave = waves / f"step_{corner}_{vdd}_at_{vin}.txt"
                 tasks.append(({**point, "goal": "step", "vin": vin},
                               lambda params=params, vin=vin, wave=wave: run_step(vvp, params, vin, *FULL_STEP, wave)))

@@ -259,13 +259,13 @@ def fake_step_model(lows):
     return run
 
 
-def test_full_step_at_the_file_and_corner_supply(tmp_path, monkeypatch):
-    lows = {(1.62, 10, 200): 0.61, (1.8, 10, 200): 0.72}
+def test_full_step_at_both_ends_and_the_corner_supply(tmp_path, monkeypatch):
+    lows = {(1.62, 10, 200): 0.61, (1.8, 10, 200): 0.72, (1.98, 10, 200): 0.93}
     monkeypatch.setattr(model_runs, "run_model", fake_step_model(lows))
     rows = model_runs.full_step("loop.vvp", tmp_path / "tt_1.62.params", tmp_path / "out", 2)
-    assert [(row["vin"], round(row["step_low_v"], 6)) for row in rows] == [(1.62, 0.61), (1.8, 0.72)]
+    assert [(row["vin"], round(row["step_low_v"], 6)) for row in rows] == [(1.62, 0.61), (1.8, 0.72), (1.98, 0.93)]
     rows = model_runs.full_step("loop.vvp", tmp_path / "ss_cold_1.62.params", tmp_path / "out", 2)
-    assert [row["vin"] for row in rows] == [1.62]
+    assert [row["vin"] for row in rows] == [1.62, 1.98]
     assert (tmp_path / "out" / "full_step_tt_1.62.csv").is_file()
     with pytest.raises(ValueError):
         model_runs.full_step("loop.vvp", tmp_path / "hot_1.62.params", tmp_path / "out", 2)
@@ -400,8 +400,8 @@ def test_design_runs_every_goal_at_every_file(tmp_path, monkeypatch):
             return {"model_ripple_mv": ripple, "model_start_end_us": 0.6}
         if "step_at" in plusargs:
             seen.append(("step", corner, float(plusargs["vin"])))
-            return fake_step_model({(float(plusargs["vin"]), 10, 200): 0.7 if corner == "tt" else 0.9})(
-                vvp, params, **plusargs)
+            low = 0.7 if (corner, float(plusargs["vin"])) == ("tt", 1.8) else 0.9
+            return fake_step_model({(float(plusargs["vin"]), 10, 200): low})(vvp, params, **plusargs)
         figures = {"model_mean_v": 1.2 + load * 4e-4, "model_ripple_mv": load * 0.5, "model_code_low": 1,
                    "model_code_high": 2, "model_start_end_us": 1.0}
         seen.append(("ripple" if float(plusargs["t_to"]) > 100e-6 else "sweep", corner, load))
@@ -413,12 +413,13 @@ def test_design_runs_every_goal_at_every_file(tmp_path, monkeypatch):
     rows = model_runs.design("rule.sv", 3, [tmp_path / "tt_1.62.params", tmp_path / "ss_cold_1.62.params"],
                              tmp_path / "point", 2, sweep_step=95, ripple_end=0.5e-3)
     assert sorted(item for item in seen if item[0] == "step") == \
-        [("step", "ss_cold", 1.62), ("step", "tt", 1.62), ("step", "tt", 1.8)]
+        [("step", "ss_cold", 1.62), ("step", "ss_cold", 1.98), ("step", "tt", 1.62), ("step", "tt", 1.8),
+         ("step", "tt", 1.98)]
     assert sorted(item[2] for item in seen if item[0] == "sweep" and item[1] == "tt") == [10, 105, 200]
-    assert len(rows) == 2 * 3 + 3 + 2 * 3 + 2 * 3
+    assert len(rows) == 2 * 3 + 5 + 2 * 3 + 2 * 3
     line = (tmp_path / "point" / "summary.txt").read_text()
     assert "delay scale 2.5" in line and "at ss_cold 1.62 10 uA" in line
-    assert "step low 0.700 V at tt 1.62" in line
+    assert "step low 0.700 V at tt 1.62 at 1.8 V" in line
     assert "ripple 100.0 mV" in line
     assert "mean 1.2040 V at tt 1.62 10 uA to 1.2800 V" in line
     assert line.strip().endswith("misses G2, G3, G4")
