@@ -14,7 +14,7 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from bench_figures import BAND, read_values, settling  # noqa: E402
+from bench_figures import read_values, settling  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
 
