@@ -6,7 +6,7 @@ module dilas_ctrl_reset_tb;
 
   localparam int CODES = 6;
   localparam int RUNS = 2 * 3 * 2 * CODES;
-  localparam int BITS = 19;
+  localparam int BITS = 18;
   localparam logic [CODES*5-1:0] CODE_VALUES = {5'd31, 5'd17, 5'd16, 5'd9, 5'd1, 5'd0};
 
   // 5 MHz, and a second clock that starts only after the first reset
@@ -35,7 +35,7 @@ module dilas_ctrl_reset_tb;
     wire force_en = FORCE_MODE[0];
     wire [4:0] force_code = CODE_VALUES[CODE_INDEX*5 +: 5];
     wire [15:0] gate_n;
-    wire [1:0] prop_n;
+    wire prop_n;
     wire cmp_out;
 
     dilas_ctrl ctrl (

@@ -5,6 +5,7 @@ module dilas_ctrl_tb;
   // bands of the mean VOUT and undershoot rows
   localparam real NEAR_V = 0.06;
   localparam real UNDERSHOOT_V = 0.2;
+  localparam real FULL_STEP_LOW_V = 0.8;
 
   logic clk = 1'b1;
   logic rst_n = 1'b1;
@@ -17,7 +18,7 @@ module dilas_ctrl_tb;
   logic up;
   logic cmp_out;
   logic [15:0] gate_n;
-  logic [1:0] prop_n;
+  logic prop_n;
   int units_on;
 
   dilas_loop dut (.*);
@@ -76,10 +77,8 @@ module dilas_ctrl_tb;
   int expected = 0;
   int last_code = 0;
   int code_moves = 0;
-  bit moved_seen = 0;
   bit starting_seen = 1;
   int divider_seen = 0;
-  bit moved_last = 0;
   int steps_asked = 0;
   int code_clocks = 0;
   int soft_clocks = 0;
@@ -91,7 +90,6 @@ module dilas_ctrl_tb;
   task automatic clear_reference;
     expected = 0;
     sync_edges = 0;
-    moved_seen = 0;
     starting_seen = 1;
     divider_seen = 0;
   endtask
@@ -121,10 +119,10 @@ module dilas_ctrl_tb;
       step_down = fall_seen === 1'b0 && rise_seen === 1'b0;
       if (released_seen && force_en === 1'b0) begin
         if ((fall_seen ^ rise_seen) === 1'bx) flag("unknown comparator sample");
-        else if (!moved_seen && step_up && expected < 16 && (!starting_seen || climb_due(expected, divider_seen))) begin
+        else if (step_up && expected < 16 && (!starting_seen || climb_due(expected, divider_seen))) begin
           expected++;
           advance = 1;
-        end else if (!moved_seen && step_down && expected > 0) begin
+        end else if (step_down && expected > 0) begin
           expected--;
           advance = 1;
         end
@@ -133,7 +131,6 @@ module dilas_ctrl_tb;
         if (sync_edges >= 1 && step_down) starting_seen = 0;
         divider_seen = (divider_seen + 1) % 32;
       end
-      moved_seen = advance;
       steps_asked += advance;
       if (sync_edges < 2) sync_edges++;
     end
@@ -146,16 +143,13 @@ module dilas_ctrl_tb;
       else if (gate_n !== ~thermometer(code_now())) flag($sformatf("gate_n %b not thermometer", gate_n));
       else if (code_now() != expected) flag($sformatf("code %0d, rule gives %0d", code_now(), expected));
       if (rst_n === 1'b1) begin
-        if (code_now() != last_code && moved_last) flag("code moved on two edges in a row");
         if ((code_clocks != code_clocks_checked) != (code_now() != last_code))
           flag($sformatf("register clocked %0d times for a move from %0d to %0d", code_clocks - code_clocks_checked,
                          last_code, code_now()));
       end
-      moved_last = code_now() != last_code;
       if (code_now() != last_code) code_moves++;
       last_code = code_now();
-    end else
-      moved_last = 0;
+    end
     code_clocks_checked = code_clocks;
   end
 
@@ -163,7 +157,7 @@ module dilas_ctrl_tb;
   initial begin
     #0.25;
     forever begin
-      if (prop_n !== {2{~(up & released_seen & ~force_en)}})
+      if (prop_n !== ~(up & released_seen & ~force_en))
         flag($sformatf("prop_n %b with up %b, released %b, force_en %b", prop_n, up, released_seen, force_en));
       if (cmp_out !== (up & force_en))
         flag($sformatf("cmp_out %b with up %b, force_en %b", cmp_out, up, force_en));
@@ -248,7 +242,7 @@ module dilas_ctrl_tb;
       flag($sformatf("%s mean VOUT %.4f V, VREF %.4f V", when, mean_v, vref));
   endtask
 
-  // longest run of single steps in one direction, one every other edge, over the next count edges
+  // longest run of single steps in one direction, one at every edge, over the next count edges
   int steps_run;
 
   task automatic follow_steps(input int direction, input int count);
@@ -257,9 +251,8 @@ module dilas_ctrl_tb;
     run = 0;
     @(posedge clk) #0.5;
     previous = code_now();
-    repeat (count / 2) begin
-      repeat (2) @(posedge clk);
-      #0.5;
+    repeat (count) begin
+      @(posedge clk) #0.5;
       now_code = code_now();
       if (now_code == previous + direction) run++;
       else run = 0;
@@ -282,7 +275,7 @@ module dilas_ctrl_tb;
     end
   endtask
 
-  task automatic expect_prop(input logic [1:0] value, input string when);
+  task automatic expect_prop(input logic value, input string when);
     if (prop_n !== value) flag($sformatf("prop_n %b %s", prop_n, when));
   endtask
 
@@ -354,7 +347,7 @@ module dilas_ctrl_tb;
       if (up !== 1'b0) seen_high = 1;
     end
     if (seen_high) flag("up rose with no load");
-    if (code_moves != moves || gate_n !== 16'hffff || prop_n !== 2'b11)
+    if (code_moves != moves || gate_n !== 16'hffff || prop_n !== 1'b1)
       flag($sformatf("gate_n %b, prop_n %b after 20 clocks held at 0", gate_n, prop_n));
     end_case();
 
@@ -375,41 +368,38 @@ module dilas_ctrl_tb;
     release dut.up;
     end_case();
 
-    // agreeing samples on consecutive edges move the register on every other edge
+    // agreeing samples move the register at every edge
     begin_case("agree_moves");
     restart(vref);
     drive_up(1, 0, 4);
     drive_up(1, 1, 1);
     start_code = code_now();
     drive_up(1, 1, 4);
-    if (code_now() != start_code + 2) flag($sformatf("code %0d after 4 clocks of up from %0d", code_now(), start_code));
+    if (code_now() != start_code + 4) flag($sformatf("code %0d after 4 clocks of up from %0d", code_now(), start_code));
     drive_up(0, 0, 1);
     start_code = code_now();
     drive_up(0, 0, 3);
-    if (code_now() != start_code - 2) flag($sformatf("code %0d after 3 clocks of down from %0d", code_now(), start_code));
+    if (code_now() != start_code - 3) flag($sformatf("code %0d after 3 clocks of down from %0d", code_now(), start_code));
     release dut.up;
     end_case();
 
-    begin_case("held_after_move");
+    // a reversal waits only for its two samples to agree
+    begin_case("every_edge");
     restart(vref);
     drive_up(1, 0, 3);
+    drive_up(1, 1, 1);
     start_code = code_now();
-    drive_up(1, 1, 1);
-    drive_up(1, 1, 1);
-    if (code_now() != start_code + 1) flag($sformatf("code %0d after two agreeing edges from %0d", code_now(), start_code));
     moves = code_moves;
     drive_up(1, 1, 12);
-    if (code_moves - moves != 6) flag($sformatf("%0d moves in 12 agreeing edges", code_moves - moves));
-    // a reversal straight after a move is held too
-    drive_up(1, 0, 3);
-    drive_up(1, 1, 1);
+    if (code_now() != start_code + 12 || code_moves - moves != 12)
+      flag($sformatf("%0d moves to code %0d in 12 agreeing edges from %0d", code_moves - moves, code_now(), start_code));
     start_code = code_now();
-    drive_up(1, 0, 1);
-    if (code_now() != start_code + 1) flag($sformatf("code %0d, not one up from %0d", code_now(), start_code));
     drive_up(0, 0, 1);
-    if (code_now() != start_code + 1) flag($sformatf("code %0d on the edge after a move, from %0d", code_now(), start_code + 1));
+    if (code_now() != start_code) flag($sformatf("code %0d on disagreeing samples, from %0d", code_now(), start_code));
     drive_up(0, 0, 1);
-    if (code_now() != start_code) flag($sformatf("code %0d on the second agreeing edge down, from %0d", code_now(), start_code + 1));
+    if (code_now() != start_code - 1) flag($sformatf("code %0d on the first agreeing edge down, from %0d", code_now(), start_code));
+    drive_up(0, 0, 1);
+    if (code_now() != start_code - 2) flag($sformatf("code %0d on the second agreeing edge down, from %0d", code_now(), start_code));
     release dut.up;
     end_case();
 
@@ -452,14 +442,14 @@ module dilas_ctrl_tb;
     start_code = code_now();
     if (start_code < 2) flag($sformatf("code %0d 45 clocks into the soft start", start_code));
     // one pair agreeing on down ends it, and the register then runs at the normal rate
+    // (the pair is the rise sample of one edge and the fall sample before the next)
     drive_up(1, 0, 2);
-    drive_up(0, 0, 1);
-    drive_up(0, 1, 1);
+    drive_up(0, 1, 2);
     if (starting_seen) flag("soft start still running after a pair agreeing on down");
     if (code_now() != start_code - 1) flag($sformatf("code %0d after the pair agreeing on down, from %0d", code_now(), start_code));
     start_code = code_now();
     drive_up(1, 1, 8);
-    if (code_now() != start_code + 4) flag($sformatf("code %0d after 8 agreeing edges up in normal mode, from %0d", code_now(), start_code));
+    if (code_now() != start_code + 8) flag($sformatf("code %0d after 8 agreeing edges up in normal mode, from %0d", code_now(), start_code));
     release dut.up;
     end_case();
 
@@ -556,6 +546,25 @@ module dilas_ctrl_tb;
     end
     end_case();
 
+    // the whole load range with 50 ns edges: the register climbs at every edge
+    begin_case("full_step");
+    restart(vref);
+    ramp_load(10e-6, 4000);
+    clocks(30);
+    ramp_load(200e-6, 50);
+    fork
+      follow_steps(1, 12);
+      window(16);
+    join
+    if (steps_run < 4) flag($sformatf("longest climb of single steps %0d clocks after the step", steps_run));
+    if (low_v < FULL_STEP_LOW_V) flag($sformatf("VOUT down to %.3f V after the step", low_v));
+    clocks(30);
+    check_settled("after the step to 200 uA");
+    ramp_load(10e-6, 50);
+    clocks(60);
+    check_settled("after the step back to 10 uA");
+    end_case();
+
     begin_case("reset_mid_run");
     restart(vref);
     ramp_load(100e-6, 1000);
@@ -565,21 +574,21 @@ module dilas_ctrl_tb;
     rst_n = 1'b0;
     #0.2;
     if (gate_n !== 16'hffff) flag($sformatf("gate_n %b just after reset", gate_n));
-    expect_prop(2'b11, "just after reset");
+    expect_prop(1'b1, "just after reset");
     seen_high = 0;
     repeat (3) begin
       clocks(1);
       if (up === 1'b1) seen_high = 1;
       if (gate_n !== 16'hffff) flag($sformatf("gate_n %b in reset", gate_n));
-      expect_prop(2'b11, "in reset");
+      expect_prop(1'b1, "in reset");
     end
     if (!seen_high) flag("up never high in reset, the gate untested");
     rst_n = 1'b1;
     @(posedge clk) #1;
-    expect_prop(2'b11, "one edge after release");
+    expect_prop(1'b1, "one edge after release");
     if (gate_n !== 16'hffff) flag($sformatf("gate_n %b one edge after release", gate_n));
     @(posedge clk) #1;
-    expect_prop({2{~up}}, "two edges after release");
+    expect_prop(~up, "two edges after release");
     if (gate_n !== 16'hffff) flag($sformatf("gate_n %b two edges after release", gate_n));
     clocks(29);
     if (!starting_seen || code_now() != 0) flag($sformatf("code %0d 31 clocks after release, before the soft start's first unit", code_now()));
@@ -631,22 +640,22 @@ module dilas_ctrl_tb;
     begin_case("prop_gate");
     reset_now();
     override_up(1);
-    #1 expect_prop(2'b11, "in reset with up high");
+    #1 expect_prop(1'b1, "in reset with up high");
     clocks(2);
     rst_n = 1'b1;
-    #1 expect_prop(2'b11, "on release with up high");
-    @(posedge clk) #1 expect_prop(2'b11, "one edge after release with up high");
-    @(posedge clk) #1 expect_prop(2'b00, "two edges after release with up high");
+    #1 expect_prop(1'b1, "on release with up high");
+    @(posedge clk) #1 expect_prop(1'b1, "one edge after release with up high");
+    @(posedge clk) #1 expect_prop(1'b0, "two edges after release with up high");
     #50 override_up(0);
-    #0.2 expect_prop(2'b11, "with up low");
+    #0.2 expect_prop(1'b1, "with up low");
     #10 override_up(1);
-    #0.2 expect_prop(2'b00, "with up high again");
+    #0.2 expect_prop(1'b0, "with up high again");
     #10 force_en = 1'b1;
-    #0.2 expect_prop(2'b11, "in test mode with up high");
+    #0.2 expect_prop(1'b1, "in test mode with up high");
     #10 force_en = 1'b0;
-    #0.2 expect_prop(2'b00, "after test mode with up high");
+    #0.2 expect_prop(1'b0, "after test mode with up high");
     #10 rst_n = 1'b0;
-    #0.2 expect_prop(2'b11, "at reset with up high");
+    #0.2 expect_prop(1'b1, "at reset with up high");
     release dut.up;
     end_case();
 

@@ -13,27 +13,27 @@ vhigh vin_high 0 {vin_high}
 
 * one unit on
 xon_low vin_low out_on_low 0 vin_low vin_low vin_low vin_low vin_low vin_low vin_low
-+ vin_low vin_low vin_low vin_low vin_low vin_low vin_low vin_low vin_low vin_low dilas_pass
++ vin_low vin_low vin_low vin_low vin_low vin_low vin_low vin_low vin_low dilas_pass
 xon_mid vin_mid out_on_mid 0 vin_mid vin_mid vin_mid vin_mid vin_mid vin_mid vin_mid
-+ vin_mid vin_mid vin_mid vin_mid vin_mid vin_mid vin_mid vin_mid vin_mid vin_mid dilas_pass
++ vin_mid vin_mid vin_mid vin_mid vin_mid vin_mid vin_mid vin_mid vin_mid dilas_pass
 xon_high vin_high out_on_high 0 vin_high vin_high vin_high vin_high vin_high vin_high vin_high
-+ vin_high vin_high vin_high vin_high vin_high vin_high vin_high vin_high vin_high vin_high dilas_pass
++ vin_high vin_high vin_high vin_high vin_high vin_high vin_high vin_high vin_high dilas_pass
 
 * proportional group on
 xprop_low vin_low out_prop_low vin_low vin_low vin_low vin_low vin_low vin_low vin_low vin_low
-+ vin_low vin_low vin_low vin_low vin_low vin_low vin_low vin_low 0 0 dilas_pass
++ vin_low vin_low vin_low vin_low vin_low vin_low vin_low vin_low 0 dilas_pass
 xprop_mid vin_mid out_prop_mid vin_mid vin_mid vin_mid vin_mid vin_mid vin_mid vin_mid vin_mid
-+ vin_mid vin_mid vin_mid vin_mid vin_mid vin_mid vin_mid vin_mid 0 0 dilas_pass
++ vin_mid vin_mid vin_mid vin_mid vin_mid vin_mid vin_mid vin_mid 0 dilas_pass
 xprop_high vin_high out_prop_high vin_high vin_high vin_high vin_high vin_high vin_high vin_high vin_high
-+ vin_high vin_high vin_high vin_high vin_high vin_high vin_high vin_high 0 0 dilas_pass
++ vin_high vin_high vin_high vin_high vin_high vin_high vin_high vin_high 0 dilas_pass
 
 * every unit off
 xoff_low vin_low out_off_low vin_low vin_low vin_low vin_low vin_low vin_low vin_low vin_low
-+ vin_low vin_low vin_low vin_low vin_low vin_low vin_low vin_low vin_low vin_low dilas_pass
++ vin_low vin_low vin_low vin_low vin_low vin_low vin_low vin_low vin_low dilas_pass
 xoff_mid vin_mid out_off_mid vin_mid vin_mid vin_mid vin_mid vin_mid vin_mid vin_mid vin_mid
-+ vin_mid vin_mid vin_mid vin_mid vin_mid vin_mid vin_mid vin_mid vin_mid vin_mid dilas_pass
++ vin_mid vin_mid vin_mid vin_mid vin_mid vin_mid vin_mid vin_mid vin_mid dilas_pass
 xoff_high vin_high out_off_high vin_high vin_high vin_high vin_high vin_high vin_high vin_high vin_high
-+ vin_high vin_high vin_high vin_high vin_high vin_high vin_high vin_high vin_high vin_high dilas_pass
++ vin_high vin_high vin_high vin_high vin_high vin_high vin_high vin_high vin_high dilas_pass
 
 * meters, positive for current out of the array into VOUT
 von_low out_on_low vout 0

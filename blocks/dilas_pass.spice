@@ -1,6 +1,6 @@
 * dilas_pass
 .subckt dilas_pass VIN VOUT GATE_N0 GATE_N1 GATE_N2 GATE_N3 GATE_N4 GATE_N5 GATE_N6 GATE_N7
-+ GATE_N8 GATE_N9 GATE_N10 GATE_N11 GATE_N12 GATE_N13 GATE_N14 GATE_N15 PROP_N0 PROP_N1
++ GATE_N8 GATE_N9 GATE_N10 GATE_N11 GATE_N12 GATE_N13 GATE_N14 GATE_N15 PROP_N
 
 * every unit is 0.76/1: 15.9 uA at 1.2 V out from 1.62 V at ss 85 C, the weaker slow corner
 * l=1 holds the off leakage at ff 85 C near 3 nA a unit, a tenth of what l=0.5 leaks, for nearly the same spread
@@ -23,7 +23,12 @@ xa13 VOUT GATE_N13 VIN VIN sky130_fd_pr__pfet_01v8_lvt w=0.76 l=1 nf=1 ad=0.2204
 xa14 VOUT GATE_N14 VIN VIN sky130_fd_pr__pfet_01v8_lvt w=0.76 l=1 nf=1 ad=0.2204 as=0.2204 pd=2.1 ps=2.1
 xa15 VOUT GATE_N15 VIN VIN sky130_fd_pr__pfet_01v8_lvt w=0.76 l=1 nf=1 ad=0.2204 as=0.2204 pd=2.1 ps=2.1
 
-* proportional units
-xp0 VOUT PROP_N0 VIN VIN sky130_fd_pr__pfet_01v8_lvt w=0.76 l=1 nf=1 ad=0.2204 as=0.2204 pd=2.1 ps=2.1
-xp1 VOUT PROP_N1 VIN VIN sky130_fd_pr__pfet_01v8_lvt w=0.76 l=1 nf=1 ad=0.2204 as=0.2204 pd=2.1 ps=2.1
+* proportional group
+* four units of 0.68/1 on one gate line, about 3.6 array units: the most that keeps the
+* loop's delay tolerance at 2.0 after the model's factor of 0.91 with the every-edge rule,
+* which a full-range load step needs for its fall to stay near 0.8 V (model design points)
+xp0 VOUT PROP_N VIN VIN sky130_fd_pr__pfet_01v8_lvt w=0.68 l=1 nf=1 ad=0.1972 as=0.1972 pd=1.94 ps=1.94
+xp1 VOUT PROP_N VIN VIN sky130_fd_pr__pfet_01v8_lvt w=0.68 l=1 nf=1 ad=0.1972 as=0.1972 pd=1.94 ps=1.94
+xp2 VOUT PROP_N VIN VIN sky130_fd_pr__pfet_01v8_lvt w=0.68 l=1 nf=1 ad=0.1972 as=0.1972 pd=1.94 ps=1.94
+xp3 VOUT PROP_N VIN VIN sky130_fd_pr__pfet_01v8_lvt w=0.68 l=1 nf=1 ad=0.1972 as=0.1972 pd=1.94 ps=1.94
 .ends dilas_pass

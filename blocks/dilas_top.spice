@@ -12,11 +12,11 @@ xcore VIN VSS VREF VOUT_SENSE UP dilas_core
 xctrl VIN VSS CLK RST_N FORCE_EN FORCE_CODE0 FORCE_CODE1 FORCE_CODE2 FORCE_CODE3 FORCE_CODE4 UP
 + GATE_N0 GATE_N1 GATE_N2 GATE_N3 GATE_N4 GATE_N5 GATE_N6 GATE_N7
 + GATE_N8 GATE_N9 GATE_N10 GATE_N11 GATE_N12 GATE_N13 GATE_N14 GATE_N15
-+ PROP_N0 PROP_N1 CMP_OUT dilas_ctrl
++ PROP_N CMP_OUT dilas_ctrl
 
 xpass VIN VOUT GATE_N0 GATE_N1 GATE_N2 GATE_N3 GATE_N4 GATE_N5 GATE_N6 GATE_N7
 + GATE_N8 GATE_N9 GATE_N10 GATE_N11 GATE_N12 GATE_N13 GATE_N14 GATE_N15
-+ PROP_N0 PROP_N1 dilas_pass
++ PROP_N dilas_pass
 
 xcap VOUT VSS dilas_cap
 
@@ -43,6 +43,5 @@ cg12 GATE_N12 VSS 15f
 cg13 GATE_N13 VSS 15f
 cg14 GATE_N14 VSS 15f
 cg15 GATE_N15 VSS 15f
-cp0 PROP_N0 VSS 15f
-cp1 PROP_N1 VSS 15f
+cp PROP_N VSS 15f
 .ends dilas_top

@@ -20,7 +20,6 @@ export CORE_UTILIZATION = 30
 # clock and ports
 export PRE_CTS_TCL = $(FLOW_DIR)pre_cts.tcl
 export DONT_BUFFER_PORTS = 1
-export PRE_GLOBAL_PLACE_TCL = $(FLOW_DIR)pre_place.tcl
 
 # repair
 # The hold margin covers the spread between the flow's own timing and the

@@ -16,7 +16,7 @@ module dilas_loop #(
   output logic       up,
   output logic       cmp_out,
   output logic [15:0] gate_n,
-  output logic [1:0] prop_n,
+  output logic       prop_n,
   output int         units_on
 );
 
@@ -235,7 +235,7 @@ module dilas_loop #(
     units_on = ones(gate_n);
     load_now = iload * ((vout > load_floor_v) ? 1.0 : ((vout > 0) ? vout / load_floor_v : 0.0));
     last_vout = vout;
-    vout += (units_on * current(0, vin, vout) + (prop_n[0] ? 0.0 : current(1, vin, vout)) - load_now)
+    vout += (units_on * current(0, vin, vout) + (prop_n ? 0.0 : current(1, vin, vout)) - load_now)
             * STEP_NS * 1e-9 / cap_f;
 
     if (vout < sensed && lag_ns > STEP_NS) sensed += (vout - sensed) * STEP_NS / lag_ns;

@@ -28,7 +28,7 @@ module dilas_loop_tb;
   logic up;
   logic cmp_out;
   logic [15:0] gate_n;
-  logic [1:0] prop_n;
+  logic prop_n;
   int units_on;
 
   dilas_loop dut (.*);

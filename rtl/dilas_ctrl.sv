@@ -5,7 +5,7 @@ module dilas_ctrl (
   input  logic [4:0]  force_code,
   input  logic        up,
   output logic [15:0] gate_n,
-  output logic [1:0]  prop_n,
+  output logic        prop_n,
   output logic        cmp_out
 );
 
@@ -17,7 +17,6 @@ module dilas_ctrl (
   logic [15:0] forced;
   logic        step_up;
   logic        step_down;
-  logic        moved;
   logic        starting;
   logic [4:0]  divider;
   logic        climb_due;
@@ -42,7 +41,10 @@ module dilas_ctrl (
   always_ff @(posedge clk)
     rise_sample <= up;
 
-  // thermometer register with hold rule
+  // thermometer register
+  // The register steps at every rising edge where the two samples agree, with
+  // no held edge after a move, so that a full-range load step is followed at
+  // one unit a clock.
   assign step_up   =  fall_sample &  rise_sample;
   assign step_down = ~fall_sample & ~rise_sample;
 
@@ -51,13 +53,8 @@ module dilas_ctrl (
   // near VREF. Later units come every 4 clocks, for heavy loads.
   assign climb_due = code[1] ? &divider[1:0] : code[0] ? &divider[2:0] : &divider;
 
-  // A move is followed by at least one held edge.
-  assign advance = released & ~force_en & ~moved
+  assign advance = released & ~force_en
                  & ((step_up & ~code[15] & (~starting | climb_due)) | (step_down & code[0]));
-
-  always_ff @(posedge clk or negedge rst_n)
-    if (!rst_n) moved <= 1'b0;
-    else        moved <= advance;
 
   // clock gates
   // Each enable comes from flops that change on the rising edge or from the
@@ -93,8 +90,8 @@ module dilas_ctrl (
 
   assign gate_n = ~(force_en ? forced : code);
 
-  // proportional pair and test output
-  assign prop_n  = {2{~(up & released & ~force_en)}};
+  // proportional group and test output
+  assign prop_n  = ~(up & released & ~force_en);
   assign cmp_out = up & force_en;
 
 endmodule
