@@ -503,8 +503,11 @@ def judge(rows):
 
 
 def summary_line(name, units, goals):
+    """One line of a design point: the group (None for the group that the parameter files measured),
+    each goal's worst figure and which goals it misses."""
     missed = [goal for goal, found in sorted(goals.items()) if not found["met"]]
-    return (f"{name}: {units:g} units; " + "; ".join(found["text"] for _, found in sorted(goals.items()))
+    group = "drawn group" if units is None else f"{units:g} units"
+    return (f"{name}: {group}; " + "; ".join(found["text"] for _, found in sorted(goals.items()))
             + ("; meets " + ", ".join(sorted(goals)) if not missed else "; misses " + ", ".join(missed)))
 
 
@@ -515,8 +518,9 @@ DESIGN_FIELDS = ["goal", "corner", "vdd", "vin", "iload_ua", "delay_scale", "ste
 
 def design(rtl, units, params_files, out, jobs, goals="1234", sweep_step=1, ripple_end=RIPPLE_WINDOW[1],
            name=None):
-    """Runs a controller's RTL with a proportional group of units array units against the goals, at
-    every parameter file, and writes design.csv and summary.txt in out."""
+    """Runs a controller's RTL with a proportional group of units array units (None: the group whose
+    current the parameter files hold) against the goals, at every parameter file, and writes design.csv
+    and summary.txt in out."""
     name = name or out.name
     if ripple_end <= RIPPLE_WINDOW[0]:
         raise ValueError(f"the ripple window ends at {ripple_end} s, before it starts")
@@ -531,7 +535,8 @@ def design(rtl, units, params_files, out, jobs, goals="1234", sweep_step=1, ripp
     for source in params_files:
         params = out / "params" / Path(source).name
         params.parent.mkdir(exist_ok=True)
-        params.write_text(scaled_params(Path(source).read_text(), units))
+        text = Path(source).read_text()
+        params.write_text(text if units is None else scaled_params(text, units))
         corner, vdd = params_point(params)
         point = {"corner": corner, "vdd": vdd}
         if "1" in goals:
@@ -578,7 +583,8 @@ def main():
     sub = runs.add_parser("design", help="a controller's RTL and a proportional group against the goals")
     sub.add_argument("rtl", type=Path)
     sub.add_argument("params", type=Path, nargs="+")
-    sub.add_argument("--prop-units", type=float, required=True, help="the group's current in array units")
+    sub.add_argument("--prop-units", type=float,
+                     help="the group's current in array units; without it, the group of the parameter files")
     sub.add_argument("--out", type=Path, required=True, help="folder of this design point")
     sub.add_argument("--name")
     sub.add_argument("--jobs", type=int, default=2)

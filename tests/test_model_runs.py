@@ -424,3 +424,24 @@ def test_design_runs_every_goal_at_every_file(tmp_path, monkeypatch):
     assert "mean 1.2040 V at tt 1.62 10 uA to 1.2800 V" in line
     assert line.strip().endswith("misses G2, G3, G4")
     assert (tmp_path / "point" / "design.csv").is_file()
+
+
+def test_design_keeps_the_drawn_group_without_units(tmp_path, monkeypatch):
+    monkeypatch.setattr(model_runs, "build_model", lambda rtl, output: output)
+    texts = []
+
+    def fake_run(vvp, params, **plusargs):
+        texts.append(Path(params).read_text())
+        return {"model_mean_v": 1.2, "model_ripple_mv": 30.0, "model_code_low": 1, "model_code_high": 2,
+                "model_start_end_us": 1.0}
+
+    monkeypatch.setattr(model_runs, "run_model", fake_run)
+    source = "cap_f 2e-10\nunit 1.62 1.200 2.5e-05\nprop 1.62 1.200 9e-05\n"
+    (tmp_path / "tt_1.62.params").write_text(source)
+    model_runs.design("rule.sv", None, [tmp_path / "tt_1.62.params"], tmp_path / "point", 1, goals="4",
+                      sweep_step=190)
+    assert texts and all(text == source for text in texts)
+    assert "drawn group" in (tmp_path / "point" / "summary.txt").read_text()
+    # with units the group is the unit's current times units, so the two differ
+    scaled = model_runs.scaled_params(source, 3)
+    assert "prop 1.62 1.200 7.500000e-05" in scaled and "9e-05" not in scaled
