@@ -14,6 +14,7 @@ BAND = 0.06
 TARGET = 1.2
 GATES = 16
 CLOCK_WINDOW = 5e-9
+STEP_MEAN = 4e-6
 
 
 def read_values(text, names):
@@ -167,6 +168,64 @@ def double_steps(times, clock, gates, window=CLOCK_WINDOW):
     return {"double_steps": sum(len(numbers) > 1 for numbers in changed.values())}
 
 
+# load step and step back
+
+def window_mean(times, volts, start, stop):
+    """Time average from start to stop, with the wave interpolated at both ends as ngspice's avg measure takes it."""
+    if not times[0] <= start < stop <= times[-1]:
+        raise ValueError(f"the window {start} to {stop} s lies outside the run")
+    points = [(start, interpolate(times, volts, start))]
+    points += [(time, volt) for time, volt in zip(times, volts) if start < time < stop]
+    points.append((stop, interpolate(times, volts, stop)))
+    area = sum((t1 - t0) * (v0 + v1) / 2 for (t0, v0), (t1, v1) in zip(points, points[1:]))
+    return area / (stop - start)
+
+
+def interpolate(times, volts, when):
+    index = bisect.bisect_left(times, when)
+    if times[index] == when:
+        return volts[index]
+    t0, t1, v0, v1 = times[index - 1], times[index], volts[index - 1], volts[index]
+    return v0 + (v1 - v0) * (when - t0) / (t1 - t0)
+
+
+def load_step(times, volts, step, back):
+    """Undershoot and settling after the step, and where the run goes past back, overshoot and settling after the step back.
+
+    The settling after the step is judged up to the step back (or the end of the run). The mean
+    before the step is taken over the 4 us that the deck's own vout_before measure averages.
+    """
+    if back <= step:
+        raise ValueError(f"the step back at {back} s does not come after the step at {step} s")
+    if not times[0] <= step - STEP_MEAN < step < times[-1]:
+        raise ValueError(f"the step at {step} s leaves no {STEP_MEAN * 1e6:g} us before it, or lies outside the run")
+    stop = min(back, times[-1])
+    before = window_mean(times, volts, step - STEP_MEAN, step)
+    before_volts = [volt for time, volt in zip(times, volts) if step - STEP_MEAN <= time <= step]
+    high_times = [time for time in times if time <= stop]
+    high_volts = volts[:len(high_times)]
+    low = min(volt for time, volt in zip(high_times, high_volts) if time >= step)
+    after_step = settling(high_times, high_volts, step)
+    results = {
+        "step_before_v": before,
+        "step_before_pp_mv": (max(before_volts) - min(before_volts)) * 1e3,
+        "step_low_v": low,
+        "step_undershoot_mv": (before - low) * 1e3,
+        "step_settle_us": after_step["settle_us"],
+        "step_settled": after_step["settled"],
+        "stepped_back": int(back < times[-1]),
+    }
+    if back < times[-1]:
+        after_back = settling(times, volts, back)
+        results.update({
+            "back_high_v": after_back["peak_v"],
+            "back_overshoot_mv": after_back["overshoot_mv"],
+            "back_settle_us": after_back["settle_us"],
+            "back_settled": after_back["settled"],
+        })
+    return results
+
+
 def main(bench):
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
 
@@ -184,6 +243,9 @@ def main(bench):
     elif bench == "startup":
         start = read_values(log(), ["release_s"])["release_s"]
         results = settling(*read_wave(folder / "vout.txt"), start)
+    elif bench == "load_step":
+        marks = read_values(log(), ["step_s", "back_s"])
+        results = load_step(*read_wave(folder / "vout.txt"), marks["step_s"], marks["back_s"])
     else:
         raise ValueError(f"no figures for a bench named {bench}")
     for name, value in results.items():

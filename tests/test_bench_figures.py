@@ -360,3 +360,151 @@ def test_double_steps_end_to_end(tmp_path):
 def test_double_steps_with_still_clock_fails():
     with pytest.raises(ValueError):
         bench_figures.double_steps(TIMES, [1.8] * len(TIMES), [[0.0] * len(TIMES)] * 2)
+
+
+# load step and step back
+
+def levels(marks, end=30e-6, count=3001):
+    """Points every end/(count - 1) holding each (time, volt) mark's level from its time to the next mark."""
+    points = []
+    for step in range(count):
+        time = end * step / (count - 1)
+        points.append((time, [volt for when, volt in marks if when <= time][-1]))
+    return points
+
+
+# 1.5 V up to just before the mean's window, which reads 1.20 V for 3 us and 1.24 V for 1 us; VOUT
+# answers each step 0.1 us after it, so that no level changes at a sample on a window's edge
+BEFORE = [(0.0, 1.5), (3.9e-6, 1.20), (7e-6, 1.24)]
+# a dip to 0.8 V, out of the band until 12 us; the step back at 16 us peaks at 1.6 V and is back in the band at 22 us
+FULL = BEFORE + [(8.1e-6, 1.0), (8.5e-6, 0.8), (9e-6, 1.1), (12e-6, 1.19),
+                 (16.1e-6, 1.4), (16.2e-6, 1.6), (16.5e-6, 1.35), (22e-6, 1.22)]
+
+
+def step_figures(marks, step=8e-6, back=16e-6, **wave):
+    times, volts = zip(*levels(marks, **wave))
+    return bench_figures.load_step(list(times), list(volts), step, back)
+
+
+def test_window_mean_is_time_weighted_and_interpolated():
+    times = [0.0, 1e-6, 2e-6, 3e-6]
+    volts = [1.0, 1.0, 2.0, 2.0]
+    # 0.5 to 2.5 us: 0.5 us at 1 V, a 1 us ramp averaging 1.5 V, 0.5 us at 2 V
+    assert bench_figures.window_mean(times, volts, 0.5e-6, 2.5e-6) == pytest.approx(1.5, abs=1e-9)
+    # 1.5 to 3 us: 0.5 us from 1.5 to 2 V, then 1 us at 2 V
+    assert bench_figures.window_mean(times, volts, 1.5e-6, 3e-6) == pytest.approx(1.9166667, abs=1e-6)
+    with pytest.raises(ValueError, match="outside"):
+        bench_figures.window_mean(times, volts, 2e-6, 4e-6)
+
+
+def test_step_and_step_back():
+    result = step_figures(FULL)
+    assert result["step_before_v"] == pytest.approx(1.21, abs=1e-4)
+    assert result["step_before_pp_mv"] == pytest.approx(40, abs=0.01)
+    assert result["step_low_v"] == pytest.approx(0.8, abs=1e-6)
+    assert result["step_undershoot_mv"] == pytest.approx(410, abs=0.1)
+    assert result["step_settle_us"] == pytest.approx(4.0, abs=0.02)
+    assert result["step_settled"] == 1
+    assert result["stepped_back"] == 1
+    assert result["back_high_v"] == pytest.approx(1.6, abs=1e-6)
+    assert result["back_overshoot_mv"] == pytest.approx(400, abs=0.01)
+    assert result["back_settle_us"] == pytest.approx(6.0, abs=0.02)
+    assert result["back_settled"] == 1
+
+
+def test_no_step_back_inside_the_run():
+    result = step_figures(FULL, back=31e-6, end=10e-6, count=1001)
+    assert result["stepped_back"] == 0
+    assert not any(name.startswith("back_") for name in result)
+    assert result["step_undershoot_mv"] == pytest.approx(410, abs=0.1)
+    # out of the band at the end of the run: the time to the end, a lower bound
+    assert result["step_settled"] == 0
+    assert result["step_settle_us"] == pytest.approx(2.0, abs=0.02)
+
+
+def test_step_settling_ends_at_the_step_back():
+    # out of the band up to the step back, and the peak after it is not taken for the step's settling
+    marks = [mark for mark in FULL if mark[0] != 12e-6]
+    result = step_figures(marks)
+    assert result["step_settled"] == 0
+    assert result["step_settle_us"] == pytest.approx(8.0, abs=0.02)
+    assert result["back_settle_us"] == pytest.approx(6.0, abs=0.02)
+
+
+def test_step_back_that_never_settles():
+    marks = [mark for mark in FULL if mark[0] != 22e-6]
+    result = step_figures(marks)
+    assert result["back_settled"] == 0
+    assert result["back_settle_us"] == pytest.approx(14.0, abs=0.02)
+    assert result["step_settled"] == 1
+
+
+def test_dip_after_step_back_and_peak_before_step_are_not_counted():
+    marks = sorted(FULL + [(2e-6, 1.9), (2.5e-6, 1.5), (25e-6, 0.5), (25.5e-6, 1.22)])
+    assert min(volt for time, volt in marks) == 0.5 and max(volt for time, volt in marks) == 1.9
+    result = step_figures(marks)
+    assert result["step_low_v"] == pytest.approx(0.8, abs=1e-6)
+    assert result["back_high_v"] == pytest.approx(1.6, abs=1e-6)
+
+
+def test_lowest_and_highest_in_either_order():
+    dips = [[(8.5e-6, 0.8), (9e-6, 1.1), (10e-6, 0.9)], [(8.5e-6, 0.9), (9e-6, 1.1), (10e-6, 0.8)]]
+    peaks = [[(16.2e-6, 1.6), (16.5e-6, 1.35), (18e-6, 1.5)], [(16.2e-6, 1.5), (16.5e-6, 1.35), (18e-6, 1.6)]]
+    for dip in dips:
+        for peak in peaks:
+            marks = BEFORE + [(8.1e-6, 1.0)] + dip + [(11e-6, 1.1), (12e-6, 1.19), (16.1e-6, 1.4)] + peak + [(22e-6, 1.22)]
+            result = step_figures(marks)
+            assert result["step_low_v"] == pytest.approx(0.8, abs=1e-6)
+            assert result["back_high_v"] == pytest.approx(1.6, abs=1e-6)
+
+
+def test_step_times_out_of_order_or_range_fail():
+    with pytest.raises(ValueError, match="does not come after"):
+        step_figures(FULL, step=16e-6, back=8e-6)
+    with pytest.raises(ValueError, match="leaves no"):
+        step_figures(FULL, step=3e-6)
+    with pytest.raises(ValueError, match="leaves no"):
+        step_figures(FULL, step=31e-6, back=40e-6)
+
+
+def step_folder(folder, marks, log="step_s = 8e-06\nback_s = 1.6e-05\n"):
+    (folder / "run.log").write_text(log)
+    (folder / "vout.txt").write_text(wave(levels(marks)))
+
+
+def test_load_step_command(tmp_path):
+    step_folder(tmp_path, FULL)
+    done = run("load_step", tmp_path)
+    assert done.returncode == 0, done.stderr
+    assert "step_undershoot_mv = 410" in done.stdout
+    assert "back_overshoot_mv = 400" in done.stdout
+    assert "back_settled = 1" in done.stdout
+
+
+def test_load_step_command_at_the_defaults(tmp_path):
+    (tmp_path / "run.log").write_text("step_s              =  8.00000e-06\nback_s              =  1.10000e-05\n")
+    (tmp_path / "vout.txt").write_text(wave(levels(FULL, end=10e-6, count=1001)))
+    done = run("load_step", tmp_path)
+    assert done.returncode == 0, done.stderr
+    assert "stepped_back = 0" in done.stdout
+    assert "back_" not in done.stdout
+
+
+def test_load_step_command_missing_or_garbled_wave_fails(tmp_path):
+    (tmp_path / "run.log").write_text("step_s = 8e-06\nback_s = 1.6e-05\n")
+    done = run("load_step", tmp_path)
+    assert done.returncode != 0
+    assert "vout.txt" in done.stderr
+    (tmp_path / "vout.txt").write_text(wave(levels(FULL)).replace("\n", " 1.2\n", 5))
+    done = run("load_step", tmp_path)
+    assert done.returncode != 0
+    assert "step_" not in done.stdout
+    (tmp_path / "vout.txt").write_text("")
+    assert run("load_step", tmp_path).returncode != 0
+
+
+def test_load_step_command_needs_the_step_times(tmp_path):
+    step_folder(tmp_path, FULL, log="step_s = 8e-06\n")
+    done = run("load_step", tmp_path)
+    assert done.returncode != 0
+    assert "back_s" in done.stderr
