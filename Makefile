@@ -8,7 +8,7 @@ HD := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
 CTRL := build/ctrl
 
 .PHONY: all ctrl layout picture test flow records capacitance bias_start crossings mismatch recovery_mismatch clean \
-	model_sweep model_records model_powerup comp_delay_limits logic_bench logic_reset plots comp_variants
+	model_sweep model_records model_powerup comp_delay_limits logic_bench logic_reset plots comp_variants full_step
 .DELETE_ON_ERROR:
 
 all: ctrl layout
@@ -77,6 +77,29 @@ records: all
 	$(SIM) force_exit --corner tt --out $(RECORDS)/force_exit
 
 JOBS ?= 2
+
+# The load step across the whole range, 10 to 200 uA and back, at each corner's own supply. In a
+# first run (step back at 20 us, end at 44 us) VOUT came back within 1.2 V +- 60 mV 4.96 us after
+# the step at ss_cold, where the register climbs about 12 units at one every other clock, and 2.70
+# and 1.27 us after it at tt and ff_cold. After the step back it took 12.1, 10.9 and 8.8 us, most
+# of it the 10 uA load discharging the capacitor from the peak. The step back therefore comes 10 us
+# after the step, and the run ends 16 us after the step back. The mean over the 4 us before the step
+# read within 9 mV of the mean over the last 4 us of that run, back at 10 uA, at every corner.
+# The bench's own rows are those of the 20 to 60 uA step, which this load misses, so signoff's exit
+# status is ignored and every corner's figures are checked instead.
+FULL_STEP := $(RECORDS)/full_step
+
+full_step: all
+	-$(SIM) load_step --corner tt,ss_cold,ff_cold --at i_low=10u --at i_high=200u --at t_back=18u --at t_to=34u \
+		-j $(JOBS) --out $(FULL_STEP)
+	@for corner in tt ss_cold ff_cold; do \
+		folder=$$(ls -d $(FULL_STEP)/spec/load_step/$${corner}_i_high_*) || exit 1; \
+		test $$(grep -cE '^(load_before_ua|load_high_ua|load_after_ua) ' $$folder/run.log) = 3 \
+			&& grep -q '^back_settled = ' $$folder/post.log \
+			|| { echo "full_step: figures missing at $$corner ($$folder)"; exit 1; }; \
+		{ grep -E '^(load_before_ua|load_high_ua|load_after_ua|Total analysis time) ' $$folder/run.log; \
+			cat $$folder/post.log; } | sed "s/^/$$corner /"; \
+	done
 
 capacitance: all
 	$(SIM) cap_value --corner tt,ss_hot,ff_cold -j $(JOBS) --out $(RECORDS)/capacitance
