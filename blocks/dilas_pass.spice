@@ -24,11 +24,8 @@ xa14 VOUT GATE_N14 VIN VIN sky130_fd_pr__pfet_01v8_lvt w=0.76 l=1 nf=1 ad=0.2204
 xa15 VOUT GATE_N15 VIN VIN sky130_fd_pr__pfet_01v8_lvt w=0.76 l=1 nf=1 ad=0.2204 as=0.2204 pd=2.1 ps=2.1
 
 * proportional group
-* four units of 0.68/1 on one gate line, about 3.6 array units: the most that keeps the
-* loop's delay tolerance at 2.0 after the model's factor of 0.91 with the every-edge rule,
-* which a full-range load step needs for its fall to stay near 0.8 V (model design points)
-xp0 VOUT PROP_N VIN VIN sky130_fd_pr__pfet_01v8_lvt w=0.68 l=1 nf=1 ad=0.1972 as=0.1972 pd=1.94 ps=1.94
-xp1 VOUT PROP_N VIN VIN sky130_fd_pr__pfet_01v8_lvt w=0.68 l=1 nf=1 ad=0.1972 as=0.1972 pd=1.94 ps=1.94
-xp2 VOUT PROP_N VIN VIN sky130_fd_pr__pfet_01v8_lvt w=0.68 l=1 nf=1 ad=0.1972 as=0.1972 pd=1.94 ps=1.94
-xp3 VOUT PROP_N VIN VIN sky130_fd_pr__pfet_01v8_lvt w=0.68 l=1 nf=1 ad=0.1972 as=0.1972 pd=1.94 ps=1.94
+* one short 1.13/0.35 device: about 3.6 array units at ff_cold and 1.98 V, where the loop's delay
+* tolerance is least, and 4.0 at ss_hot and 1.62 V, where a full-range load step falls furthest;
+* long units hold the same count at both
+xp0 VOUT PROP_N VIN VIN sky130_fd_pr__pfet_01v8_lvt w=1.13 l=0.35 nf=1 ad=0.3277 as=0.3277 pd=2.84 ps=2.84
 .ends dilas_pass
