@@ -168,3 +168,18 @@ Larger cycle at 1.98 V under the held-edge rule
 Load step that stepped down
    With the soft start in, CI's run of the load_step bench read VOUT falling from 1.25 V at 0.29 V/us before any load was due, and down to 0.32 V at ss_hot before the step, while the undershoot row still read as met (124.3 mV). The step source's expression began ``{i_high-i_low}*min(...)``, and ngspice writes a brace expression into a B-source's expression as it stands, without parentheses, so the source drew i_high - i_low*min(...): 60 uA from the start, falling to 40 uA at the step. In a small deck ``{i_high-i_low}*min(...)`` gave 60 uA and ``min(...)*{i_high-i_low}`` -20 uA. The earlier design's bench therefore stepped its load from 80 down to 60 uA, and its undershoot figures (12.7 to 58.3 mV) were not those of a 20 to 60 uA step. Each parameter now stands in braces of its own, the load runs through a 0 V source, and the project's rows load_step_before and load_step_after hold the load that the bench applies to 20 and 60 uA. Run: CI's whole run of 2026-12-26 (build/signoff/dilas/spec/load_step), and ``ngspice -b`` on a small deck of one resistor and the two sources.
 
+
+Model parted from the transistors on the cycle
+   At ss_cold, 1.98 V, 100 uA the loop model held codes 1 to 2 (46 to 47 mV in each 10 us window) to 30 us and then a cycle of codes 0 to 3 (81.4 to 87.3 mV) to 150 us, while the transistor loop held codes 1 to 2 (37.8 to 43.6 mV) and later code 2 alone. Held overdrive before a ramp, unit current and capacitance were each ruled out by scratch runs (doc/records.rst). In the transistor loop a fast fall that comes some 30 ns after UP last switched is decided sooner, 65.2 ns against 71.2 ns from the ramp table at 277 kV/s, because the decision stage has not yet recovered from the switch; the model took the table's delay, so at code 1 UP stayed low for 105 ns against 96 to 98 ns, long enough for both samples 100 ns apart to agree and step the code twice. The model's falling decision now sees VOUT through a first-order lag characterised from ten slow-rise, fast-fall reversals in the model bench's comparator deck, and the model then held codes 1 to 2 (38 to 42 mV) to 150 us. Run: ``make long_cycle`` and the model over the same window, before and after.
+
+Verilog keyword as a variable name
+   iverilog stopped on model/dilas_loop.sv with a syntax error at a local variable named ``table``, which is a keyword of Verilog's user-defined primitives. The variable was renamed. Run: ``make build/model/loop.vvp``.
+
+Model wave file that lost its time resolution
+   The model testbench wrote time in ``%g``, which keeps six digits, so that past 100 us consecutive samples 5 ns apart read the same time and the long comparison saw no clock edges. The time is now written with ``%.7e``. Run: ``scripts/long_cycle.py`` on a 150 us model record.
+
+Unit deck's instance lines one port short
+   When the two PROP_N lines became one, benches/model_unit.sp still passed 20 nets to each dilas_pass of 19 ports, and ngspice took the last net as the subcircuit's name and stopped. The instance lines were typed out again and their nets counted. Run: ``make model_params``.
+
+Proportional group of four long units
+   With the every-edge rule and four 0.68/1 units (about 3.6 array units at every corner) the model met the delay goal (2.07 after the factor of 0.91, ff_cold, 1.98 V, 200 uA) but let the full-range step fall to 0.770 V at ss_hot, 1.62 V, against 0.8 V. A long device's current tracks the array unit's across corners, so the group is as strong against the array where the delay limit is tight (ff_cold, 1.98 V) as where the step falls furthest (ss_hot, 1.62 V). A single 1.09/0.35 device loses relatively more current at the fast corner and high supply, and gives 3.5 array units at ff_cold, 1.98 V against 3.9 at ss_hot, 1.62 V. Run: ``scripts/model_runs.py design`` on the drawn groups (doc/records.rst).
