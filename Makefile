@@ -145,7 +145,7 @@ mismatch: all
 	signoff validate $(MISMATCH)/mismatch.toml
 	signoff sim $(MISMATCH)/mismatch.toml loop -j $(JOBS) --out $(MISMATCH)/loop
 
-# the recovery from 1.5 V at ss_cold and 1.98 V with 30 mismatch samples, every sample held to
+# the recovery from 1.5 V at ff_cold, 1.98 V and 100 uA with 30 mismatch samples, every sample held to
 # the recovery rows
 recovery_mismatch: all
 	$(PYTHON) scripts/record_configs.py recovery_mismatch $(MISMATCH)/recovery.toml

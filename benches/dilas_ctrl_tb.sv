@@ -128,7 +128,7 @@ module dilas_ctrl_tb;
         end
       end
       if (starting_seen && force_en === 1'b0) begin
-        if (sync_edges >= 1 && step_down) starting_seen = 0;
+        if (sync_edges >= 1 && !step_up) starting_seen = 0;
         divider_seen = (divider_seen + 1) % 32;
       end
       steps_asked += advance;
@@ -423,15 +423,16 @@ module dilas_ctrl_tb;
         flag($sformatf("climbs at edges%s after the release, not 32, 40, 44, 48 and 52", listed));
       end
     end
-    // disagreeing samples hold the climb past its due edges
+    if (!starting_seen) flag("soft start ended with up held high");
+    // a disagreeing pair, VOUT crossing VREF, holds the code and ends the soft start
     start_code = code_now();
     moves = code_moves;
-    drive_up(1, 0, 12);
+    drive_up(1, 0, 2);
     if (code_moves != moves) flag($sformatf("code moved from %0d with disagreeing samples in the soft start", start_code));
+    if (starting_seen) flag("soft start still running after a disagreeing pair");
     override_up(1);
     clocks(6);
-    if (code_now() != start_code + 1) flag($sformatf("code %0d 6 clocks after agreement returned, from %0d", code_now(), start_code));
-    if (!starting_seen) flag("soft start ended with up held high");
+    if (code_now() != start_code + 5) flag($sformatf("code %0d 6 clocks after agreement returned, from %0d", code_now(), start_code));
     release dut.up;
     end_case();
 
@@ -591,7 +592,8 @@ module dilas_ctrl_tb;
     expect_prop(~up, "two edges after release");
     if (gate_n !== 16'hffff) flag($sformatf("gate_n %b two edges after release", gate_n));
     clocks(29);
-    if (!starting_seen || code_now() != 0) flag($sformatf("code %0d 31 clocks after release, before the soft start's first unit", code_now()));
+    // at 100 uA the proportional group may bring VOUT back to VREF and end the soft start sooner
+    if (starting_seen && code_now() != 0) flag($sformatf("code %0d 31 clocks after release, before the soft start's first unit", code_now()));
     clocks(219);
     if (starting_seen) flag("soft start still running 250 clocks after the reset at 100 uA");
     check_settled("after the restart");

@@ -72,14 +72,17 @@ module dilas_ctrl (
     else if (fall_sample) code <= {code[14:0], 1'b1};
     else                  code <= {1'b0, code[15:1]};
 
-  // The soft start may end one edge before the register is released, so that a
-  // start from above VREF ends it at the first pair of samples after the release.
+  // The soft start ends at the first pair of samples that does not agree on up,
+  // so at VOUT crossing VREF as well as at a pair agreeing on down: a proportional
+  // group that carries the load alone keeps the samples apart with no pair on down.
+  // It may end one edge before the register is released, so that a start from
+  // above VREF ends it at the first pair of samples after the release.
   always_ff @(posedge soft_clk or negedge rst_n)
     if (!rst_n) begin
       starting <= 1'b1;
       divider <= '0;
     end else begin
-      starting <= ~(reset_sync[0] & step_down);
+      starting <= ~(reset_sync[0] & ~step_up);
       divider <= divider + 5'd1;
     end
 

@@ -58,9 +58,10 @@ MISMATCH_ROWS = [
 
 # the recovery from 1.5 V at the point where the comparator's delay has the least room, every
 # mismatch sample held to the rows
-RECOVERY_CORNER = CORNERS[0]
+RECOVERY_CORNER = "ff_cold"
+RECOVERY_AT = {"iload": "100u", "vdd": 1.98}
 RECOVERY_SAMPLES = 30
-RECOVERY_REASON = "ss_cold at 1.98 V is where the loop tolerates the least comparator delay"
+RECOVERY_REASON = "ff_cold at 1.98 V and 100 uA is where the loop model tolerates the least comparator delay"
 RECOVERY_ROWS = ["ripple_recovery", "recovery_low", "recovery_high"]
 
 # the model's parameters at every corner, and the model alone for the planted pair-width fault
@@ -144,16 +145,18 @@ def mismatch(config, limits):
 
 
 def recovery_mismatch(config, limits):
-    # the recovery rows' own point, at the corner's supply alone
+    corners = [corner for corner in limits["corner"] if corner["name"] == RECOVERY_CORNER]
+    if not corners:
+        raise ValueError(f"no corner {RECOVERY_CORNER} in {LIMITS}")
     found = {row["name"]: row for row in limits.get("spec", []) + config.get("spec", [])}
     changes = []
     for name in RECOVERY_ROWS:
         if name not in found:
             raise ValueError(f"no row {name} in {LIMITS} or {CONFIG}")
-        at = dict(found[name].get("at", {}), vdd=RECOVERY_CORNER["vdd"])
+        at = dict(found[name].get("at", {}), **RECOVERY_AT)
         changes.append((name, {"name": f"{name}_mismatch", "at": at, "samples": RECOVERY_SAMPLES,
-                               "corners": [RECOVERY_CORNER["name"]], "reason": RECOVERY_REASON}))
-    return write("recovery_mismatch", config, limits, [RECOVERY_CORNER], ["loop"], changes)
+                               "corners": [RECOVERY_CORNER], "reason": RECOVERY_REASON}))
+    return write("recovery_mismatch", config, limits, corners, ["loop"], changes)
 
 
 def model_params(config, limits):

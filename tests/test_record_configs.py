@@ -78,8 +78,8 @@ def test_model_configuration_needs_the_command_bench():
 
 def test_recovery_mismatch_holds_every_sample_at_one_point():
     written = tomllib.loads(record_configs.recovery_mismatch(*project()))
-    assert [corner["name"] for corner in written["corner"]] == ["ss_cold_1v98"]
-    assert written["corner"][0]["vdd"] == 1.98
+    assert [corner["name"] for corner in written["corner"]] == ["ff_cold"]
+    assert written["corner"][0]["process"] == "ff" and written["corner"][0]["temp"] == 0
     assert [bench["name"] for bench in written["bench"]] == ["loop"]
     found = {row["name"]: row for row in written["spec"]}
     assert sorted(found) == ["recovery_high_mismatch", "recovery_low_mismatch", "ripple_recovery_mismatch"]
@@ -88,6 +88,8 @@ def test_recovery_mismatch_holds_every_sample_at_one_point():
         assert "statistic" not in row
         assert row["at"]["vout_start"] == 1.5
         assert row["at"]["vdd"] == 1.98
+        assert row["at"]["iload"] == "100u"
+        assert row["corners"] == ["ff_cold"]
 
 
 def test_long_cycle_lengthens_only_the_loop_bench():
