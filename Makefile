@@ -80,12 +80,11 @@ records: all
 JOBS ?= 2
 
 # The load step across the whole range, 10 to 200 uA and back, at each corner's own supply. In a
-# first run (step back at 20 us, end at 44 us) VOUT came back within 1.2 V +- 60 mV 4.96 us after
-# the step at ss_cold, where the register climbs about 12 units at one every other clock, and 2.70
-# and 1.27 us after it at tt and ff_cold. After the step back it took 12.1, 10.9 and 8.8 us, most
-# of it the 10 uA load discharging the capacitor from the peak. The step back therefore comes 10 us
-# after the step, and the run ends 16 us after the step back. The mean over the 4 us before the step
-# read within 9 mV of the mean over the last 4 us of that run, back at 10 uA, at every corner.
+# first run under the held-edge rule (step back at 20 us, end at 44 us) VOUT came back within
+# 1.2 V +- 60 mV at most 4.96 us after the step and 12.1 us after the step back, most of the latter
+# the 10 uA load discharging the capacitor from the peak. The step back therefore comes 10 us after
+# the step, and the run ends 16 us after the step back; with the every-edge rule VOUT was back
+# within 2.25 and 8.62 us at ss_cold (run of 2026-12-26).
 # The bench's own rows are those of the 20 to 60 uA step, which this load misses, so signoff's exit
 # status is ignored and every corner's figures are checked instead.
 FULL_STEP := $(RECORDS)/full_step

@@ -3,7 +3,7 @@ DILAS capless digital LDO
 
 DILAS regulates a 1.2 V output for the always-on domain of an optical-link transceiver, where the loss-of-signal and wake logic stay powered while the lanes sleep. It supplies 10 to 200 uA from a 1.62 to 1.98 V input over 0 to 85 C, needs no external capacitor, and is built on SKY130.
 
-A continuous-time comparator compares VOUT with the 1.2 V reference. A controller clocked at 5 MHz moves a 16-unit thermometer-coded PMOS pass array by one unit at a time, and 205 pF of MIM capacitance holds VOUT between clocks. Two more pass units follow the comparator directly, with no clock, and give the integrating register a proportional term. The register moves only when the comparator samples taken on the falling clock edge and on the previous rising edge agree, so the code holds while the proportional pair alone can carry the load, and after each move it holds for at least one clock edge, so that the loop tolerates about three times the comparator's delay. After every reset a soft start climbs the register slowly from code 0 until VOUT first comes above VREF.
+A continuous-time comparator compares VOUT with the 1.2 V reference. A controller clocked at 5 MHz moves a 16-unit thermometer-coded PMOS pass array by one unit at a time, and 205 pF of MIM capacitance holds VOUT between clocks. A short pass device of about four array units follows the comparator directly, with no clock, and gives the integrating register a proportional term. The register moves one unit at every rising edge where the comparator samples taken on the falling clock edge and on the previous rising edge agree, so that it follows a load step across the whole range at one unit a clock, and the code holds while the proportional device alone can carry the load. The loop tolerates about twice the comparator's delay. After every reset a soft start climbs the register slowly from code 0 until VOUT first reaches VREF.
 
 Block diagram
 -------------
@@ -12,8 +12,8 @@ Block diagram
 
    VREF --->+-------------------------+ UP   +------------------------+ GATE_N[15:0] +--------------------+
    VOUT --->| dilas_core              |----->| dilas_ctrl             |------------->| dilas_pass         |
-            |  comparator, bias       |      |  samples, hold rule    | PROP_N[1:0]  |  16 array units    |---> VOUT
-            +-------------------------+      |  register, soft start  |------------->|  2 proportional    |
+            |  comparator, bias       |      |  samples, soft start   | PROP_N       |  16 array units    |---> VOUT
+            +-------------------------+      |  shift register        |------------->|  1 proportional    |
    CLK, RST_N, FORCE_EN, FORCE_CODE[4:0] --->|  force mux, prop gate  |---> CMP_OUT  +--------------------+
                                              +------------------------+                  dilas_cap 205 pF
 
@@ -23,13 +23,13 @@ Block                 Contents
 dilas_core            comparator (NMOS pair, lvt diode loads mirrored into a cross-coupled decision stage with a few
                       millivolts of hysteresis, level shift, self-biased buffer) and its beta-multiplier bias with a
                       start-up branch; drawn by layout/dilas_core.py
-dilas_ctrl            rising- and falling-edge samples of UP, 16-bit thermometer shift register with the hold rule
-                      and a held edge after each move, soft start with a 5-bit divider, two kit clock-gate cells
+dilas_ctrl            rising- and falling-edge samples of UP, 16-bit thermometer shift register that steps at every
+                      edge where the samples agree, soft start with a 5-bit divider, two kit clock-gate cells
                       (register, divider), two-flop reset synchroniser, force decoder and mux, proportional gate;
                       rtl/dilas_ctrl.sv, placed and routed in sky130_fd_sc_hd cells supplied from VIN by the
                       OpenROAD flow, whose routed netlist every simulation includes
-dilas_pass            16 array units and 2 proportional units, each a pfet_01v8_lvt of 0.76 um by 1 um, gate at
-                      0 V when on
+dilas_pass            16 array units, each a pfet_01v8_lvt of 0.76 um by 1 um, and a proportional pfet_01v8_lvt of
+                      1.13 um by 0.35 um on one PROP_N line, gates at 0 V when on
 dilas_cap             113 units of cap_mim_m3_1, 30 um by 30 um each
 ===================== ================================================================================================
 
@@ -282,7 +282,7 @@ Test modes
 
 With FORCE_EN high the array follows FORCE_CODE through a combinational decoder (codes above 16 turn on every unit), the proportional units are off, the shift register holds its code, and CMP_OUT gives the comparator output. When FORCE_EN falls the loop resumes from the code that it held. A production tester can read the comparator's trip point by sweeping VREF against a forced code and watching CMP_OUT, and can check each array unit by stepping FORCE_CODE into a load.
 
-Leaving test mode was run at tt with the loop settled at 100 uA and full code forced from 8 to 10 us (``make records``, force_exit, extracted core, of 2026-12-26 on the design as it stands). VOUT rose to 1.706 V under full code, dipped to 1.106 V after the exit, 97 mV below its earlier mean of 1.203 V, and was back at a mean of 1.200 V over the last 5 us of the 20 us run, as a register that held its code gives. CMP_OUT stayed below 1 uV in test mode, since VOUT stayed above VREF under full code from the moment of forcing, and below 3 uV from 50 ns after the exit. In the earlier design's run CMP_OUT had reached 1.78 V. The controller's testbench checks the same sequence in the model (the array follows FORCE_CODE, CMP_OUT follows the comparator both ways, the proportional pair is off, and the loop resumes from its old code), and that FORCE_CODE from 17 to 31 gives 16 units.
+Leaving test mode was run at tt with the loop settled at 100 uA and full code forced from 8 to 10 us (``make records``, force_exit, extracted core, of 2026-12-26 on the held-edge design with two proportional units; not run again on the every-edge rule, which changes nothing in test mode). VOUT rose to 1.706 V under full code, dipped to 1.106 V after the exit, 97 mV below its earlier mean of 1.203 V, and was back at a mean of 1.200 V over the last 5 us of the 20 us run, as a register that held its code gives. CMP_OUT stayed below 1 uV in test mode, since VOUT stayed above VREF under full code from the moment of forcing, and below 3 uV from 50 ns after the exit. In the earlier design's run CMP_OUT had reached 1.78 V. The controller's testbench checks the same sequence in the model (the array follows FORCE_CODE, CMP_OUT follows the comparator both ways, the proportional device is off, and the loop resumes from its old code), and that FORCE_CODE from 17 to 31 gives 16 units.
 
 Controller timing
 -----------------

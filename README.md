@@ -2,13 +2,13 @@
 
 DILAS is a capless digital LDO for the always-on domain of an optical-link transceiver, where the loss-of-signal and wake logic stay powered while the lanes sleep. It regulates VOUT to a 1.2 V reference for loads of 10 to 200 uA, from a 1.62 to 1.98 V input, over 0 to 85 C, on SKY130.
 
-A continuous-time comparator compares VOUT with VREF. A controller clocked at 5 MHz moves a 16-unit thermometer-coded PMOS pass array one unit per clock, and 205 pF of MIM capacitance holds VOUT between clocks. Two more pass units follow the comparator directly, with no clock, and give the integrating register a proportional term. The register moves only when the comparator samples taken on the falling edge and on the previous rising edge agree, so the code holds while the proportional pair alone can carry the load.
+A continuous-time comparator compares VOUT with VREF. A controller clocked at 5 MHz moves a 16-unit thermometer-coded PMOS pass array one unit per clock, and 205 pF of MIM capacitance holds VOUT between clocks. A short pass device of about four array units follows the comparator directly, with no clock, and gives the integrating register a proportional term. The register moves one unit at every rising edge where the comparator samples taken on the falling edge and on the previous rising edge agree, so the code holds while the proportional device alone can carry the load.
 
 ```
  VREF ──►┌─────────────────────────┐ UP   ┌────────────────────────┐ GATE_N[15:0] ┌────────────────────┐
  VOUT ──►│ dilas_core              ├─────►│ dilas_ctrl             ├─────────────►│ dilas_pass         │
-         │  dilas_comp  dilas_bias │      │  edge samples, hold    │ PROP_N[1:0]  │  16 array units    ├──► VOUT
-         └─────────────────────────┘      │  shift register        ├─────────────►│  2 proportional    │
+         │  dilas_comp  dilas_bias │      │  edge samples, soft    │ PROP_N       │  16 array units    ├──► VOUT
+         └─────────────────────────┘      │  start, shift register ├─────────────►│  1 proportional    │
  CLK, RST_N, FORCE_EN, FORCE_CODE[4:0] ──►│  force mux, prop gate  ├──► CMP_OUT   └────────────────────┘
                                           └────────────────────────┘                 dilas_cap 205 pF ──┘
 ```
@@ -74,7 +74,7 @@ The project needs `signoff`, the sign-off tool installed on the machine, which j
 | blocks/ | one hand-written SPICE subcircuit for each block, and dilas_top, which the benches include |
 | rtl/dilas_ctrl.sv | the controller |
 | model/ | the real-number model of the loop around the controller's RTL, and its loop testbench |
-| flow/ | the controller's OpenROAD flow: settings, constraints, the hooks that leave out the clock tree and keep one buffer, run script and timing script |
+| flow/ | the controller's OpenROAD flow: settings, constraints, the hook that leaves out the clock tree, run script and timing script |
 | scripts/ | the writer of the routed controller's SPICE netlist, the writer of dilas_cap's units, the model bench and the model's record runs, the reader of the flow's reports, the configurations of the record runs, the layout picture and the datasheet's plots, and the figures that benches derive in Python |
 | benches/ | ngspice decks for the rows of the specification and for the model's characterisation, their shared test fixture, and the controller's Icarus testbench and reset test |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
