@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed once before any design work. The reviewers worked concrete cases through the plan by hand arithmetic and discrete-time behavioural estimates, not transistor runs. The table keeps each finding with its severity, the fix taken into the design, and the run or test that covers it. A later review of the plan added the cases R2-1 and R2-2, and the review after the first landing, made block by block with trial runs on a copy, added RV-1 to RV-9. The review after the specification was built added RV-10 to RV-19; the table holds those that the design has taken in so far. RV-14 (the hysteresis against the comparator's noise) and RV-19 (the nets that a drawn top level must label) are not taken in yet, and the delay row under mismatch of RV-15 neither.
+The plan was reviewed once before any design work. The reviewers worked concrete cases through the plan by hand arithmetic and discrete-time behavioural estimates, not transistor runs. The table keeps each finding with its severity, the fix taken into the design, and the run or test that covers it. A later review of the plan added the cases R2-1 and R2-2, and the review after the first landing, made block by block with trial runs on a copy, added RV-1 to RV-9. The review after the specification was built added RV-10 to RV-19, and the review after the held edge, the soft start and the routed controller added RV-20 to RV-33. RV-14 (the hysteresis against the comparator's noise) and RV-19 (the nets that a drawn top level must label) are not taken in yet, and the delay row under mismatch of RV-15 neither.
 
 .. list-table::
    :header-rows: 1
@@ -140,8 +140,8 @@ The plan was reviewed once before any design work. The reviewers worked concrete
    * - RV-15
      - The loop tolerated only 1.30 times the comparator's characterised delay at ss_cold, 1.98 V, and with the kit's mismatch one of eight samples locked into the 0-4-0 cycle after the fall from 1.5 V (131.8 mV).
      - serious
-     - The register holds for at least one clock edge after each move. ``make comp_delay_limits`` finds a delay scale of 2.96 or more at every corner and both supply ends, against 1.30 before, and ``make model_sweep`` keeps the mean within 1.1911 to 1.2214 V and the ripple within 84.7 mV from 10 to 200 uA. The comparator delay rows were derived again from the new limits, and the comparator's tail chosen again (RV-11).
-     - comp_delay_high_supply and comp_delay_low_supply; the project's own rows recovery_low and recovery_high; ``make recovery_mismatch`` (30 samples, every one within 25.7 to 46.9 mV and 1.1688 to 1.2288 V, doc/records.rst); the logic_bench cases held_after_move and hold_alternate; the planted fault ctrl_hold_rule
+     - First a held edge after each move, which raised the delay limit to 2.96 or more at 100 uA but halved the register's slew (RV-20). The register now steps at every edge where its samples agree, and the proportional device gives the margin: ``make comp_delay_limits`` finds a delay scale of 2.16 or more at every corner, both supply ends and 10, 100 and 200 uA (RV-29), and ``make model_sweep`` keeps the mean within 1.1964 to 1.2180 V and the ripple within 74.7 mV from 10 to 200 uA. The comparator delay rows were derived again from the limits of each rule, and the comparator's tail chosen again (RV-11).
+     - comp_delay_high_supply, comp_delay_low_supply and the two comp_delay_loads rows; the project's own rows recovery_low and recovery_high; ``make recovery_mismatch`` at ff_cold, 1.98 V, 100 uA (doc/records.rst); the logic_bench cases every_edge and hold_alternate; the planted fault ctrl_hold_rule
    * - RV-16
      - CI took 28 of its 30 minutes and 186 CPU-minutes against the plan's 150, and a power-up row and the routed controller would add to it.
      - serious

@@ -11,6 +11,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from bench_figures import GATES, read_columns, rising_edges  # noqa: E402
+from model_runs import read_model_wave  # noqa: E402
 
 WINDOW = 10e-6
 PERIOD = 200e-9
@@ -66,24 +67,6 @@ def read_transistors(folder):
     times, (volts,) = read_columns(folder / "vout.txt", 1)
     clock_times, signals = read_columns(folder / "code.txt", GATES + 1)
     return times, volts, transistor_codes(clock_times, signals[0], signals[1:])
-
-
-def read_model_wave(path):
-    """Time, VOUT and the array code from the loop testbench's wave file."""
-    times, volts, codes = [], [], []
-    for number, line in enumerate(Path(path).read_text().splitlines(), 1):
-        words = line.split()
-        try:
-            if len(words) != 4 or words[2] not in ("0", "1"):
-                raise ValueError
-            times.append(float(words[0]))
-            volts.append(float(words[1]))
-            codes.append(int(words[3]))
-        except ValueError:
-            raise ValueError(f"{path}:{number}: not a line of time, VOUT, up and code") from None
-    if len(times) < 2 or any(later <= earlier for earlier, later in zip(times, times[1:])):
-        raise ValueError(f"{path}: too few points, or time does not increase")
-    return times, volts, codes
 
 
 def model_codes(times, codes, end):

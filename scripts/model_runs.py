@@ -164,20 +164,27 @@ def write_csv(path, rows, fields=None):
         writer.writerows(rows)
 
 
-def read_wave(path):
-    """Times and VOUT from the loop testbench's wave file."""
-    times, volts = [], []
+def read_model_wave(path):
+    """Time, VOUT and the array code from the loop testbench's wave file."""
+    times, volts, codes = [], [], []
     for number, line in enumerate(Path(path).read_text().splitlines(), 1):
         words = line.split()
         try:
-            if len(words) != 4:
+            if len(words) != 4 or words[2] not in ("0", "1"):
                 raise ValueError
             times.append(float(words[0]))
             volts.append(float(words[1]))
+            codes.append(int(words[3]))
         except ValueError:
-            raise ValueError(f"{path}:{number}: not a line of time, VOUT, up and units") from None
+            raise ValueError(f"{path}:{number}: not a line of time, VOUT, up and code") from None
     if len(times) < 2 or any(later <= earlier for earlier, later in zip(times, times[1:])):
         raise ValueError(f"{path}: too few points, or time does not increase")
+    return times, volts, codes
+
+
+def read_wave(path):
+    """Times and VOUT from the loop testbench's wave file."""
+    times, volts, _ = read_model_wave(path)
     return times, volts
 
 
@@ -252,23 +259,19 @@ def delay_limit(vvp, params, load):
     return largest_passing(passes, DELAY_LOW, DELAY_HIGH, DELAY_RESOLUTION)
 
 
-def sweep_point(vvp, params, load):
-    """One load ramped in over 4 us once the soft start has ended, and a 16 us window from 8 us after
-    the ramp began."""
-    corner, vdd = params_point(params)
-    figures = run_model(vvp, params, vin=vdd, iload=f"{load}e-6", load_start=LOAD_START,
-                        t_from=f"{LOAD_START + 8e-6}", t_to=f"{LOAD_START + 24e-6}")
-    check_start_end(figures, LOAD_START * 1e6, f"sweep {corner} {vdd} V {load} uA")
-    return figures
-
-
-def record_point(vvp, params, load, span):
+def record_point(vvp, params, load, span, name="record"):
     """One load over a window span (s) counted from the start of the load ramp."""
     corner, vdd = params_point(params)
     figures = run_model(vvp, params, vin=vdd, iload=f"{load}e-6", load_start=LOAD_START,
                         t_from=f"{LOAD_START + span[0]}", t_to=f"{LOAD_START + span[1]}")
-    check_start_end(figures, LOAD_START * 1e6, f"record {corner} {vdd} V {load} uA")
+    check_start_end(figures, LOAD_START * 1e6, f"{name} {corner} {vdd} V {load} uA")
     return figures
+
+
+def sweep_point(vvp, params, load):
+    """One load ramped in over 4 us once the soft start has ended, and a 16 us window from 8 us after
+    the ramp began."""
+    return record_point(vvp, params, load, (8e-6, 24e-6), "sweep")
 
 
 # the runs
