@@ -176,6 +176,62 @@ Figures are given as the least and greatest over the four corners (tt, ss_hot, s
      - 15 mV
      - model, CI, model and extracted core
 
+Load steps
+~~~~~~~~~~
+
+The loop model's response to load steps with 50 ns edges, from a settled loop, and back to the first load (``make step_table``, of 2026-12-26, each parameter file at its own supply). Each cell gives the undershoot below the mean before the step and the time until VOUT stays within 60 mV of 1.2 V, then the overshoot after the step back and its time. A time of 0 us means that VOUT never left the band.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner, supply
+     - 10 to 50 uA
+     - 10 to 100 uA
+     - 10 to 200 uA
+     - 100 to 200 uA
+   * - tt, 1.62 V
+     - 27 mV, 0.00 us; 16 mV, 0.00 us
+     - 58 mV, 0.00 us; 73 mV, 1.04 us
+     - 311 mV, 1.93 us; 333 mV, 7.45 us
+     - 70 mV, 0.68 us; 109 mV, 1.19 us
+   * - tt, 1.98 V
+     - 35 mV, 0.00 us; 23 mV, 0.00 us
+     - 45 mV, 0.00 us; 61 mV, 0.75 us
+     - 115 mV, 0.72 us; 175 mV, 3.30 us
+     - 33 mV, 0.00 us; 27 mV, 0.00 us
+   * - ss_hot, 1.62 V
+     - 26 mV, 0.00 us; 26 mV, 0.00 us
+     - 83 mV, 0.89 us; 128 mV, 2.72 us
+     - 388 mV, 2.58 us; 334 mV, 8.50 us
+     - 133 mV, 1.45 us; 101 mV, 1.31 us
+   * - ss_hot, 1.98 V
+     - 31 mV, 0.00 us; 21 mV, 0.00 us
+     - 42 mV, 0.00 us; 56 mV, 0.58 us
+     - 166 mV, 1.17 us; 288 mV, 6.53 us
+     - 79 mV, 0.74 us; 62 mV, 0.42 us
+   * - ss_cold, 1.62 V
+     - 25 mV, 0.00 us; 16 mV, 0.00 us
+     - 36 mV, 0.00 us; 134 mV, 2.92 us
+     - 285 mV, 2.08 us; 331 mV, 8.31 us
+     - 157 mV, 1.50 us; 103 mV, 1.27 us
+   * - ss_cold, 1.98 V
+     - 32 mV, 0.00 us; 22 mV, 0.00 us
+     - 41 mV, 0.00 us; 22 mV, 0.00 us
+     - 132 mV, 1.00 us; 216 mV, 4.69 us
+     - 73 mV, 0.61 us; 47 mV, 0.00 us
+   * - ff_cold, 1.62 V
+     - 28 mV, 0.00 us; 17 mV, 0.00 us
+     - 38 mV, 0.00 us; 92 mV, 1.36 us
+     - 251 mV, 1.47 us; 313 mV, 6.11 us
+     - 67 mV, 0.47 us; 90 mV, 0.87 us
+   * - ff_cold, 1.98 V
+     - 36 mV, 0.00 us; 26 mV, 0.00 us
+     - 46 mV, 0.00 us; 26 mV, 0.00 us
+     - 63 mV, 0.00 us; 115 mV, 1.73 us
+     - 37 mV, 0.00 us; 35 mV, 0.00 us
+
+On the transistors (``make full_step``, extracted core, of 2026-12-26) the step from 10 to 200 uA at each corner's own supply fell to 1.046 V at tt (1.8 V), 0.874 V at ss_cold (1.62 V) and 1.148 V at ff_cold (1.98 V), and after the step back peaked at 1.462, 1.549 and 1.405 V, within 60 mV again 5.06, 8.62 and 3.14 us after the step back. The model's low point lies within 50 mV of these (doc/records.rst). A step of the whole range at 1.62 V is the hardest: the register climbs one unit of 16 to 20 uA a clock while the capacitor supplies the rest.
+
 Comparator
 ----------
 
@@ -244,7 +300,7 @@ The delay shortens at faster ramps, to 36 to 52 ns at 1 mV/ns (the model bench's
 Power-up
 --------
 
-After every reset the register starts at code 0 and a soft start climbs it: the first unit after 32 clocks, the second after 8 more and then one unit every 4 clocks, until the first pair of samples agrees that VOUT is above VREF. From then on the register runs by its normal rule. The slow first units keep the peak at light load near VREF; the later ones come faster for heavy loads. Without the soft start the register climbed one unit a clock from code 0, and a power-up at 10 uA and 1.98 V peaked at 1.805 V at tt (startup in ``make records`` on the earlier design). The price is a longer power-up at heavy load: the model puts VOUT within 60 mV of 1.2 V 9.6 to 15.8 us after the release at 200 uA (``make model_powerup``), against 3.2 to 9.4 us for a climb of one unit every 4 clocks from the start (the same runs on a scratch copy of the RTL, doc/records.rst), and a reset at 200 uA takes as long to recover.
+After every reset the register starts at code 0 and a soft start climbs it: the first unit after 32 clocks, the second after 8 more and then one unit every 4 clocks, until the first pair of samples that does not agree on up, which comes when VOUT first reaches VREF. From then on the register runs by its normal rule. The slow first units keep the peak at light load near VREF; the later ones come faster for heavy loads. Without the soft start the register climbed one unit a clock from code 0, and a power-up at 10 uA and 1.98 V peaked at 1.805 V at tt (startup in ``make records`` on the earlier design). The price is a longer power-up at heavy load: the model puts VOUT within 60 mV of 1.2 V 6.5 to 14.0 us after the release at 200 uA (``make model_powerup``), and a reset at 200 uA takes as long to recover.
 
 .. list-table::
    :header-rows: 1
@@ -275,7 +331,7 @@ After every reset the register starts at code 0 and a soft start climbs it: the 
      -
      - ``make model_powerup``, model
 
-In the model the peak is highest at ss_cold, 1.98 V (1.296 V at 200 uA, 1.261 V at 10 uA). There, at 10 and 100 uA, VOUT does not stay within 60 mV until 67 to 80 us after the release, because the loop's steady cycle itself reaches past the band (at 100 uA a cycle of codes 0 to 3 whose low point lies 63 mV below 1.2 V, whatever the start), not because of the start-up (Loop model, below).
+In the model the peak is highest at ff_cold, 1.98 V (1.244 V at 10 uA), and VOUT is within 60 mV 1.2 to 14.0 us after the release at every corner, supply end and load; the soft start ends 1.8 to 15.2 us after the release.
 
 Test modes
 ----------
@@ -313,9 +369,37 @@ The detailed router left no violation. All figures are from logic_flow in CI. Th
 Loop model
 ----------
 
-model/dilas_loop.sv is a real-number SystemVerilog model of the loop around the controller's own RTL, for runs too long for the transistors. VOUT integrates C dVOUT/dt = (N_on + P_on) I_unit(VIN, VOUT) - I_load in steps of 1 ns, and the comparator trips at VREF plus its offset and half its hysteresis, after a delay taken from its ramp rate. Its parameters are characterised at each corner from the same netlists that the transistor benches simulate. Against the transistor loop at 100 uA its mean VOUT agrees within 0.39 to 2.00 mV over the four corners (limit 15 mV, model bench in CI).
+model/dilas_loop.sv is a real-number SystemVerilog model of the loop around the controller's own RTL, for runs too long for the transistors. VOUT integrates C dVOUT/dt = (N_on + P_on) I_unit(VIN, VOUT) - I_load in steps of 1 ns, and the comparator trips at VREF plus its offset and half its hysteresis, after a delay taken from its ramp rate; a falling decision sees VOUT through a first-order lag of 18 to 24 ns that follows a rise at once, so that a fall soon after a switch is decided sooner, as on the transistors. Its parameters are characterised at each corner from the same netlists that the transistor benches simulate. Against the transistor loop at 100 uA its mean VOUT agrees within 0.39 to 2.00 mV over the four corners (limit 15 mV, model bench in CI).
 
-The model serves the records that are too long for the transistors (doc/records.rst): a sweep of the load from 10 to 200 uA in 1 uA steps at every corner and supply end, records of 1 ms, the power-up above, and the largest comparator delay at which the loop still recovers from 1.5 V. That delay is 353.4 ns at ff_cold, 1.98 V and at least 367.9 ns elsewhere at 1.98 V (441.6 ns at 1.62 V), against 112.0 to 130.4 ns at 1.98 V and 116.2 to 137.8 ns at 1.62 V for the extracted comparator; the comparator delay rows hold it to 321 ns at 1.98 V and 401 ns at 1.62 V, 9 % below the model's tightest limits, the margin by which the model once overstated the edge. The sweep keeps the mean within 1.1911 to 1.2214 V and the ripple within 84.7 mV (ss_cold, 1.98 V, 80 uA). The hold after each move costs ripple at 1.98 V over long times: over 0.1 to 1 ms (``make model_records``) the model's ripple at 100 uA reaches 81.4 mV at ss_cold, 1.98 V, a cycle of codes 0 to 3 whose low point is 1.137 V, over the 60 mV of the stretch row and inside the 120 mV of the ripple row, and at 10 uA and 1.98 V it reaches 68.9 mV at ss_cold and 62.5 mV at ss_hot. The transistor benches' 4 us windows read 36.5 and 29.7 mV at 100 uA and 1.98 V at those two corners, and do not see the long cycle; no row holds it, and the records give it (doc/records.rst). At 10 uA the long records read more than the short windows at 1.62 V too, up to 47.7 mV at ff_cold.
+The model serves the records that are too long for the transistors (doc/records.rst): a sweep of the load from 10 to 200 uA in 1 uA steps at every corner and supply end, records of 1 ms, the power-up above, the load steps above, and the largest comparator delay at which the loop still recovers from 1.5 V at 10, 100 and 200 uA. That delay is 242.5 ns at ff_cold, 1.98 V, 100 uA, 2.16 times the extracted comparator's 112.0 ns there, and at least 293.3 ns elsewhere at 1.98 V (tt, 100 uA) and 395.7 ns at 1.62 V (ff_cold, 100 uA); the comparator delay rows hold it to 220 ns at 1.98 V and 360 ns at 1.62 V, 9 % below the model's tightest limits, the margin by which the model once overstated the edge, beside the earlier rows of 321 and 401 ns. The sweep keeps the mean within 1.1964 to 1.2180 V and the ripple within 74.7 mV (ff_cold, 1.98 V, 135 uA).
+
+The ripple of long runs, from the model's records of 0.1 to 1 ms (``make model_records``, of 2026-12-26):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - 10 uA, 1.62 / 1.98 V
+     - 100 uA, 1.62 / 1.98 V
+     - 200 uA, 1.62 / 1.98 V
+   * - tt
+     - 31.6 / 46.6 mV
+     - 34.4 / 58.3 mV
+     - 32.8 / 56.5 mV
+   * - ss_hot
+     - 30.7 / 41.4 mV
+     - 29.9 / 56.2 mV
+     - 33.0 / 50.4 mV
+   * - ss_cold
+     - 33.4 / 42.1 mV
+     - 35.8 / 51.7 mV
+     - 34.7 / 47.4 mV
+   * - ff_cold
+     - 33.6 / 50.0 mV
+     - 40.6 / 65.3 mV
+     - 39.8 / 71.7 mV
+
+At ss_cold, 1.98 V, 100 uA and at ff_cold, 1.98 V, 100 uA the transistor loop was run to 150 us (``make long_cycle``, doc/records.rst): @LONGRUN@
 
 Rows not met
 ------------
