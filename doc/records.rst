@@ -464,3 +464,175 @@ Recovery from 1.5 V with mismatch (RV-15)
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 ``make recovery_mismatch`` (of 2026-12-26, on the design as it stands) writes build/mismatch/recovery.toml with scripts/record_configs.py and runs the loop at ss_cold, 1.98 V, 100 uA from VOUT at 1.5 V, the ripple_recovery point where the loop tolerates the least comparator delay, with 30 fixed-seed samples of the kit's mismatch, each sample held to the rows ripple_recovery, recovery_low and recovery_high over the window of 10 to 14 us. Every sample holds: the ripple reads 25.7 to 46.9 mV (sample 19 highest) against 120 mV, the lowest VOUT 1.1688 to 1.1951 V (sample 24 lowest) against 1.14 V, the highest 1.2090 to 1.2288 V against 1.26 V, and the mean 1.1874 to 1.2127 V. No sample has a stray or a double gate change. Under the earlier rule the design review's run of eight samples at the same point locked one of them into the cycle of codes 0 to 4 (131.8 mV, VOUT down to 1.134 V); the samples here come from signoff's own seeds, so the two sets are not the same draws.
+
+Full slew, the model's cycle and shorter runs
+---------------------------------------------
+
+The model's cycle (RV-21, RV-26, RV-31)
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+At ss_cold, 1.98 V, 100 uA the loop model of the held-edge design parted from the transistors after about 30 us. The records below start as the loop bench does (VOUT at 1.25 V, the load ramped in from 1 us over 4 us) and give the code range and ripple of VOUT in each 10 us window. The model's columns are runs of 2026-12-26 of the held-edge design (its RTL and parameter files rebuilt from the commit of the mend in a separate worktree), with the model before the mend and after it. The transistor column is the design review's run of the extracted core at the same point and start; the project's own 150 us transistor run of the held-edge design was stopped unfinished when the machine was restarted, and is not given.
+
+============ ============================ ============================ ============================
+Window, us   transistors (review)         model before the mend        model after the mend
+============ ============================ ============================ ============================
+10 to 30     codes 1 to 2, at times 3     1 to 2, 46.0 to 47.2 mV      1 to 2, 41.4 to 41.6 mV
+30 to 60     codes 1 to 2, at times 3,    0 to 3, 81.4 to 87.3 mV      1 to 2, 38.3 mV
+             37.8 to 43.6 mV
+60 to 120    code 2, 29.1 to 29.7 mV      0 to 3, 81.4 mV              1 to 2, 38.3 mV
+120 to 150   not run                      0 to 3, 81.4 mV              1 to 2, 38.3 mV
+============ ============================ ============================ ============================
+
+The means of every model window lie within 1.1914 to 1.1990 V. The suspects of the plan were taken in turn, each in scratch runs of 2026-12-26 that are not kept:
+
+- The comparator's delay with a memory of its overdrive. A falling ramp after the input had been held 10 to 80 mV above the trip point gave 132.8, 95.2 and 69.9 ns at 30, 100 and 300 kV/s at ss_cold, 1.98 V whatever the overdrive held, so the overdrive has no effect.
+- The proportional pair's switching and the sample flops' timing. In the transistor loop (ss_cold, 1.98 V, 100 uA, 10 to 40 us, 2336 s of analysis time, mean 1.199869 V, ripple 43.6 mV) a fall at 277 kV/s that crosses the trip point 31 ns after UP last switched was decided in 65.2 ns against 71.2 ns from the ramp table (0.92 of it), 38 to 40 ns after the switch in 67 to 69.5 ns, and more than 150 ns after it in 0.98 to 0.99 of the table. Rising decisions matched the table within 1 %. At code 1 the model's UP stayed low for 105 ns, long enough for both samples 100 ns apart to agree and step the code from 2 to 0 (at 60.6 us), where the transistors' UP stayed low for 96 to 98 ns.
+- A unit's current against its drain voltage, and the capacitance. VOUT's slope at code 2 read 121.1 and 190.1 kV/s on the transistors and 121.5 and 190.9 kV/s in the model, so both are ruled out.
+
+The mend: the model's falling decision sees VOUT through a first-order lag that follows a rise at once, and the decision waits the table's delay less the lag. The model bench's comparator deck adds ten reversals (a slow rise at 35 kV/s to 5.5 to 15 mV above the trip point, then a fall at 280 kV/s), and the lag is fitted to the time that each fall saves against the ramp table, from the reversals whose UP switched before the turn. At ss_cold, 1.98 V the fit reads 23.6 ns and matches the saving (2.8 ns at 34 ns after the switch down to 0.3 ns at 62 ns) within 0.5 ns; the parameter files give 17.9 to 23.5 ns. A symmetric lag of 30 ns, or a falling lag alone of 10 to 30 ns, each kept the model at codes 1 to 2 (38 to 44 mV) too. After the mend the model holds codes 1 to 2 to 150 us, as the transistors do to 60 us, and it agrees with them on every corner's window of the model bench (model_agreement). It does not settle to code 2 alone as the transistors did after 60 us, so the model's long-run ripple at this point reads about 9 mV above the transistors'. The datasheet's long-run ripple comes from the transistor records below where the two differ.
+
+Rule and proportional group (RV-20, RV-23, RV-29, RV-32)
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The register's rule and the proportional group were chosen on the mended model (``scripts/model_runs.py design``, the eight parameter files of ``make model_params``, the controller's RTL in Icarus) against four goals together. G1 is the least comparator delay scale at which a start from 1.5 V with the register cleared still settles, over the eight files and 10, 100 and 200 uA, to be 2.0 or more after the factor of 0.91. G2 is the lowest VOUT of the step from 10 to 200 uA with 50 ns edges at every file's supply and at its corner's own, to be 0.8 V or more. G3 is the worst ripple from 0.1 to 1 ms at 10, 100 and 200 uA, to be no worse than the 81.4 mV of the earlier model's long run. G4 is the load sweep's mean, to stay within 1.14 to 1.26 V. A group given in array units is the unit's current times that count at every corner; a drawn group is the one that the parameter files measured from blocks/dilas_pass.spice, and its count in array units differs by corner and supply. Every point tried on 2026-12-26 is listed; the runs of the points marked * were made before the machine was restarted and their folders are lost, so only the figures noted at the time are given.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 12 22 20 8 8
+
+   * - Rule and group
+     - Array units
+     - G1 after the factor
+     - G2
+     - G3
+     - G4
+   * - held edge, two units (the earlier design) *
+     - 2
+     - 2.15
+     - 0.333 V
+     - not run
+     - not run
+   * - every edge, units *
+     - 3
+     - 2.05 (ff_cold, 1.98 V, 10 uA)
+     - 0.712 V
+     - not run
+     - not run
+   * - every edge, units *
+     - 3.5
+     - 2.08 (tt, 1.98 V, 100 uA)
+     - 0.762 V (ss_hot, 1.62 V)
+     - not run
+     - not run
+   * - every edge, units *
+     - 4
+     - 1.87 (ff_cold, 1.98 V, 200 uA)
+     - 0.807 V
+     - not run
+     - not run
+   * - a step after three agreeing samples, units *
+     - 4
+     - 1.91
+     - 0.802 V
+     - not run
+     - not run
+   * - a step after four agreeing samples, units *
+     - 4
+     - 1.91
+     - 0.726 V
+     - not run
+     - not run
+   * - a step after three or four agreeing samples, units *
+     - 2
+     - not run
+     - 0.44 V
+     - not run
+     - not run
+   * - every edge, four drawn 0.68/1 units
+     - 3.58 to 3.63
+     - 2.07 (ff_cold, 1.98 V, 200 uA)
+     - 0.770 V (ss_hot, 1.62 V)
+     - 73.3 mV
+     - 1.1970 to 1.2186 V
+   * - every edge, one drawn 1.13/0.35 device (kept)
+     - 3.59 to 4.03
+     - 1.97 (ff_cold, 1.98 V, 100 uA)
+     - 0.818 V (ss_hot, 1.62 V)
+     - 71.7 mV
+     - 1.1964 to 1.2180 V
+   * - every edge, one drawn 1.09/0.35 device
+     - 3.46 to 3.87
+     - 1.96 (ff_cold, 1.98 V, 10 uA)
+     - 0.7998 V (ss_hot, 1.62 V)
+     - 63.2 mV
+     - 1.1973 to 1.2179 V
+   * - every edge, the 1.13/0.35 files with the group scaled to 1.09
+     - 3.46 to 3.89
+     - 2.16 (tt, 1.98 V, 100 uA)
+     - 0.816 V (ss_hot, 1.62 V)
+     - not run
+     - not run
+   * - every edge, the 1.13/0.35 files with the group scaled to 1.05
+     - 3.33 to 3.75
+     - 2.08 (ff_cold, 1.98 V, 10 uA)
+     - 0.790 V (ss_hot, 1.62 V, from its 1.98 V file)
+     - not run
+     - not run
+
+Before the mend, a grid of the same kind on the earlier model (held edge and every edge with two to six units, a step skipped after two to eight agreeing samples, and variants that move faster after a reversal or after four agreeing samples) found no point that met G1 and G2 together either; among them every edge with four units read 1.86 after the factor and 0.800 V, and the held edge with six units 1.23 and 0.895 V.
+
+A long device's current tracks the array unit's over the corners, so a group of long units is as strong against the array at ff_cold, 1.98 V, where the delay limit is tight, as at ss_hot, 1.62 V, where the step falls furthest. A short device loses relatively more current at the fast corner and high supply: in a scratch deck of single devices at VOUT = 1.2 V, a 1.0/0.35 device gave 3.18 array units at ff_cold, 1.98 V against 3.53 at ss_hot, 1.62 V (a ratio of 0.90), 1.0/0.5 gave 0.95 and 0.76/1 with 3 kOhm in its source 0.91, where a resistor's own corner would take back part of it. The kept device, 1.13/0.35, reads 3.59 array units at ff_cold, 1.98 V and 4.03 at ss_hot, 1.62 V.
+
+The delay limit of a single point moves by 0.1 to 0.25 between groups whose currents differ by a few per cent (ff_cold, 1.98 V, 100 uA: 2.28 with the long units, 2.16 with the kept device; ff_cold, 1.98 V, 10 uA: 2.47 and 2.15 for 1.13 and 1.09 um), since a start from 1.5 V either falls into the settled cycle within 10 us or not, and G2 moves by about 15 mV in the same way. The one point that met G1 and G2 together, the kept device's files with the group scaled to 1.09 um, missed both (1.96 and 0.7998 V) when the 1.09/0.35 device was characterised itself, so no point met them within that scatter. The kept device meets G2, G3 and G4 and misses G1 by 0.03 (1.97 after the factor); signoff/pending holds that figure. It also carries 187 uA at ff_cold, 1.98 V, so that at 100 uA the code rests at 0 to 1 and the device toggles at the comparator's delay: the steady ripple there is 64.0 mV in the transistor loop's window (loop at ff_cold, 1.98 V, 100 uA, extracted core, of 2026-12-26), over the 60 mV of the stretch row, which the held-edge design met with 46.9 mV.
+
+With the kept group the model's records of the final design (``make comp_delay_limits``, ``model_records``, ``model_sweep``, ``model_powerup``, ``full_step_model`` and ``step_table`` of 2026-12-26) give:
+
+- Delay limits: least delay scale 2.16 at ff_cold, 1.98 V (100 uA), 2.37 at ss_cold, 1.98 V (200 uA), 2.42 at tt, 1.98 V, 2.74 at ss_hot, 1.98 V, and 3.10 to 3.57 at 1.62 V. In ns of the comparator's falling delay at the comp_offset bench's ramps these are 242.5 ns at ff_cold, 1.98 V and 395.7 ns at ff_cold, 1.62 V, so the rows comp_delay_loads_high_supply and comp_delay_loads_low_supply hold the comparator to 220 and 360 ns, 9 % lower. The point of least delay tolerance, ff_cold, 1.98 V, 100 uA, lies among the points of the recovery rows, and the mismatch recovery and the second long comparison run there.
+- Records of 0.1 to 1 ms: mean 1.1963 to 1.2180 V, ripple at 100 uA 29.9 to 40.6 mV at 1.62 V and 51.7 to 65.3 mV at 1.98 V (ff_cold highest), worst 71.7 mV at ff_cold, 1.98 V, 200 uA. The 4 to 8 us windows lie within 2.5 mV of the long mean, and read the long ripple within 5.6 mV, but for ff_cold, 1.98 V, 200 uA (54.3 against 71.7 mV).
+- Load sweep, 10 to 200 uA in 1 uA steps: mean 1.1964 to 1.2180 V, ripple up to 74.7 mV (ff_cold, 1.98 V, 135 uA), 66.0 mV at tt, 1.98 V.
+- Power-up from 0 V: peak at 10 uA and 1.98 V 1.244 V at ff_cold, 1.239 V at tt, 1.235 V at ss_cold and 1.233 V at ss_hot, 1.244 V at most anywhere, so powerup_peak moved to ff_cold and tt; the soft start ends 1.8 to 15.2 us after the release, and VOUT is within 60 mV 6.51 to 14.00 us after it at 200 uA.
+
+The soft start first ended only at a pair of samples agreeing on down. With the kept device that pair need not come: at tt, 1.98 V, 100 uA the model's power-up never ended it, and at ff_cold, 1.98 V, 100 uA it ended after 58 us, as the device alone held VOUT at VREF. It now ends at the first pair that does not agree on up, so at VOUT's first crossing of VREF (doc/failures.rst).
+
+Full-range step on the transistors
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``make full_step`` (of 2026-12-26, extracted core, the controller routed with the every-edge rule before the soft start's end changed, which does not act in these runs, since each starts 50 mV above VREF) steps the load from 10 to 200 uA at 8 us and back at 18 us with 50 ns edges, at each corner's own supply. The model's figures beside them come from ``make full_step_model`` at the same supply.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Supply
+     - Lowest VOUT (model)
+     - Review run, held edge
+     - Within 60 mV after the step
+     - Highest after the step back (model)
+     - Within 60 mV after the step back
+     - Analysis time
+   * - tt
+     - 1.8 V
+     - 1.046 V (1.022 V)
+     - 0.766 V
+     - 1.07 us
+     - 1.462 V (1.490 V)
+     - 5.06 us
+     - 1638 s
+   * - ss_cold
+     - 1.62 V
+     - 0.874 V (0.924 V)
+     - 0.390 V
+     - 2.25 us
+     - 1.549 V (1.540 V)
+     - 8.62 us
+     - 1612 s
+   * - ff_cold
+     - 1.98 V
+     - 1.148 V (1.155 V)
+     - 1.004 V
+     - 0 us
+     - 1.405 V (1.333 V)
+     - 3.14 us
+     - 1577 s
+
+The load before the step, at its end and after the step back read 10.0, 200.0 and 10.0 uA at every corner. The model reads the low point 24 mV low at tt and 50 mV high at ss_cold.
