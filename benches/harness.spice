@@ -27,13 +27,16 @@ xclkbuf clk_in 0 0 clkdd clkdd clk sky130_fd_sc_hd__inv_2
 * gate in front of a register delays its flops' edge by 0.42 ns at ff_cold, 0.52 ns at tt and
 * 0.81 ns at ss_cold, to 102.78 ns at the 90 % point, so the breakpoints run from 100.4 to 103.0 ns
 * of each period.
-vguard0 guard0 0 pulse(0 1 100.4n 0.2n 0.2n 99.8n 200n)
-vguard1 guard1 0 pulse(0 1 100.8n 0.2n 0.2n 99.8n 200n)
-vguard2 guard2 0 pulse(0 1 101.2n 0.2n 0.2n 99.8n 200n)
-vguard3 guard3 0 pulse(0 1 101.6n 0.2n 0.2n 99.8n 200n)
-vguard4 guard4 0 pulse(0 1 102.0n 0.2n 0.2n 99.8n 200n)
-vguard5 guard5 0 pulse(0 1 102.4n 0.2n 0.2n 99.8n 200n)
-vguard6 guard6 0 pulse(0 1 102.8n 0.2n 0.2n 99.8n 200n)
+* A deck that holds reset for many clocks may start the breakpoints later with guard_start, a whole
+* number of clock periods, as no array gate can move while reset is held.
+.param guard_start=0
+vguard0 guard0 0 pulse(0 1 {guard_start+100.4n} 0.2n 0.2n 99.8n 200n)
+vguard1 guard1 0 pulse(0 1 {guard_start+100.8n} 0.2n 0.2n 99.8n 200n)
+vguard2 guard2 0 pulse(0 1 {guard_start+101.2n} 0.2n 0.2n 99.8n 200n)
+vguard3 guard3 0 pulse(0 1 {guard_start+101.6n} 0.2n 0.2n 99.8n 200n)
+vguard4 guard4 0 pulse(0 1 {guard_start+102.0n} 0.2n 0.2n 99.8n 200n)
+vguard5 guard5 0 pulse(0 1 {guard_start+102.4n} 0.2n 0.2n 99.8n 200n)
+vguard6 guard6 0 pulse(0 1 {guard_start+102.8n} 0.2n 0.2n 99.8n 200n)
 rguard0 guard0 0 1meg
 rguard1 guard1 0 1meg
 rguard2 guard2 0 1meg

@@ -3,6 +3,8 @@ DILAS power-up from 0 V
 .include benches/harness.spice
 .param iload=100u
 .param vin_start=0 vin_rise=10u rst_release=9u t_to=30u
+* the solver guards from the clock period that holds the reset release
+.param guard_start={floor(rst_release/200n)*200n}
 
 bload vout 0 i={iload}*min(max(v(vout), 0)/0.2, 1)
 
