@@ -64,8 +64,8 @@ SIM := signoff sim signoff/dilas.toml
 RECORDS := build/records
 
 records: all
-	$(SIM) loop --corner ss_hot --at iload=200u --at vdd=1.62 --at t_from=16u --at t_to=24u --out $(RECORDS)/loop_double_ss_hot
-	$(SIM) loop --corner ss_cold --at iload=100u --at vdd=1.62 --at t_from=13u --at t_to=21u --out $(RECORDS)/loop_double_ss_cold
+	$(SIM) loop --corner ss_hot --at iload=200u --at vdd=1.62 --at t_from=10u --at t_to=18u --out $(RECORDS)/loop_double_ss_hot
+	$(SIM) loop --corner ss_cold --at iload=100u --at vdd=1.62 --at t_from=10u --at t_to=18u --out $(RECORDS)/loop_double_ss_cold
 	$(SIM) loop --corner ff_cold --at iload=10u --at vdd=1.98 --at t_from=10u --at t_to=18u --out $(RECORDS)/loop_double_ff_cold
 	$(SIM) loop --corner tt --at iload=100u --at vdd=1.98 --at t_from=10u --at t_to=18u --out $(RECORDS)/loop_double_tt
 	$(SIM) loop --corner ss_cold --at iload=100u --at vdd=1.98 --at vout_start=1.5 --at load_rise=50n --at t_from=20u --at t_to=28u --out $(RECORDS)/recovery_double_ss_cold_198

@@ -5,14 +5,13 @@ DILAS loop at a steady load
 * Reset releases the register into the soft start. VOUT starts 50 mV above VREF with no load, so the
 * first pair of samples agrees on down and ends the soft start (the row soft_start_end holds it
 * within 1 us), and the load ramps in from load_start with the register in its normal mode.
-* The window starts where the register has caught up with the ramp. It climbs one unit every other
-* clock at most, which at 1.62 V on the slow corners trails a ramp of 200 uA in 4 us: in the loop
-* model at ss_hot, 1.62 V, 200 uA the 4 us window from 5 us reads a mean of 1.162 V and 165 mV of
-* ripple, against 1.199 V and 24 mV from 8 us on, and at ss_cold, 1.62 V, 100 uA it reads 35.8 mV
-* from 5 us and 26.2 mV from 6 us on. At 1.62 V the window therefore starts 15 ns per uA of load
-* after 5 us, at 8 us for 200 uA; at 1.98 V the stronger units keep up from 5 us.
+* The window starts at 5 us, where the ramp ends, at both supply ends, as the register climbs one
+* unit a clock and keeps up with the ramp. On the extracted core at ss_hot, 1.62 V, 200 uA the window
+* from 5 us reads 1.1997 V and 26.9 mV against 1.1999 V and 26.9 mV from 10 to 18 us, and at ss_cold,
+* 1.62 V, 100 uA 1.2001 V and 29.2 mV against 1.1997 V and 29.1 mV (signoff sim runs of 2026-12-26,
+* doc/records.rst).
 .param vout_start=1.25 load_start=1u load_rise=4u
-.param t_from='vdd < 1.8 ? 5u + 15m*iload : 5u'
+.param t_from=5u
 .param t_to='t_from + 4u'
 
 * load ramps in, and falls away below 0.2 V

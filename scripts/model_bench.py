@@ -43,9 +43,8 @@ RESET_RELEASE = 300e-9
 
 
 def window(vdd, load=LOAD):
-    """The loop deck's window: 4 us from 5 us, and below 1.8 V from 15 ns per uA of load later."""
-    start = 5e-6 + (15e-3 * load if vdd < 1.8 else 0.0)
-    return start, start + 4e-6
+    """The loop deck's window: 4 us from 5 us at every supply and load."""
+    return 5e-6, 9e-6
 
 
 # comparator

@@ -335,10 +335,10 @@ def test_model_reads_the_parameters(tmp_path):
 
 
 def test_window_follows_the_loop_deck():
-    # 4 us from 5 us at 1.98 V; at 1.62 V 15 ns per uA later, 3 us later at 200 uA
+    # 4 us from 5 us at both supply ends and every load
     assert model_bench.window(1.98, 200e-6) == pytest.approx((5e-6, 9e-6))
-    assert model_bench.window(1.62, 200e-6) == pytest.approx((8e-6, 12e-6))
-    assert model_bench.window(1.62, 100e-6) == pytest.approx((6.5e-6, 10.5e-6))
+    assert model_bench.window(1.62, 200e-6) == pytest.approx((5e-6, 9e-6))
+    assert model_bench.window(1.62, 100e-6) == pytest.approx((5e-6, 9e-6))
     assert model_bench.window(1.8) == pytest.approx((5e-6, 9e-6))
 
 
