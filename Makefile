@@ -68,8 +68,8 @@ records: all
 	$(SIM) loop --corner ss_cold --at iload=100u --at vdd=1.62 --at t_from=10u --at t_to=18u --out $(RECORDS)/loop_double_ss_cold
 	$(SIM) loop --corner ff_cold --at iload=10u --at vdd=1.98 --at t_from=10u --at t_to=18u --out $(RECORDS)/loop_double_ff_cold
 	$(SIM) loop --corner tt --at iload=100u --at vdd=1.98 --at t_from=10u --at t_to=18u --out $(RECORDS)/loop_double_tt
-	$(SIM) loop --corner ss_cold --at iload=100u --at vdd=1.98 --at vout_start=1.5 --at load_rise=50n --at t_from=20u --at t_to=28u --out $(RECORDS)/recovery_double_ss_cold_198
-	$(SIM) loop --corner ss_cold --at iload=100u --at vdd=1.62 --at vout_start=1.5 --at load_rise=50n --at t_from=20u --at t_to=28u --out $(RECORDS)/recovery_double_ss_cold_162
+	$(SIM) loop --corner ss_cold --at iload=100u --at vdd=1.98 --at vout_start=1.5 --at load_rise=50n --at t_from=10u --at t_to=18u --out $(RECORDS)/recovery_double_ss_cold_198
+	$(SIM) loop --corner ss_cold --at iload=100u --at vdd=1.62 --at vout_start=1.5 --at load_rise=50n --at t_from=10u --at t_to=18u --out $(RECORDS)/recovery_double_ss_cold_162
 	$(SIM) load_step --corner ss_cold --at t_step=12u --at t_to=18u --out $(RECORDS)/load_step_long
 	$(SIM) quiescent --corner tt --at t_from=4u --at t_to=14u --out $(RECORDS)/quiescent_long
 	$(SIM) startup --corner tt --at iload=10u --at vdd=1.98 --out $(RECORDS)/startup_10u
