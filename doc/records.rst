@@ -464,3 +464,60 @@ Recovery from 1.5 V with mismatch (RV-15)
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 ``make recovery_mismatch`` (of 2026-12-26, on the design as it stands) writes build/mismatch/recovery.toml with scripts/record_configs.py and runs the loop at ss_cold, 1.98 V, 100 uA from VOUT at 1.5 V, the ripple_recovery point where the loop tolerates the least comparator delay, with 30 fixed-seed samples of the kit's mismatch, each sample held to the rows ripple_recovery, recovery_low and recovery_high over the window of 10 to 14 us. Every sample holds: the ripple reads 25.7 to 46.9 mV (sample 19 highest) against 120 mV, the lowest VOUT 1.1688 to 1.1951 V (sample 24 lowest) against 1.14 V, the highest 1.2090 to 1.2288 V against 1.26 V, and the mean 1.1874 to 1.2127 V. No sample has a stray or a double gate change. Under the earlier rule the design review's run of eight samples at the same point locked one of them into the cycle of codes 0 to 4 (131.8 mV, VOUT down to 1.134 V); the samples here come from signoff's own seeds, so the two sets are not the same draws.
+
+Shorter runs under the every-edge rule
+--------------------------------------
+
+The register now steps at every rising edge where its two samples agree. The runs of this section are of that design (the routed controller of ``make`` on 2026-12-26), with dilas_core as its extracted layout and dilas_pass and dilas_cap as schematics. Each is one ``signoff sim signoff/dilas.toml BENCH --corner C`` run with every parameter of the point given by ``--at``, so that the loop bench's rows and its recovery rows ask for the same run. Three of these runs shared the 8 cores with 8 to 10 runs of other work, so an analysis time compares only with the runs of its own group, which ran side by side. No loop run below has a stray or a double gate change.
+
+Loop windows at 1.62 V
+~~~~~~~~~~~~~~~~~~~~~~
+
+The loop deck's window at 1.62 V started 15 ns per uA of load after 5 us, because the register of the held-edge rule trailed the ramp. With a step at every edge it keeps up, and the window starts at 5 us at both supply ends:
+
+======================= ============= ======== =========== ============= ========== =========
+Point                   window        run      time points analysis time mean       ripple
+======================= ============= ======== =========== ============= ========== =========
+ss_hot, 200 uA, 1.62 V  8 to 12 us    12 us    10894       370.6 s       1.2003 V   26.8 mV
+                        5 to 9 us     9 us     8162        288.1 s       1.1997 V   26.9 mV
+                        10 to 18 us   18 us    16391       515.8 s       1.1999 V   26.9 mV
+ss_cold, 100 uA, 1.62 V 6.5 to 10.5   10.5 us  9731        325.1 s       1.1994 V   29.2 mV
+                        5 to 9 us     9 us     8291        275.0 s       1.2001 V   29.2 mV
+                        10 to 18 us   18 us    16782       532.0 s       1.1997 V   29.1 mV
+======================= ============= ======== =========== ============= ========== =========
+
+The window from 5 us agrees with the run twice as long within 0.4 mV of mean and 0.1 mV of ripple, and the run takes 15 to 22 % less analysis time. The model bench with this window reads 0.905 mV of model_agreement at ss_hot and 0.017 mV at ss_cold (``signoff sim ... model --corner ss_hot`` and ``ss_cold``).
+
+A load ramp of 2 us does not let the window start earlier. At ss_hot, 200 uA, 1.62 V (a run to 16 us) VOUT falls to 1.058 V at 3 us, as the ramp of 100 uA/us outruns one unit a clock, and the window of 4 to 8 us reads 1.2008 V and 52.6 mV against 1.2001 V and 26.6 mV from 8 to 16 us. The first window that agrees starts at 4.75 us (1.1995 V, 27.0 mV), a quarter of a microsecond before the present one, so the ramp stays at 4 us.
+
+Recovery from 1.5 V
+~~~~~~~~~~~~~~~~~~~
+
+The recovery rows ran from 10 to 14 us because the swing after the fall from 1.5 V took about 10 us to die away under the held-edge rule. Every recovery point ran to 18 us, and its windows were read from the run's VOUT (a shorter run follows the same steps up to its end; the 9 us run at ss_cold, 1.62 V gave the same 1.19947 V and 29.12 mV as the window of 5 to 9 us of the 18 us run):
+
+================== ================= ================= ================= ===================
+Point, 100 uA      5 to 9 us         10 to 14 us       10 to 18 us       lowest / highest,
+                                                                         5 to 9 us
+================== ================= ================= ================= ===================
+ss_hot, 1.62 V     1.1995 V, 30.0 mV 1.2002 V, 27.8 mV 1.2004 V, 29.2 mV 1.1843 / 1.2143 V
+ss_cold, 1.62 V    1.1995 V, 29.1 mV 1.1991 V, 33.6 mV 1.1994 V, 33.6 mV 1.1861 / 1.2152 V
+tt, 1.62 V         1.1998 V, 36.2 mV 1.2004 V, 36.2 mV 1.2005 V, 36.2 mV 1.1837 / 1.2199 V
+ff_cold, 1.62 V    1.2012 V, 39.2 mV 1.2000 V, 44.4 mV 1.2002 V, 44.4 mV 1.1822 / 1.2214 V
+ss_hot, 1.98 V     1.1990 V, 43.6 mV 1.1993 V, 48.5 mV 1.2000 V, 48.8 mV 1.1765 / 1.2201 V
+ss_cold, 1.98 V    1.1996 V, 57.5 mV 1.2014 V, 50.9 mV 1.2005 V, 56.9 mV 1.1727 / 1.2302 V
+tt, 1.98 V         1.2005 V, 57.4 mV 1.2004 V, 57.2 mV 1.2001 V, 57.2 mV 1.1709 / 1.2283 V
+ff_cold, 1.98 V    1.2000 V, 64.9 mV 1.1997 V, 63.5 mV 1.1996 V, 63.7 mV 1.1717 / 1.2365 V
+================== ================= ================= ================= ===================
+
+Every point is back in its cycle by 4 us. The window of 5 to 9 us agrees with 10 to 18 us within 1.0 mV of mean and reads from 5.2 mV less to 1.1 mV more ripple; the window of 10 to 14 us lay within 6.0 mV of it. The differences come from single swings about 5 mV wider than the cycle, seen at 4 to 17 us in these runs and as often in the loop run at ss_hot, 100 uA, 1.98 V, whose 1 us windows read between 41 and 48 mV from 5 to 18 us (48.1 mV from 5 to 9 us, 49.3 mV from 10 to 18 us). The recovery rows therefore take the loop's window of 5 to 9 us. At ss_cold, 1.62 V the 14 us run took 623.9 s of analysis time for 12950 time points and the 9 us run 393.7 s for 8295, 37 % less.
+
+Startup runs
+~~~~~~~~~~~~
+
+The solver guards of the fixture start in the clock period that holds the reset release (guard_start in benches/startup.sp), since no array gate can move while reset is held. At tt, 100 uA, 1.8 V (30 us) the run took 758.4 s of analysis time for 22460 time points against 862.1 s for 27631 with the guards from 100.4 ns, 12 % less, with the same settle_us of 5.334 us; peak_v read 1.22403 V at 19.45 us against 1.22416 V at 20.11 us, in both runs the top of the steady cycle, whose phase the two runs no longer share.
+
+powerup_peak ran to 20 us. Runs to 40 us at 10 uA, 1.98 V peak at 1.23374 V at 11.37 us (ss_cold) and 1.23201 V at 13.52 us (ss_hot), and no later VOUT is higher, so the row runs to 15 us. At ss_cold the 15 us run read the same peak_v in 372.3 s for 8321 time points against 583.3 s for 12816 in the 20 us run, 36 % less. The runs to 40 us took 1389.5 and 1370.1 s.
+
+The startup row's runs keep their 30 us: settle_us of a run that ends outside the band reads the time from the release at 9 us to the run's end, so a run must pass 29 us for the row's 20 us to fail.
+
+The loop deck at tt, 100 uA, 1.8 V, whose window already started at 5 us, took 275.3 s of analysis time for 8361 time points and 29939 iterations with about eleven runs on the 8 cores, and read 1.1999 V and 46.8 mV.
