@@ -399,7 +399,7 @@ The ripple of long runs, from the model's records of 0.1 to 1 ms (``make model_r
      - 40.6 / 65.3 mV
      - 39.8 / 71.7 mV
 
-At ss_cold, 1.98 V, 100 uA and at ff_cold, 1.98 V, 100 uA the transistor loop was run to 150 us (``make long_cycle``, doc/records.rst): @LONGRUN@
+At ss_cold, 1.98 V, 100 uA and at ff_cold, 1.98 V, 100 uA the transistor loop was run to 150 us (``make long_cycle``, doc/records.rst): the transistors held codes 0 to 2 with 52.9 to 59.8 mV in every 10 us window from 30 to 150 us at ss_cold, where the model reads 51.3 mV, and codes 0 to 1 with 64.3 to 64.9 mV at ff_cold, where the model reads 64.4 to 65.0 mV. The long-run ripple at 100 uA and 1.98 V is therefore up to 59.8 mV at ss_cold and 64.9 mV at ff_cold on the transistors.
 
 Rows not met
 ------------

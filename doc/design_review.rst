@@ -155,5 +155,75 @@ The plan was reviewed once before any design work. The reviewers worked concrete
    * - RV-18
      - The loop window at 1.62 V on the slow corners started before the register had caught up with the load ramp, so the ripple read was not the steady one.
      - minor
-     - At 1.62 V the window starts 15 ns per uA of load after 5 us (8 us at 200 uA), where the loop model has caught up at ss_hot and ss_cold; at 1.98 V it starts at 5 us.
+     - Under the held-edge rule the window at 1.62 V started 15 ns per uA of load after 5 us. The every-edge register keeps up with the ramp, so the window starts at 5 us at both supply ends.
      - every loop row at 1.62 V; the runs twice as long at ss_hot, 200 uA and ss_cold, 100 uA (doc/records.rst)
+   * - RV-20
+     - A load step from 10 to 200 uA with 50 ns edges dropped VOUT to 0.766 V at tt, 0.390 V at ss_cold and 1.004 V at ff_cold on the transistors, and the step back overshot to 1.59 to 1.66 V, because the held edge halved the register's slew.
+     - serious
+     - The register steps at every edge where its samples agree, and the proportional group is one 1.13/0.35 device on one PROP_N line, about 3.6 array units at ff_cold, 1.98 V and 4.0 at ss_hot, 1.62 V. Rule and group were chosen on the model against the delay limit, the step's low point, the long-run ripple and the load sweep together (doc/records.rst); the model puts the step's low point at 0.818 V at ss_hot, 1.62 V and at least 0.898 V at the other corners at their own supply.
+     - the project's own row model_full_step (the model bench's full-range step at every corner, at least 0.8 V); ``make full_step`` on the transistors at tt, ss_cold and ff_cold (1.046, 0.874 and 1.148 V, back within 60 mV 5.06, 8.62 and 3.14 us after the step back); the datasheet's step table; the logic_bench cases every_edge and full_step
+   * - RV-21
+     - The model held codes 1 to 2 at ss_cold, 1.98 V, 100 uA for about 30 us and then cycled through 0 to 3 (81.4 mV), while the transistors held codes 1 to 2 and later code 2 alone.
+     - serious
+     - A fall that comes soon after UP switched is decided sooner on the transistors than the ramp table says. The model's falling decision now sees VOUT through a first-order lag, fitted at every corner from ten reversals in the model bench's comparator deck (17.9 to 23.5 ns), and the held-edge design's model then held codes 1 to 2 (38.3 to 41.6 mV) to 150 us.
+     - ``make long_cycle`` at ss_cold, 1.98 V, 100 uA and at ff_cold, 1.98 V, 100 uA, and the records before and after the mend (doc/records.rst); the model bench's tests of the lag's fit
+   * - RV-22
+     - CI had doubled to 45 to 51 minutes on 8 cores, 313 to 337 CPU-minutes.
+     - serious
+     - The loop window at 1.62 V starts at 5 us, as the every-edge register keeps up with the load ramp; the recovery rows take the window of 5 to 9 us; powerup_peak runs to 15 us; the startup runs' solver guards start in the clock period of the reset release. Each was timed run against run before it went in, and checked against a run twice as long (doc/records.rst). CI's whole run of the final design: @CIWALL@.
+     - the CPU table (doc/records.rst); signoff_cpu and ci_wall_time in signoff/pending with CI's measured figures
+   * - RV-23
+     - The ripple at 1.98 V away from 100 uA reached 72.0 to 73.4 mV at 200 uA, where no row lies.
+     - minor
+     - The long-run ripple at 10, 100 and 200 uA was one of the goals of the choice of RV-20: the model's worst over 0.1 to 1 ms is 71.7 mV (ff_cold, 1.98 V, 200 uA) against 81.4 mV before.
+     - the datasheet's ripple at 10, 100 and 200 uA; ``make model_records``
+   * - RV-24
+     - A preset code held in test mode integrates its error on VOUT (1.42 or 0.96 V after 1 us at ff_cold, 1.98 V).
+     - serious
+     - No preset was built; the every-edge register keeps up with the load ramp.
+     - none needed
+   * - RV-25
+     - A preset would leave the soft start pending while FORCE_EN is held.
+     - serious
+     - As RV-24.
+     - none needed
+   * - RV-26
+     - A code-range row over the model bench's 4 us window cannot see a parting that starts after 30 us.
+     - serious
+     - No row on the short window; a long comparison of 30 to 150 us as a make target whose records are kept.
+     - ``make long_cycle`` (doc/records.rst)
+   * - RV-27
+     - A preset shortens only the steady runs, about 14 % of the sign-off.
+     - serious
+     - The startup runs' solver guards start at the release (12 % less analysis time), powerup_peak runs to 15 us (36 % less) and the recovery runs end at 9 us (37 % less), each checked against a run twice as long. The startup row's runs keep their 30 us, since a run that ends outside the band must pass 29 us for the row's 20 us to fail.
+     - the CPU table (doc/records.rst)
+   * - RV-28
+     - A preset at every exit from test mode would undo DR-8.
+     - minor
+     - As RV-24.
+     - none needed
+   * - RV-29
+     - Four proportional units missed the delay goal at ff_cold, 1.98 V after the factor of 0.91, and the delay limit was searched at 100 uA only.
+     - serious
+     - ``make comp_delay_limits`` searches at 10, 100 and 200 uA and prints the least. The least is 2.16 at ff_cold, 1.98 V, 100 uA, 1.97 after the factor, short of 2.0 by 0.03 after the design points of doc/records.rst; it stands in signoff/pending. The delay rows of 321 and 401 ns stay, and the rows comp_delay_loads_high_supply (220 ns) and comp_delay_loads_low_supply (360 ns) are derived from the new limits. The mismatch recovery moved to ff_cold, 1.98 V, 100 uA, where the recovery rows already run.
+     - comp_delay_high_supply, comp_delay_low_supply, comp_delay_loads_high_supply, comp_delay_loads_low_supply; ``make recovery_mismatch`` (30 samples at ff_cold, 1.98 V, 100 uA, every one within 48.8 to 73.7 mV and 1.1622 to 1.2463 V)
+   * - RV-30
+     - CPU read at a reference speed would hide the budget.
+     - serious
+     - The budget is measured on this machine as it is; the earlier design's tt loop deck is timed beside it for information only.
+     - the CPU table (doc/records.rst)
+   * - RV-31
+     - The model's row would not fail where the model was wrong, and at ff_cold, 1.98 V both model and transistors rest at code 0.
+     - serious
+     - As RV-26; the second long comparison runs at ff_cold, 1.98 V, 100 uA, the point of least delay tolerance. A stored transistor record with a checksum of the netlists was not taken, since every netlist change would fail CI until a 150 us run is made again.
+     - ``make long_cycle`` (doc/records.rst)
+   * - RV-32
+     - The flow kept a buffer on one copy of PROP_N only.
+     - minor
+     - One PROP_N line drives the proportional device, and the flow's pre-placement hook is gone.
+     - logic_bench case prop_gate; the routed netlist's single PROP_N port
+   * - RV-33
+     - powerup_peak's corners were chosen for two proportional units.
+     - minor
+     - The corners were chosen again from ``make model_powerup`` of the kept group: ff_cold and tt (1.244 and 1.239 V at 10 uA, 1.98 V in the model, against 1.235 V at ss_cold and 1.233 V at ss_hot), in runs to 15 us.
+     - powerup_peak

@@ -637,6 +637,20 @@ Full-range step on the transistors
 
 The load before the step, at its end and after the step back read 10.0, 200.0 and 10.0 uA at every corner. The model reads the low point 24 mV low at tt and 50 mV high at ss_cold.
 
+Long runs of the final design
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``make long_cycle`` ran the transistor loop of the final design (extracted core, the controller routed with the every-edge rule before the soft start's end changed, which does not act in these runs) from the loop bench's start to 150 us, and the mended model over the same windows from the same start, at ss_cold, 1.98 V, 100 uA and at the point of least delay tolerance, ff_cold, 1.98 V, 100 uA (runs of 2026-12-26; ``LONG_POINTS`` of the make target set to each point, the second into build/records/long_cycle_ff).
+
+At ff_cold, 1.98 V, 100 uA (7526 s of analysis time) the transistors held codes 0 to 1 in every window from 30 to 150 us, with 64.3 to 64.9 mV of ripple and a mean of 1.1999 to 1.2013 V; the model held codes 0 to 1 with 64.4 to 65.0 mV and a mean of 1.2016 to 1.2024 V. The two agree on the cycle within 0.6 mV in every window, and the model's mean lies 1.0 to 2.0 mV above the transistors'.
+
+At ss_cold, 1.98 V, 100 uA (8364 s of analysis time) the transistors held codes 0 to 2 in every window, with 52.9 to 59.8 mV of ripple and a mean of 1.1992 to 1.2001 V; the model held codes 0 to 2 with 51.3 mV and a mean of 1.1992 to 1.1996 V. The two agree on the code range and within 0.7 mV on the mean, and the model reads the ripple 1.6 to 8.5 mV low, as single wider swings of the transistor loop reach past its steady cycle. The datasheet's long-run ripple at these two points therefore comes from the transistor records. The last of these runs shared the machine with CI's whole run for that run's last 16 minutes.
+
+Recovery from 1.5 V with mismatch at the point of least delay tolerance
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``make recovery_mismatch`` (of 2026-12-26, the final design with the recovery rows' earlier window of 10 to 14 us) now runs at ff_cold, 1.98 V, 100 uA, where the loop model tolerates the least comparator delay, with 30 fixed-seed samples of the kit's mismatch, each held to the rows ripple_recovery, recovery_low and recovery_high. Every sample holds: the ripple reads 48.8 to 73.7 mV (sample 27 highest) against 120 mV, the lowest VOUT 1.1622 to 1.1828 V (sample 24 lowest) against 1.14 V, the highest 1.2217 to 1.2463 V (sample 6 highest) against 1.26 V, and the mean 1.1944 to 1.2106 V. No sample has a stray or a double gate change, and the soft start ended 0.70 us into every run.
+
 Shorter runs under the every-edge rule
 --------------------------------------
 
