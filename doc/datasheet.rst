@@ -86,43 +86,50 @@ Figures are given as the least and greatest over the four corners (tt, ss_hot, s
      - Run
    * - Mean VOUT
      - 10, 100 and 200 uA, VIN 1.62 and 1.98 V
-     - 1.1921 V
-     - 1.2013 V
-     - 1.2155 V
+     - 1.1988 V
+     - 1.1989 V
+     - 1.2165 V
      - 1.14 to 1.26 V
      - loop, CI, extracted core
    * - Ripple, peak to peak
      - 100 uA, VIN 1.62 and 1.98 V (typical at 1.8 V)
-     - 21.3 mV
-     - 38.0 mV
-     - 46.9 mV
+     - 33.3 mV
+     - 52.7 mV
+     - 64.0 mV
      - 120 mV (60 mV stretch)
      - loop, CI, extracted core
    * - Ripple after a fall from 1.5 V, register cleared
      - 100 uA, VIN 1.62 and 1.98 V
-     - 22.4 mV
+     - 29.5 mV
      -
-     - 47.5 mV
+     - 62.3 mV
      - 120 mV (own row)
      - loop, CI, extracted core
    * - Mean VOUT, loads swept
      - 10 to 200 uA in 1 uA steps, VIN 1.62 and 1.98 V
-     - 1.1911 V
+     - 1.1964 V
      -
-     - 1.2214 V
+     - 1.2180 V
      -
      - ``make model_sweep``, model
    * - Undershoot below the mean before the step
      - 20 to 60 uA with 50 ns edges
-     - 26.7 mV
-     - 26.7 mV
-     - 61.8 mV
+     - 25.8 mV
+     - 30.2 mV
+     - 34.7 mV
      - 200 mV
      - load_step, CI, extracted core
+   * - Lowest VOUT through a step from 10 to 200 uA
+     - 50 ns edges, from a settled loop, loop model at the corner's own supply
+     - 0.818 V
+     - 1.016 V
+     - 1.155 V
+     - 0.8 V (own row model_full_step)
+     - model, CI, model characterised on the extracted core
    * - Input current, no load, clock running
      - tt, 1.8 V
      -
-     - 9.99 uA
+     - 9.87 uA
      -
      - 15 uA (own row 13.5 uA)
      - quiescent, CI, extracted core
@@ -132,12 +139,12 @@ Figures are given as the least and greatest over the four corners (tt, ss_hot, s
      -
      - 14.51 uA
      -
-     - quiescent at the crossings of ``make crossings``, extracted core
+     - quiescent at the crossings of ``make crossings``, extracted core, held-edge design
    * - Start-up settling, VIN from 0 V in 10 us, reset at 90 %
      - 100 uA, within 1.2 V +- 60 mV
-     - 6.53 us
-     - 9.68 us
-     - 12.30 us
+     - 1.82 us
+     - 4.21 us
+     - 9.96 us
      - 20 us
      - startup, CI, extracted core
    * - Full-code current into 1.2 V
@@ -156,7 +163,7 @@ Figures are given as the least and greatest over the four corners (tt, ss_hot, s
      - forced_code, CI, extracted core
    * - Bias tail 5 us after VIN is up
      - VIN ramps of 1 and 100 us, and from the zero-current state
-     - 2.482 uA
+     - 2.481 uA
      - 3.042 uA
      - 3.421 uA
      - 1 uA
@@ -170,11 +177,42 @@ Figures are given as the least and greatest over the four corners (tt, ss_hot, s
      - cap_value in ``make capacitance``, schematic
    * - Model mean VOUT against the transistors
      - 100 uA, VIN of the corner
-     - 0.315 mV
-     - 1.454 mV
-     - 1.462 mV
+     - 0.704 mV
+     - 1.734 mV
+     - 1.734 mV
      - 15 mV
      - model, CI, model and extracted core
+
+Ripple at 10, 100 and 200 uA
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Peak to peak over the loop bench's window of 4 us from 5 us (loop, CI, extracted core), at VIN of 1.62 / 1.98 V:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - 10 uA
+     - 100 uA
+     - 200 uA
+   * - tt
+     - 31.8 / 45.4 mV
+     - 35.6 / 57.5 mV
+     - 35.8 / 63.4 mV
+   * - ss_hot
+     - 29.7 / 41.1 mV
+     - 33.3 / 50.6 mV
+     - 29.9 / 50.2 mV
+   * - ss_cold
+     - 30.5 / 40.6 mV
+     - 35.0 / 57.7 mV
+     - 34.4 / 52.1 mV
+   * - ff_cold
+     - 33.4 / 47.5 mV
+     - 44.0 / 64.0 mV
+     - 38.9 / 72.7 mV
+
+At 1.98 V the proportional device alone carries 100 uA at every corner, so the code rests near 0 to 2 and the device toggles at the comparator's delay; the ripple then follows the device's excess current over the load. The long-run ripple is under Loop model below.
 
 Load steps
 ~~~~~~~~~~
@@ -310,24 +348,19 @@ After every reset the register starts at code 0 and a soft start climbs it: the 
      - Back within 60 mV after release
      - Limit
      - Run
-   * - 10 uA, VIN from 0 V in 10 us to 1.98 V, reset at 9 us, ss_cold / ss_hot
-     - 1.2611 / 1.2545 V
-     - 9.33 / 4.12 us
+   * - 10 uA, VIN from 0 V in 10 us to 1.98 V, reset at 9 us, ff_cold / tt
+     - 1.2431 / 1.2374 V
+     - 1.24 / 1.60 us
      - 1.30 V (own row powerup_peak)
      - startup, CI, extracted core
    * - 100 uA, VIN from 0 V in 10 us, reset at 9 us, tt / ss_hot / ss_cold / ff_cold
-     - 1.247 / 1.252 / 1.247 / 1.219 V
-     - 9.68 / 12.30 / 12.07 / 6.53 us
+     - 1.225 / 1.217 / 1.217 / 1.236 V
+     - 4.21 / 9.96 / 9.70 / 1.82 us
      - 20 us (startup)
      - startup, CI, extracted core
-   * - 200 uA, VIN from 0 V in 10 us, reset at 9 us, tt / ss_hot / ss_cold / ff_cold
-     - 1.236 / 1.212 / 1.214 / 1.236 V
-     - 11.79 / 15.80 / 15.29 / 9.62 us
-     -
-     - startup in ``make records``, extracted core
    * - 10, 100 and 200 uA, VIN at 1.62 and 1.98 V, VOUT from 0 V, every corner
-     - 1.210 to 1.296 V
-     - 2.0 to 15.8 us (see below)
+     - 1.216 to 1.244 V
+     - 1.2 to 14.0 us
      -
      - ``make model_powerup``, model
 
@@ -404,7 +437,7 @@ At ss_cold, 1.98 V, 100 uA and at ff_cold, 1.98 V, 100 uA the transistor loop wa
 Rows not met
 ------------
 
-Every row of the specification is met at every corner, with SIGNOFF PASS for both sign-off configurations, and so is every row of the project's own. The stretch row, 60 mV of ripple at 100 uA, is met with 13.1 mV to spare at ff_cold, 1.98 V in the benches' windows, but the loop model finds up to 81.4 mV at 100 uA over 1 ms at ss_cold, 1.98 V (``make model_records``) and up to 84.7 mV at loads between the rows' points (ss_cold, 1.98 V, 80 uA, ``make model_sweep``). Two items of the plan are not met and stand in signoff/pending: the whole sign-off costs 323.6 and 336.9 CPU-minutes against the plan's 150, and CI takes 47.9 and 51.3 minutes on 8 cores against 30. With the earlier design the input current exceeded 15 uA at the fast hot crossings (20.86 uA at ff, 85 C, 1.98 V), where the specification sets no limit; the design as it stands reads 14.51 uA there.
+Every row of the specification is met at every corner, with SIGNOFF PASS for both sign-off configurations, and so is every row of the project's own. The stretch row, 60 mV of ripple at 100 uA, is missed at ff_cold, 1.98 V with 64.0 mV in the bench's window and 64.3 to 64.9 mV over 150 us (``make long_cycle``), where the proportional device carries the load alone; the held-edge design met it with 46.9 mV, and the device's size is the trade against the full-range step. Four items stand in signoff/pending: the whole sign-off costs 310.8 CPU-minutes against the plan's 150; CI takes 45.4 minutes on 8 cores against 30; the loop model tolerates 1.97 times the comparator's delay after its factor of 0.91, against the 2.0 of the plan; and the stretch ripple. With the earlier design the input current exceeded 15 uA at the fast hot crossings (20.86 uA at ff, 85 C, 1.98 V), where the specification sets no limit; the held-edge design read 14.51 uA there, and the crossings were not run again on the every-edge rule.
 
 Plots
 -----

@@ -15,30 +15,32 @@ A continuous-time comparator compares VOUT with VREF. A controller clocked at 5 
 
 ## Results
 
-Every figure below comes from CI's whole run of the design as it stands (`bash .ci/run` on a clean clone), of 2026-12-26 (its second whole run on this design; the first differed only in the load step's source, doc/failures.rst), simulated in ngspice, with SIGNOFF PASS for both configurations. dilas_core is its drawn layout (layout/dilas_core.py), extracted with capacitance only in the same run, the controller is the OpenROAD flow's routed netlist with each net's routed capacitance, its kit cells are the kit's layouts extracted the same way, and dilas_pass and dilas_cap are hand-written schematics, since they are not drawn. The figures at the other corners are in doc/results.rst, the datasheet in doc/datasheet.rst, the drawn core in doc/layout.rst, and the records of longer runs and of the model in doc/records.rst.
+Every figure below comes from CI's whole run of the final design (`bash .ci/run` on a clean clone with an empty HOME), of 2026-12-26, simulated in ngspice, with SIGNOFF PASS for both configurations. dilas_core is its drawn layout (layout/dilas_core.py), extracted with capacitance only in the same run, the controller is the OpenROAD flow's routed netlist with each net's routed capacitance, its kit cells are the kit's layouts extracted the same way, and dilas_pass and dilas_cap are hand-written schematics, since they are not drawn. The figures at the other corners are in doc/results.rst, the datasheet in doc/datasheet.rst, the drawn core in doc/layout.rst, and the records of longer runs and of the model in doc/records.rst.
 
 At the typical corner (tt: 1.8 V unless a supply is given, 27 C). The run column names the bench, as in `signoff sim signoff/dilas.toml BENCH --corner tt`.
 
 | Figure | Limit | tt, extracted core and controller cells | Run |
 |---|---|---|---|
-| Mean VOUT at 10 uA | 1.14 to 1.26 V | 1.2031 V at 1.62 V, 1.2088 V at 1.98 V | loop |
-| Mean VOUT at 100 uA | 1.14 to 1.26 V | 1.2013 V at 1.8 V, 1.1989 V at 1.62 V, 1.2011 V at 1.98 V | loop |
-| Mean VOUT at 200 uA | 1.14 to 1.26 V | 1.2001 V at 1.62 V, 1.1921 V at 1.98 V | loop |
-| Ripple at 100 uA, peak to peak | 120 mV (60 mV stretch) | 21.3 mV at 1.62 V, 43.0 mV at 1.98 V | loop |
-| Ripple at 100 uA after VOUT comes down from 1.5 V (own row) | 120 mV | 22.4 mV at 1.62 V, 41.9 mV at 1.98 V | loop |
-| Undershoot, 20 to 60 uA step with 50 ns edges | 200 mV | 26.7 mV (61.8 mV at ss_hot) | load_step |
-| Input current, no load, clock running | 15 uA (own row 13.5 uA) | 9.99 uA | quiescent |
+| Mean VOUT at 10 uA | 1.14 to 1.26 V | 1.2087 V at 1.62 V, 1.2151 V at 1.98 V | loop |
+| Mean VOUT at 100 uA | 1.14 to 1.26 V | 1.1989 V at 1.8 V, 1.2002 V at 1.62 V, 1.2011 V at 1.98 V | loop |
+| Mean VOUT at 200 uA | 1.14 to 1.26 V | 1.1988 V at 1.62 V, 1.2019 V at 1.98 V | loop |
+| Ripple at 100 uA, peak to peak | 120 mV (60 mV stretch) | 35.6 mV at 1.62 V, 52.7 mV at 1.8 V, 57.5 mV at 1.98 V (64.0 mV at ff_cold, 1.98 V) | loop |
+| Ripple at 100 uA after VOUT comes down from 1.5 V (own row) | 120 mV | 40.1 mV at 1.62 V, 57.4 mV at 1.98 V | loop |
+| Undershoot, 20 to 60 uA step with 50 ns edges | 200 mV | 30.2 mV (34.7 mV at ff_cold) | load_step |
+| Lowest VOUT, 10 to 200 uA step, loop model at the corner's supply (own row) | at least 0.8 V | 1.016 V (0.818 V at ss_hot) | model |
+| Input current, no load, clock running | 15 uA (own row 13.5 uA) | 9.87 uA | quiescent |
 | Comparator offset, mean +- 3 sigma of 30 samples | +-20 mV | -11.94 to +10.33 mV | comp_offset |
+| Comparator delay at 1.98 / 1.62 V (own rows) | 220 / 360 ns | 121.1 / 125.5 ns (130.4 / 137.8 ns at ss_hot) | comp_offset |
 | Full-code current into 1.2 V | 230 uA at ss_hot | 253.8 uA at ss_hot | forced_code |
 | Forced-code steps that do not rise | 0 | 0 | forced_code |
-| Start-up settling at 100 uA | 20 us | 9.68 us | startup |
-| Power-up peak at 10 uA, 1.98 V (own row, ss_cold and ss_hot) | 1.30 V | 1.2611 V at ss_cold | startup |
+| Start-up settling at 100 uA | 20 us | 4.21 us (9.96 us at ss_hot) | startup |
+| Power-up peak at 10 uA, 1.98 V (own row, ff_cold and tt) | 1.30 V | 1.2374 V (1.2431 V at ff_cold) | startup |
 | Bias tail 5 us after a 1 or 100 us VIN ramp | at least 1 uA | 3.04 uA | bias_start |
-| Model mean VOUT against the transistors at 100 uA | 15 mV | 1.454 mV (1.462 mV at ss_cold) | model |
+| Model mean VOUT against the transistors at 100 uA | 15 mV | 1.734 mV | model |
 | Controller testbench failures, unknown outputs after reset | 0, 0 | 0, 0 | logic_bench, logic_reset |
-| Controller worst setup and hold slack, router violations | 0 ns, 0 ns, 0 | 59.545 ns, 0.174 ns, 0 | logic_flow |
+| Controller worst setup and hold slack, router violations | 0 ns, 0 ns, 0 | 59.539 ns, 0.171 ns, 0 | logic_flow |
 
-Every row of the specification is met at every corner, and so are the project's own rows. The stretch row (60 mV of ripple at 100 uA) is met with 13.1 mV to spare at ff_cold and 1.98 V; over 1 ms the loop model shows a cycle of 81.4 mV at 100 uA at ss_cold and 1.98 V (doc/records.rst). Open in signoff/pending: the CPU time of the whole sign-off and CI's wall time, 323.6 and 336.9 CPU-minutes in two runs against the 150 of the plan, and 47.9 and 51.3 minutes on 8 cores against the 30 that CI aims at.
+Every row of the specification is met at every corner, and so are the project's own rows. The stretch row (60 mV of ripple at 100 uA) is missed at ff_cold and 1.98 V, 64.0 mV, where the proportional device carries the load alone. Open in signoff/pending: the CPU time of the whole sign-off and CI's wall time, 310.8 CPU-minutes against the 150 of the plan and 45.4 minutes on 8 cores against the 30 that CI aims at; the loop model's delay margin, 1.97 times the comparator's delay after the model's factor against 2.0; and the stretch ripple.
 
 ## Use
 
