@@ -154,7 +154,7 @@ Removal checks on the code register
    The removal check on RESET_B of the code register read -0.56 ns at ff_n40C_1v95 with RST_N at 0 minimum input delay. RST_N is asynchronous and the register's inputs already hold their reset value while it releases, so its hold and removal checks are removed and its recovery check kept. Run: ``sta`` on the flow's synthesised netlist at ff_n40C_1v95.
 
 Routed netlist joined two output ports
-   The first routed netlist without port buffers held ``assign prop_n[1] = prop_n[0]``, and the netlist converter stopped, since a SPICE subcircuit cannot join two of its ports without a device between them. Synthesis had given prop_n[1] a buffer, which the timing-driven global placement removed with every other buffer. A script run before global placement now makes that buffer a buf_1 and marks it dont_touch. Run: ``make`` with DONT_BUFFER_PORTS set.
+   The first routed netlist without port buffers held ``assign prop_n[1] = prop_n[0]``, and the netlist converter stopped, since a SPICE subcircuit cannot join two of its ports without a device between them. Synthesis had given prop_n[1] a buffer, which the timing-driven global placement removed with every other buffer. A script run before global placement made that buffer a buf_1 and marked it dont_touch, until one PROP_N line drove the proportional device and the script went. Run: ``make`` with DONT_BUFFER_PORTS set.
 
 Loop window before the register caught up
    With the held-edge rule the register climbs one unit every other clock at most, 32 uA/us at ss_hot, 1.62 V, less than the 50 uA/us of the loop bench's ramp of 200 uA in 4 us. In the loop model at that point the window of 5 to 9 us read a mean of 1.162 V and 165 mV of ripple, against 1.199 V and 24 mV from 8 us on; a ramp of 2 us sagged VOUT to 0.93 V. At 1.62 V the window now starts 15 ns per uA of load after 5 us. Run: ``vvp -n build/model/loop.vvp +model_params=build/model/params/ss_hot_1.62.params +vin=1.62 +iload=200e-6 +vout_start=1.25 +load_start=1e-6 +load_rise=4e-6 +t_from=5e-6 +t_to=9e-6``.

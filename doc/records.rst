@@ -390,7 +390,7 @@ On the transistors the startup bench (VIN from 0 V in 10 us, reset released at 9
 Flow settings (RV-10, RV-11)
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The flow was run with two sets of settings on this controller's RTL family. Its defaults (a clock tree, buffers on the ports, hold repair on every input) were run in the design review's copy on the earlier RTL; the kept settings on the RTL as it stands, by ``make`` (flow/config.mk, flow/constraint.sdc, flow/pre_cts.tcl, flow/pre_place.tcl).
+The flow was run with two sets of settings on this controller's RTL family. Its defaults (a clock tree, buffers on the ports, hold repair on every input) were run in the design review's copy on the earlier RTL; the kept settings on the held-edge RTL, by ``make`` (flow/config.mk, flow/constraint.sdc, flow/pre_cts.tcl, and flow/pre_place.tcl, which went with the second PROP_N line).
 
 =========================================== ============================================= ============= ============ =================
 Settings                                    cells added by the flow                       setup slack   hold slack   input current, tt
@@ -637,6 +637,11 @@ Full-range step on the transistors
 
 The load before the step, at its end and after the step back read 10.0, 200.0 and 10.0 uA at every corner. The model reads the low point 24 mV low at tt and 50 mV high at ss_cold.
 
+Controller's bench under the every-edge rule
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``make logic_bench`` now holds the reference register to the every-edge rule and has 18 cases, all of which pass with tests/cases/model/tt.params of the kept device. The case held_after_move went with the held edge; every_edge checks a step at each edge where the samples agree, and full_step steps the model's load from 10 to 200 uA with 50 ns edges and back, follows the register at one unit a clock and holds VOUT at 0.8 V or more. soft_climb checks that a disagreeing pair holds the code and ends the soft start, and reset_mid_run allows the proportional device to end the soft start after a reset at 100 uA. With the planted fault ctrl_hold_rule 15 of the 18 cases fail (``make logic_bench`` on a patched scratch copy), and CI's run caught it. The reset test reads 0 unknown of 1296 output bits in 72 runs, on the RTL and on the routed netlist.
+
 Long runs of the final design
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
@@ -707,3 +712,66 @@ powerup_peak ran to 20 us. Runs to 40 us at 10 uA, 1.98 V peak at 1.23374 V at 1
 The startup row's runs keep their 30 us: settle_us of a run that ends outside the band reads the time from the release at 9 us to the run's end, so a run must pass 29 us for the row's 20 us to fail.
 
 The loop deck at tt, 100 uA, 1.8 V, whose window already started at 5 us, took 275.3 s of analysis time for 8361 time points and 29939 iterations with about eleven runs on the 8 cores, and read 1.1999 V and 46.8 mV.
+
+CPU table (RV-22, RV-27, RV-30)
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+CI's whole run of the final design (``bash .ci/run`` on a clean clone with an empty HOME, 2026-12-26, with the levers above) took 2726 s (45.4 minutes) of wall time and 18523.8 s of user and 121.8 s of system time, 310.8 CPU-minutes, with SIGNOFF PASS for both configurations. The ``make long_cycle`` run at ss_cold shared the machine for the first 16 minutes of the sign-off; nothing else ran. The analysis time of the runs in it, as ngspice printed it, with 8 runs at once on the 8 cores:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Runs
+     - Count
+     - Run length
+     - Analysis time of a run
+     - In all
+     - Held-edge design, in all
+   * - loop, steady
+     - 25
+     - 9 us
+     - 311 to 449 s
+     - 9753 s
+     - 33 loop runs of 9 to 14 us: 10974 and 12250 s
+   * - loop, recovery from 1.5 V
+     - 8
+     - 9 us
+     - 248 to 280 s
+     - 2109 s
+     -
+   * - startup at 100 uA
+     - 4
+     - 30 us
+     - 674 to 713 s
+     - 2795 s
+     - six runs of 20 and 30 us: 4211 and 4573 s
+   * - startup, powerup_peak
+     - 2
+     - 15 us
+     - 238 and 243 s
+     - 481 s
+     -
+   * - load_step
+     - 4
+     - 10 us
+     - 262 to 318 s
+     - 1182 s
+     - 4 runs: 272 to 291 s each
+   * - model bench's transistor loop
+     - 4
+     - 9 us
+     - 223 to 258 s
+     - 973 s
+     - 4 runs: 253 to 315 s each
+   * - quiescent
+     - 1
+     - 6 us
+     - 133 s
+     - 133 s
+     -
+
+The model bench's characterisation, comp_offset, forced_code and bias_start add little (bias_start 7 s in all), and the three planted faults took 142 s of the sign-off's wall time. The sign-off of dilas took 2422 s for its rows and dilas_core 42 s.
+
+Against the held-edge design's two CI runs (2872 and 3076 s, 323.6 and 336.9 CPU-minutes) this run took 5 to 11 % less wall time and 4 to 8 % fewer CPU-minutes. Its 33 loop runs took 11862 s in all, within the held-edge design's 10974 to 12250 s, and its six startup runs 3276 s against 4211 and 4573 s. The plan's 150 CPU-minutes and 30 minutes are not met and stand in signoff/pending.
+
+For information, the earlier design signed off before the held edge (its own commit in a separate worktree, built with its own ``make``) ran its own loop deck at tt, 100 uA, 1.8 V in 221.2 s of analysis time for 6135 time points, after CI's run on the same day, with one other run on the machine: the final design's loop deck at the same point, which took 240.1 s for 8460 time points. The same deck took 119.2 s of CPU time in "CPU time" above and 213.7 s earlier on this day, so the machine runs that deck 1.86 times slower than in the earlier records.
