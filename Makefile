@@ -220,9 +220,10 @@ step_table: $(MODEL)/loop.vvp
 	$(MODEL_RUNS) step_table $< $(MODEL)/params/*.params --out $(MODEL)/records --jobs $(JOBS)
 
 # the transistor loop to 150 us against the model over the same windows from the same start, at
-# each CORNER:VDD:LOAD point, with the code at every clock
+# each CORNER:VDD:LOAD point, with the code at every clock: the model's earlier parting point and the
+# point of least delay tolerance
 LONG := build/records/long_cycle
-LONG_POINTS ?= ss_cold:1.98:100u
+LONG_POINTS ?= ss_cold:1.98:100u ff_cold:1.98:100u
 
 long_cycle: all $(MODEL)/loop.vvp
 	$(PYTHON) scripts/record_configs.py long_cycle $(LONG)/long_cycle.toml
