@@ -189,19 +189,20 @@ def interpolate(times, volts, when):
     return v0 + (v1 - v0) * (when - t0) / (t1 - t0)
 
 
-def load_step(times, volts, step, back):
+def load_step(times, volts, step, back, span=STEP_MEAN):
     """Undershoot and settling after the step, and where the run goes past back, overshoot and settling after the step back.
 
     The settling after the step is judged up to the step back (or the end of the run). The mean
-    before the step is taken over the 4 us that the deck's own vout_before measure averages.
+    before the step is taken over span, by default the 4 us that the deck's own vout_before
+    measure averages.
     """
     if back <= step:
         raise ValueError(f"the step back at {back} s does not come after the step at {step} s")
-    if not times[0] <= step - STEP_MEAN < step < times[-1]:
-        raise ValueError(f"the step at {step} s leaves no {STEP_MEAN * 1e6:g} us before it, or lies outside the run")
+    if not times[0] <= step - span < step < times[-1]:
+        raise ValueError(f"the step at {step} s leaves no {span * 1e6:g} us before it, or lies outside the run")
     stop = min(back, times[-1])
-    before = window_mean(times, volts, step - STEP_MEAN, step)
-    before_volts = [volt for time, volt in zip(times, volts) if step - STEP_MEAN <= time <= step]
+    before = window_mean(times, volts, step - span, step)
+    before_volts = [volt for time, volt in zip(times, volts) if step - span <= time <= step]
     high_times = [time for time in times if time <= stop]
     high_volts = volts[:len(high_times)]
     low = min(volt for time, volt in zip(high_times, high_volts) if time >= step)

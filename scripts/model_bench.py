@@ -12,7 +12,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from bench_figures import crossings, double_steps, read_columns, read_values, unclocked_steps  # noqa: E402
-from model_runs import FULL_STEP, run_step  # noqa: E402
+from model_runs import FULL_STEP, model_build, run_step  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
 REFERENCE = 1.2
@@ -28,10 +28,6 @@ COMPARATOR_DECK = "benches/model_comp.sp"
 UNIT_DECK = "benches/model_unit.sp"
 CAP_DECK = "benches/model_cap.sp"
 LOOP_DECK = "benches/loop.sp"
-MODEL_SOURCES = ["model/dilas_loop_tb.sv", "model/dilas_loop.sv", "rtl/dilas_ctrl.sv"]
-# the kit's functional models, for the controller's clock-gate cells
-CELL_DEFINES = ["-DFUNCTIONAL", "-DUNIT_DELAY=#1"]
-CELL_MODELS = ["verilog/primitives.v", "verilog/sky130_fd_sc_hd.v"]
 
 # the loop bench's point and window at 100 uA: VOUT starts 50 mV above VREF, so that the soft start
 # ends after reset, and the load ramps in from 1 us
@@ -345,17 +341,6 @@ def characterise(corner):
     _, text = run_deck(corner, CAP_DECK, "cap")
     cap_f = read_capacitance(text)
     return cap_f, comp, grid, rows, groups
-
-
-def model_build(output, environ=os.environ):
-    """The Icarus command that builds the loop model, with the kit's cell models."""
-    library = Path(environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd"
-    models = [library / model for model in CELL_MODELS]
-    missing = [str(model) for model in models if not model.is_file()]
-    if missing:
-        raise ValueError(f"no kit cell models: {', '.join(missing)}")
-    return (["iverilog", "-g2012", "-o", str(output)] + CELL_DEFINES
-            + [str(ROOT / source) for source in MODEL_SOURCES] + [str(model) for model in models])
 
 
 def run_model(corner, params):

@@ -14,9 +14,14 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from bench_figures import read_values, settling  # noqa: E402
+from bench_figures import load_step, read_values, settling  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
+MODEL_SOURCES = ["model/dilas_loop_tb.sv", "model/dilas_loop.sv"]
+CONTROLLER = ROOT / "rtl/dilas_ctrl.sv"
+# the kit's functional models, for the controller's clock-gate cells
+CELL_DEFINES = ["-DFUNCTIONAL", "-DUNIT_DELAY=#1"]
+CELL_MODELS = ["verilog/primitives.v", "verilog/sky130_fd_sc_hd.v"]
 
 FIGURES = ["model_mean_v", "model_ripple_mv", "model_code_low", "model_code_high", "model_start_end_us"]
 MEAN_BAND = 0.06
@@ -190,37 +195,25 @@ def read_wave(path):
 
 # load steps
 
-def mean_over(times, volts, start, end):
-    """Time average of a sampled signal over the samples from start to end, by the trapezoid rule."""
-    inside = [(time, volt) for time, volt in zip(times, volts) if start <= time <= end]
-    if len(inside) < 2 or inside[-1][0] <= inside[0][0]:
-        raise ValueError(f"fewer than two samples from {start:.4e} to {end:.4e} s")
-    area = sum((t1 - t0) * (v0 + v1) / 2 for (t0, v0), (t1, v1) in zip(inside, inside[1:]))
-    return area / (inside[-1][0] - inside[0][0])
-
-
 def step_response(times, volts, step_at, back_at, before=PRE_STEP, caught_up=CAUGHT_UP):
-    """Undershoot and settling after a load step at step_at, overshoot and settling after the step
-    back at back_at, against the mean VOUT over the span before the step."""
-    if not times[0] <= step_at - before < step_at < back_at < times[-1]:
+    """The load step bench's figures of a step at step_at and back at back_at, against the mean VOUT
+    over the span before the step, with the overshoot taken from that mean, and whether VOUT was
+    inside the band for caught_up before the step back."""
+    if not step_at < back_at < times[-1]:
         raise ValueError(f"the step at {step_at:.4e} s and back at {back_at:.4e} s do not fit in the run")
-    mean = mean_over(times, volts, step_at - before, step_at)
-    first = max(index for index, time in enumerate(times) if time <= step_at)
-    back = max(index for index, time in enumerate(times) if time < back_at)
-    up = settling(times[first:back + 1], volts[first:back + 1], step_at)
-    down = settling(times[back:], volts[back:], back_at)
-    low = min(volt for time, volt in zip(times, volts) if step_at <= time < back_at)
-    high = max(volt for time, volt in zip(times, volts) if time >= back_at)
+    found = load_step(times, volts, step_at, back_at, before)
+    mean = found["step_before_v"]
+    settled = found["step_settled"] and found["step_settle_us"] * 1e-6 <= back_at - step_at - caught_up
     return {
         "mean_before_v": mean,
-        "step_low_v": low,
-        "undershoot_mv": (mean - low) * 1e3,
-        "settle_us": up["settle_us"],
-        "caught_up": int(bool(up["settled"]) and up["settle_us"] * 1e-6 <= back_at - step_at - caught_up),
-        "step_high_v": high,
-        "overshoot_mv": (high - mean) * 1e3,
-        "back_settle_us": down["settle_us"],
-        "back_settled": down["settled"],
+        "step_low_v": found["step_low_v"],
+        "undershoot_mv": found["step_undershoot_mv"],
+        "settle_us": found["step_settle_us"],
+        "caught_up": int(bool(settled)),
+        "step_high_v": found["back_high_v"],
+        "overshoot_mv": (found["back_high_v"] - mean) * 1e3,
+        "back_settle_us": found["back_settle_us"],
+        "back_settled": found["back_settled"],
     }
 
 
@@ -424,21 +417,20 @@ def scaled_params(text, units):
     return "\n".join(kept + props) + "\n"
 
 
-def kit_cell_models(environ=os.environ):
-    library = Path(environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/verilog"
-    models = [library / "primitives.v", library / "sky130_fd_sc_hd.v"]
+def model_build(output, environ=os.environ, rtl=CONTROLLER):
+    """The Icarus command that builds the loop model around a controller's RTL, with the kit's cell models."""
+    library = Path(environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd"
+    models = [library / model for model in CELL_MODELS]
     missing = [str(model) for model in models if not model.is_file()]
     if missing:
         raise ValueError(f"no kit cell models: {', '.join(missing)}")
-    return [str(model) for model in models]
+    return (["iverilog", "-g2012", "-o", str(output)] + CELL_DEFINES
+            + [str(ROOT / source) for source in MODEL_SOURCES] + [str(rtl)] + [str(model) for model in models])
 
 
 def build_model(rtl, output):
     """The loop model around a controller's RTL, as make builds it."""
-    command = (["iverilog", "-g2012", "-o", str(output), str(ROOT / "model/dilas_loop_tb.sv"),
-                str(ROOT / "model/dilas_loop.sv"), str(rtl), "-DFUNCTIONAL", "-DUNIT_DELAY=#1"]
-               + kit_cell_models())
-    done = subprocess.run(command, capture_output=True, text=True)
+    done = subprocess.run(model_build(output, rtl=rtl), capture_output=True, text=True)
     if done.returncode != 0:
         raise RuntimeError(f"iverilog failed on {rtl}: {done.stderr.strip()}")
     return output

@@ -233,16 +233,6 @@ def test_step_response_outside_the_run():
         model_runs.step_response(times, volts, BACK_AT, STEP_AT)
 
 
-def test_mean_over_is_a_time_average():
-    times = [0.0, 1.0, 3.0, 4.0]
-    volts = [1.0, 1.0, 2.0, 2.0]
-    # 1 V for 1 s, a ramp worth 1.5 V for 2 s, 2 V for 1 s
-    assert model_runs.mean_over(times, volts, 0.0, 4.0) == pytest.approx(1.5)
-    assert model_runs.mean_over(times, volts, 3.0, 4.0) == pytest.approx(2.0)
-    with pytest.raises(ValueError):
-        model_runs.mean_over(times, volts, 3.5, 3.9)
-
-
 def fake_step_model(lows):
     """A run_model that writes a step wave whose dip depends on VIN, and checks the step's arguments."""
     def run(vvp, params, **plusargs):
