@@ -12,7 +12,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from bench_figures import crossings, double_steps, read_columns, read_values, unclocked_steps  # noqa: E402
-from model_runs import FULL_STEP, model_build, run_step  # noqa: E402
+from model_runs import FULL_STEP, delay_at, model_build, run_step  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
 REFERENCE = 1.2
@@ -107,16 +107,6 @@ def comparator(times, vd, up, supply):
     return {"trip_low_v": low, "trip_high_v": high, "delay_fall": delays["fall"], "delay_rise": delays["rise"]}
 
 
-def table_delay(table, rate):
-    """Delay at a ramp rate, log-log between the table's rates and held beyond them, as the model does."""
-    if rate <= table[0][0]:
-        return table[0][1]
-    for (rate0, delay0), (rate1, delay1) in zip(table, table[1:]):
-        if rate <= rate1:
-            return delay0 * (delay1 / delay0) ** (math.log(rate / rate0) / math.log(rate1 / rate0))
-    return table[-1][1]
-
-
 def reversals(times, vd, up, supply, start, trip_low, trip_high):
     """Fast falls through the lower trip point that follow a switch by a slow rise through the upper one.
 
@@ -170,7 +160,7 @@ def fit_lag(points, table, step=0.1e-9):
         raise ValueError(f"only {len(used)} reversals switched UP before their turn, too few for the lag")
 
     def error(lag):
-        return sum((table_delay(table, point["rate"]) - point["delay"] - lag_saving(lag, point["since_turn"])) ** 2
+        return sum((delay_at(table, point["rate"]) - point["delay"] - lag_saving(lag, point["since_turn"])) ** 2
                    for point in used)
 
     longest = min(delay for _, delay in table)

@@ -8,6 +8,7 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "scripts"))
 import model_bench  # noqa: E402
+import model_runs  # noqa: E402
 
 CASES = ROOT / "tests" / "cases" / "model"
 SUPPLY = 1.8
@@ -142,7 +143,7 @@ def reversal_record(low, high, lag, peaks=PEAKS, slow=3.5e4, fast=2.8e5, switch_
         turn = start + (peak - volt) / slow
         edges.append((start + (high - volt) / slow + switch_delay, False))
         cross = turn + (peak - low) / fast
-        delay = model_bench.table_delay(FALLS, fast) - model_bench.lag_saving(lag, cross - turn)
+        delay = model_runs.delay_at(FALLS, fast) - model_bench.lag_saving(lag, cross - turn)
         edges.append((cross + delay, True))
         back = turn + (peak - rest) / fast
         path += [(turn, peak), (back, rest), (back + 1e-6, rest)]
@@ -357,7 +358,6 @@ def test_measured_window_fails_on_a_missing_or_repeated_line():
 
 # full-range load step
 
-import model_runs  # noqa: E402
 
 
 class StepCorner:
