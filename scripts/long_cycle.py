@@ -5,12 +5,12 @@ from the same start: the code at every clock and VOUT in windows of 10 us."""
 import argparse
 import bisect
 import csv
-import subprocess
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from bench_figures import GATES, read_columns, rising_edges  # noqa: E402
+import model_runs  # noqa: E402
 from model_runs import read_model_wave  # noqa: E402
 
 WINDOW = 10e-6
@@ -81,12 +81,7 @@ def model_codes(times, codes, end):
 
 
 def run_model(vvp, params, vdd, iload, end, wave):
-    command = ["vvp", "-n", str(vvp), f"+model_params={params}", f"+vin={vdd}", f"+iload={iload}",
-               f"+t_from={end - WINDOW}", f"+t_to={end}", f"+wave={wave}"]
-    command += [f"+{key}={value}" for key, value in START.items()]
-    done = subprocess.run(command, capture_output=True, text=True, timeout=3600)
-    if done.returncode != 0 or "FATAL" in done.stdout + done.stderr:
-        raise RuntimeError(f"model run failed: {' '.join(command)}\n{done.stdout}{done.stderr}")
+    model_runs.run_model(vvp, params, vin=vdd, iload=iload, t_from=end - WINDOW, t_to=end, wave=wave, **START)
 
 
 def table(transistors, model):
