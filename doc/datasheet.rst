@@ -364,7 +364,7 @@ After every reset the register starts at code 0 and a soft start climbs it: the 
      -
      - ``make model_powerup``, model
 
-In the model the peak is highest at ff_cold, 1.98 V (1.244 V at 10 uA), and VOUT is within 60 mV 1.2 to 14.0 us after the release at every corner, supply end and load; the soft start ends 1.8 to 15.2 us after the release.
+In the model (``make model_powerup`` of 2026-12-26, after the soft start's end changed) the peak is highest at ff_cold, 1.98 V (1.244 V at 10 uA), and VOUT is within 60 mV 1.2 to 14.0 us after the release at every corner, supply end and load; the soft start ends 1.8 to 15.2 us after the release.
 
 Test modes
 ----------
@@ -404,7 +404,7 @@ Loop model
 
 model/dilas_loop.sv is a real-number SystemVerilog model of the loop around the controller's own RTL, for runs too long for the transistors. VOUT integrates C dVOUT/dt = (N_on + P_on) I_unit(VIN, VOUT) - I_load in steps of 1 ns, and the comparator trips at VREF plus its offset and half its hysteresis, after a delay taken from its ramp rate; a falling decision sees VOUT through a first-order lag of 18 to 24 ns that follows a rise at once, so that a fall soon after a switch is decided sooner, as on the transistors. Its parameters are characterised at each corner from the same netlists that the transistor benches simulate. Against the transistor loop at 100 uA its mean VOUT agrees within 0.39 to 2.00 mV over the four corners (limit 15 mV, model bench in CI).
 
-The model serves the records that are too long for the transistors (doc/records.rst): a sweep of the load from 10 to 200 uA in 1 uA steps at every corner and supply end, records of 1 ms, the power-up above, the load steps above, and the largest comparator delay at which the loop still recovers from 1.5 V at 10, 100 and 200 uA. That delay is 242.5 ns at ff_cold, 1.98 V, 100 uA, 2.16 times the extracted comparator's 112.0 ns there, and at least 293.3 ns elsewhere at 1.98 V (tt, 100 uA) and 395.7 ns at 1.62 V (ff_cold, 100 uA); the comparator delay rows hold it to 220 ns at 1.98 V and 360 ns at 1.62 V, 9 % below the model's tightest limits, the margin by which the model once overstated the edge, beside the earlier rows of 321 and 401 ns. The sweep keeps the mean within 1.1964 to 1.2180 V and the ripple within 74.7 mV (ff_cold, 1.98 V, 135 uA).
+The model serves the records that are too long for the transistors (doc/records.rst): a sweep of the load from 10 to 200 uA in 1 uA steps at every corner and supply end, records of 1 ms, the power-up above, the load steps above, and the largest comparator delay at which the loop still recovers from 1.5 V at 10, 100 and 200 uA (``make comp_delay_limits``, ``model_sweep`` and ``model_records`` of 2026-12-26 on the final design). That delay is 242.5 ns at ff_cold, 1.98 V, 100 uA, 2.16 times the extracted comparator's 112.0 ns there, and at least 293.3 ns elsewhere at 1.98 V (tt, 100 uA) and 395.7 ns at 1.62 V (ff_cold, 100 uA); the comparator delay rows hold it to 220 ns at 1.98 V and 360 ns at 1.62 V, 9 % below the model's tightest limits, the margin by which the model once overstated the edge, beside the earlier rows of 321 and 401 ns. The sweep keeps the mean within 1.1964 to 1.2180 V and the ripple within 74.7 mV (ff_cold, 1.98 V, 135 uA).
 
 The ripple of long runs, from the model's records of 0.1 to 1 ms (``make model_records``, of 2026-12-26):
 
