@@ -437,7 +437,7 @@ At ss_cold, 1.98 V, 100 uA and at ff_cold, 1.98 V, 100 uA the transistor loop wa
 Rows not met
 ------------
 
-Every row of the specification is met at every corner, with SIGNOFF PASS for both sign-off configurations, and so is every row of the project's own. The stretch row, 60 mV of ripple at 100 uA, is missed at ff_cold, 1.98 V with 64.0 mV in the bench's window and 64.3 to 64.9 mV over 150 us (``make long_cycle``), where the proportional device carries the load alone; the held-edge design met it with 46.9 mV, and the device's size is the trade against the full-range step. Four items stand in signoff/pending: the whole sign-off costs 310.8 CPU-minutes against the plan's 150; CI takes 45.4 minutes on 8 cores against 30; the loop model tolerates 1.97 times the comparator's delay after its factor of 0.91, against the 2.0 of the plan; and the stretch ripple. With the earlier design the input current exceeded 15 uA at the fast hot crossings (20.86 uA at ff, 85 C, 1.98 V), where the specification sets no limit; the held-edge design read 14.51 uA there, and the crossings were not run again on the every-edge rule.
+Every row of the specification is met at every corner, with SIGNOFF PASS for both sign-off configurations, and so is every row of the project's own. The stretch row, 60 mV of ripple at 100 uA, is missed at ff_cold, 1.98 V with 64.0 mV in the bench's window and 64.3 to 64.9 mV over 150 us (``make long_cycle``), where the proportional device carries the load alone; the held-edge design met it with 46.9 mV, and the device's size is the trade against the full-range step. Four items stand in signoff/pending: the whole sign-off costs 271.7 CPU-minutes against the plan's 150; CI takes 38.4 minutes on 8 cores against 30; the loop model tolerates 1.97 times the comparator's delay after its factor of 0.91, against the 2.0 of the plan; and the stretch ripple. With the earlier design the input current exceeded 15 uA at the fast hot crossings (20.86 uA at ff, 85 C, 1.98 V), where the specification sets no limit; the held-edge design read 14.51 uA there, and the crossings were not run again on the every-edge rule.
 
 Plots
 -----

@@ -716,7 +716,7 @@ The loop deck at tt, 100 uA, 1.8 V, whose window already started at 5 us, took 2
 CPU table (RV-22, RV-27, RV-30)
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-CI's whole run of the final design (``bash .ci/run`` on a clean clone with an empty HOME, 2026-12-26, with the levers above) took 2726 s (45.4 minutes) of wall time and 18523.8 s of user and 121.8 s of system time, 310.8 CPU-minutes, with SIGNOFF PASS for both configurations. The ``make long_cycle`` run at ss_cold shared the machine for the first 16 minutes of the sign-off; nothing else ran. The analysis time of the runs in it, as ngspice printed it, with 8 runs at once on the 8 cores:
+CI's last whole run of the final design (``bash .ci/run`` on a clean clone with an empty HOME, 2026-12-26, with the levers above, nothing else running) took 2303 s (38.4 minutes) of wall time and 16194.2 s of user and 108.5 s of system time, 271.7 CPU-minutes, with SIGNOFF PASS for both configurations. An earlier run of the same figures, whose sign-off shared the machine with a ``make long_cycle`` run for its first 16 minutes, took 2726 s and 310.8 CPU-minutes. The analysis time of the runs in the last run, as ngspice printed it, with 8 runs at once on the 8 cores:
 
 .. list-table::
    :header-rows: 1
@@ -730,48 +730,48 @@ CI's whole run of the final design (``bash .ci/run`` on a clean clone with an em
    * - loop, steady
      - 25
      - 9 us
-     - 311 to 449 s
-     - 9753 s
+     - 202 to 310 s
+     - 6564 s
      - 33 loop runs of 9 to 14 us: 10974 and 12250 s
    * - loop, recovery from 1.5 V
      - 8
      - 9 us
-     - 248 to 280 s
-     - 2109 s
+     - 256 to 287 s
+     - 2166 s
      -
    * - startup at 100 uA
      - 4
      - 30 us
-     - 674 to 713 s
-     - 2795 s
+     - 745 to 778 s
+     - 3026 s
      - six runs of 20 and 30 us: 4211 and 4573 s
    * - startup, powerup_peak
      - 2
      - 15 us
-     - 238 and 243 s
-     - 481 s
+     - 216 and 226 s
+     - 441 s
      -
    * - load_step
      - 4
      - 10 us
-     - 262 to 318 s
-     - 1182 s
+     - 274 to 315 s
+     - 1159 s
      - 4 runs: 272 to 291 s each
    * - model bench's transistor loop
      - 4
      - 9 us
-     - 223 to 258 s
-     - 973 s
+     - 262 to 291 s
+     - 1126 s
      - 4 runs: 253 to 315 s each
    * - quiescent
      - 1
      - 6 us
-     - 133 s
-     - 133 s
+     - 150 s
+     - 150 s
      -
 
-The model bench's characterisation, comp_offset, forced_code and bias_start add little (bias_start 7 s in all), and the three planted faults took 142 s of the sign-off's wall time. The sign-off of dilas took 2422 s for its rows and dilas_core 42 s.
+The model bench's characterisation, comp_offset, forced_code and bias_start add little (bias_start 7 s in all), and the three planted faults took 128 s of the sign-off's wall time. The sign-off of dilas took 2054 s for its rows and dilas_core 37 s.
 
-Against the held-edge design's two CI runs (2872 and 3076 s, 323.6 and 336.9 CPU-minutes) this run took 5 to 11 % less wall time and 4 to 8 % fewer CPU-minutes. Its 33 loop runs took 11862 s in all, within the held-edge design's 10974 to 12250 s, and its six startup runs 3276 s against 4211 and 4573 s. The plan's 150 CPU-minutes and 30 minutes are not met and stand in signoff/pending.
+Against the held-edge design's two CI runs (2872 and 3076 s, 323.6 and 336.9 CPU-minutes) the last run took 20 to 25 % less wall time and 16 to 19 % fewer CPU-minutes. Its 33 loop runs took 8730 s in all against 10974 and 12250 s, and its six startup runs 3467 s against 4211 and 4573 s. The plan's 150 CPU-minutes and 30 minutes are not met and stand in signoff/pending.
 
 For information, the earlier design signed off before the held edge (its own commit in a separate worktree, built with its own ``make``) ran its own loop deck at tt, 100 uA, 1.8 V in 221.2 s of analysis time for 6135 time points, after CI's run on the same day, with one other run on the machine: the final design's loop deck at the same point, which took 240.1 s for 8460 time points. The same deck took 119.2 s of CPU time in "CPU time" above and 213.7 s earlier on this day, so the machine runs that deck 1.86 times slower than in the earlier records.

@@ -40,7 +40,7 @@ At the typical corner (tt: 1.8 V unless a supply is given, 27 C). The run column
 | Controller testbench failures, unknown outputs after reset | 0, 0 | 0, 0 | logic_bench, logic_reset |
 | Controller worst setup and hold slack, router violations | 0 ns, 0 ns, 0 | 59.539 ns, 0.171 ns, 0 | logic_flow |
 
-Every row of the specification is met at every corner, and so are the project's own rows. The stretch row (60 mV of ripple at 100 uA) is missed at ff_cold and 1.98 V, 64.0 mV, where the proportional device carries the load alone. Open in signoff/pending: the CPU time of the whole sign-off and CI's wall time, 310.8 CPU-minutes against the 150 of the plan and 45.4 minutes on 8 cores against the 30 that CI aims at; the loop model's delay margin, 1.97 times the comparator's delay after the model's factor against 2.0; and the stretch ripple.
+Every row of the specification is met at every corner, and so are the project's own rows. The stretch row (60 mV of ripple at 100 uA) is missed at ff_cold and 1.98 V, 64.0 mV, where the proportional device carries the load alone. Open in signoff/pending: the CPU time of the whole sign-off and CI's wall time, 271.7 CPU-minutes against the 150 of the plan and 38.4 minutes on 8 cores against the 30 that CI aims at; the loop model's delay margin, 1.97 times the comparator's delay after the model's factor against 2.0; and the stretch ripple.
 
 ## Use
 
